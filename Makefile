@@ -1,0 +1,71 @@
+# ============================================================================
+# Makefile            Igulo netlists, cosimulation library, tests, sign-off
+# ============================================================================
+
+SHELL       := /bin/bash
+PDK_ROOT    ?= /opt/pdk
+PDK         ?= sky130A
+XSCHEMRC    := $(PDK_ROOT)/$(PDK)/libs.tech/xschem/xschemrc
+BUILD       := build
+CELLS       := $(basename $(notdir $(wildcard xschem/*.sch)))
+NETLISTS    := $(CELLS:%=$(BUILD)/spice/%.spice)
+COSIM       := $(BUILD)/cosim/igulo_sar_cosim.so
+PYTHON      ?= python3
+
+# xschem needs a home with a .xschem folder, and undo kept in memory for parallel runs
+XSCHEM_HOME := $(abspath $(BUILD)/xschem_home)
+XSCHEM      := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
+               --tcl 'set undo_type memory; set top_is_subckt 1'
+
+.PHONY: all setup netlists cosim test loop signoff clean
+
+all: setup netlists cosim
+
+# ----------------------------------------------------------------------------
+# Python packages of the measurement code
+# ----------------------------------------------------------------------------
+setup: $(BUILD)/python.stamp
+
+$(BUILD)/python.stamp: requirements.txt
+	@mkdir -p $(@D)
+	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@touch $@
+
+netlists: $(NETLISTS)
+
+$(BUILD)/spice/%.spice: xschem/%.sch
+	@mkdir -p $(@D) $(XSCHEM_HOME)/.xschem
+	$(XSCHEM) -o $(abspath $(@D)) -N $(notdir $@) $(abspath $<) > $(BUILD)/spice/$*.log 2>&1
+	@test -s $@ || { cat $(BUILD)/spice/$*.log; echo "no netlist for $*"; exit 1; }
+	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; exit 1; }
+
+# ----------------------------------------------------------------------------
+# Search logic for d_cosim
+# ----------------------------------------------------------------------------
+cosim: $(COSIM)
+
+$(COSIM): rtl/igulo_sar.sv rtl/igulo_sar_cosim.sv
+	@mkdir -p $(@D)
+	rm -rf $(@D)/igulo_sar_cosim_obj_dir
+	# vlnggen names the library after the first .v file and passes -sv on to Verilator
+	cp rtl/igulo_sar_cosim.sv $(@D)/igulo_sar_cosim.v
+	cp rtl/igulo_sar.sv $(@D)/igulo_sar.v
+	cd $(@D) && ngspice -- vlnggen -sv --top-module igulo_sar_cosim \
+	  igulo_sar_cosim.v igulo_sar.v > vlnggen.log 2>&1 || { cat vlnggen.log; exit 1; }
+	@test -s $@ || { cat $(@D)/vlnggen.log; echo "vlnggen made no library"; exit 1; }
+
+# ----------------------------------------------------------------------------
+# Main job, tests, sign-off
+# ----------------------------------------------------------------------------
+loop: all
+	signoff sim signoff/igulo.toml loop_full --corner tt | tee $(BUILD)/loop_full.log
+	@grep -E '^loop_full tt:' $(BUILD)/loop_full.log | tr ',' '\n' | grep -E 'port_mv|cal_error_db|final_code'
+
+test: all
+	$(PYTHON) -m pytest -q tests
+
+signoff: all
+	signoff run signoff/igulo.toml
+
+clean:
+	rm -rf $(BUILD)

@@ -1,0 +1,76 @@
+* loop_full.spice   Whole search from enable, typical, matched load
+* ============================================================================
+.include $ROOT/spice/igulo.spice
+.include $ROOT/spice/igulo_sar.spice
+.include $ROOT/benches/detector_levels.spice
+.model igulo_sar_logic d_cosim simulation="$ROOT/build/cosim/igulo_sar_cosim.so"
+
+* ----------------------------------------------------------------------------
+* Timing
+* ----------------------------------------------------------------------------
+.param carrier   = 2.44e9
+.param period    = {1/carrier}
+.param clk_first = 10n
+.param en_lead   = 20p
+
+* ----------------------------------------------------------------------------
+* Supplies
+* ----------------------------------------------------------------------------
+vdd     VDD      0  {vdd}
+vddldo  VDD_LDO  0  {vdd}
+
+* ----------------------------------------------------------------------------
+* Carrier and search clock, through their source impedances
+* ----------------------------------------------------------------------------
+vrf     rf_src   0  pulse(0 {vdd} 0 40p 40p {period/2-40p} {period})
+rrf     rf_src   RFIN 50
+vclk    clk_src  0  pulse(0 {vdd} {clk_first-0.5n} 1n 1n 249n 500n)
+rclk    clk_src  CLK 50
+
+* EN rises 20 ps before the capture edge, which is the middle of its 1 ns ramp
+ven     en_src   0  pwl(0 0 {clk_first-en_lead-0.5n} 0 {clk_first-en_lead+0.5n} {vdd})
+ren     en_src   EN 50
+vrst    rst_src  0  pwl(0 0 2n 0 3n {vdd})
+rrst    rst_src  RST_N 50
+
+* Test pins held low
+vlow    low_src  0  0
+rforce  low_src  FORCE 1k
+rfc5    low_src  FC5 1k
+rfc4    low_src  FC4 1k
+rfc3    low_src  FC3 1k
+rfc2    low_src  FC2 1k
+rfc1    low_src  FC1 1k
+rfc0    low_src  FC0 1k
+rlsb    low_src  LSB_ONLY 1k
+
+* Reference voltages from 10 kohm sources
+vtgt    tgt_src  0  {vtarget_v}
+rtgt    tgt_src  VTARGET 10k
+vvcm    vcm_src  0  {vcm_v}
+rvcm    vcm_src  VCM 10k
+
+* ----------------------------------------------------------------------------
+* Igulo into a matched port
+* ----------------------------------------------------------------------------
+xdut VDD VDD_LDO 0 RFIN RFOUT CLK RST_N EN FORCE FC5 FC4 FC3 FC2 FC1 FC0
++ LSB_ONLY VTARGET VCM CMP_OUT DONE VPA igulo
+rport   RFOUT 0 50
+
+* Hold nodes left charged by a previous packet
+.ic v(xdut.vdet)=0.42 v(xdut.vrep)=0.42
+
+.save v(RFOUT) v(VPA) v(DONE) i(vdd) i(vddldo)
++ v(xdut.code5) v(xdut.code4) v(xdut.code3) v(xdut.code2) v(xdut.code1) v(xdut.code0)
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+option noinit
+* Only the last 170 ns are kept, which hold DONE, the final code and the port
+tran 5p 3.12u 2.95u 20p
+rusage cputime
+wrdata loop_full.txt v(RFOUT) v(VPA) v(DONE) i(vdd) i(vddldo) v(xdut.code5) v(xdut.code4) v(xdut.code3) v(xdut.code2) v(xdut.code1) v(xdut.code0)
+.endc
+.end

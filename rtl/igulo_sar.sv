@@ -1,0 +1,75 @@
+// ============================================================================
+// igulo_sar.sv       Successive-approximation search for the PA supply
+// ============================================================================
+module igulo_sar (
+    input  logic       clk,
+    input  logic       rst_n,
+    input  logic       en,
+    input  logic       force_code_en,
+    input  logic [5:0] force_code,
+    input  logic       lsb_only,
+    input  logic       cmp,
+    output logic [5:0] code,
+    output logic       done,
+    output logic       det_en,
+    output logic       cmp_en
+);
+
+    localparam logic [5:0] MID_SCALE = 6'b100000;
+
+    // EN low clears the whole search at once, so a packet that starts with the
+    // clock stopped still gets a search at its first edge.
+    logic clear_n;
+    assign clear_n = rst_n & en;
+
+    // EN capture, the only flop that sees EN rise
+    logic en_q;
+
+    always_ff @(posedge clk or negedge clear_n)
+        if (!clear_n) en_q <= 1'b0;
+        else          en_q <= 1'b1;
+
+    // Search state
+    logic       forced_q;
+    logic [5:0] trial_q;
+    logic [5:0] code_q;
+    logic       done_q;
+    logic [5:0] start_trial;
+    logic [5:0] start_code;
+    logic       deciding;
+
+    assign start_trial = lsb_only ? 6'b000001 : MID_SCALE;
+    assign start_code  = lsb_only ? {force_code[5:1], 1'b1} : MID_SCALE;
+
+    // A decision needs one strobe on the start code, so the edge that ends
+    // FORCE or captures EN only loads the start state.
+    assign deciding = en_q && !force_code_en && !forced_q && !done_q;
+
+    always_ff @(posedge clk or negedge clear_n)
+        if (!clear_n) begin
+            forced_q <= 1'b0;
+            trial_q  <= MID_SCALE;
+            code_q   <= MID_SCALE;
+            done_q   <= 1'b0;
+        end else begin
+            forced_q <= force_code_en;
+
+            if (force_code_en || !en_q) begin
+                trial_q <= start_trial;
+                code_q  <= start_code;
+                done_q  <= 1'b0;
+            end else if (deciding) begin
+                // Comparator high means the port is above target
+                code_q  <= ((cmp ? code_q & ~trial_q : code_q) | (trial_q >> 1));
+                trial_q <= trial_q >> 1;
+                done_q  <= trial_q[0];
+            end
+        end
+
+    // Outputs
+    assign code   = force_code_en ? force_code : code_q;
+    assign done   = done_q;
+    assign det_en = en && (force_code_en || !done_q);
+    assign cmp_en = det_en;
+
+endmodule

@@ -1,0 +1,44 @@
+* igulo.spice       Igulo top level
+* ============================================================================
+
+.subckt igulo VDD VDD_LDO VSS RFIN RFOUT CLK RST_N EN FORCE
++ FORCE_CODE5 FORCE_CODE4 FORCE_CODE3 FORCE_CODE2 FORCE_CODE1 FORCE_CODE0
++ LSB_ONLY VTARGET VCM CMP_OUT DONE VPA
+
+* ----------------------------------------------------------------------------
+* Carrier path
+* ----------------------------------------------------------------------------
+xfront   RFIN a_hi a_lo VDD VSS                drv_front
+xlast    a_hi a_lo ph_hi ph_lo VDD VSS         drv_last
+xpa      ph_hi ph_lo VPA sw VDD VSS            pa_nn
+xmatch   sw RFOUT VSS                          match
+
+* ----------------------------------------------------------------------------
+* PA supply
+* ----------------------------------------------------------------------------
+xdac     code5 code4 code3 code2 code1 code0 vref VDD VSS   dac6
+xldo     EN vref VPA VDD_LDO VSS                           ldo
+
+* ----------------------------------------------------------------------------
+* Detection
+* ----------------------------------------------------------------------------
+xdet     RFOUT VCM EN det_en vdet VDD VSS      envdet
+xrep     VTARGET EN det_en vrep VDD VSS        replica
+xcmp     vdet vrep CLK cmp_en CMP_OUT VDD VSS  comparator
+
+* ----------------------------------------------------------------------------
+* Search logic
+* ----------------------------------------------------------------------------
+xsar     CLK RST_N EN FORCE FORCE_CODE5 FORCE_CODE4 FORCE_CODE3 FORCE_CODE2
++        FORCE_CODE1 FORCE_CODE0 LSB_ONLY CMP_OUT
++        code5 code4 code3 code2 code1 code0 DONE det_en cmp_en VDD VSS igulo_sar
+
+* ----------------------------------------------------------------------------
+* Estimated wire loads between blocks
+* ----------------------------------------------------------------------------
+cw_sw     sw     VSS 15f
+cw_vpa    VPA    VSS 20f
+cw_rfout  RFOUT  VSS 15f
+cw_ph_hi  ph_hi  VSS 10f
+cw_ph_lo  ph_lo  VSS 10f
+.ends igulo

@@ -1,0 +1,114 @@
+# ============================================================================
+# test_steps_settle_loop.py   Step error, settling and phase margin
+# ============================================================================
+import numpy as np
+import pytest
+
+from meas.loop import phase_margin
+from meas.settle import settling_time
+from meas.steps import step_error_lsb
+from meas.waveform import MeasurementError
+
+
+# Step error
+def test_even_staircase_has_no_error():
+    assert np.allclose(step_error_lsb(np.arange(64) * 0.016 + 0.08), 0.0)
+
+
+def test_wide_and_narrow_steps_in_both_orders():
+    levels = np.array([0.0, 1.0, 2.5, 3.0, 4.0])
+    errors = step_error_lsb(levels)
+    assert errors == pytest.approx([0.0, 0.5, -0.5, 0.0])
+    reverse = step_error_lsb(np.array([0.0, 1.0, 1.5, 3.0, 4.0]))
+    assert reverse == pytest.approx([0.0, -0.5, 0.5, 0.0])
+
+
+def test_falling_staircase_shows_non_monotonic_step():
+    errors = step_error_lsb(np.array([0.0, 1.0, 0.8, 3.0]))
+    assert errors[1] < -1.0
+
+
+def test_staircase_input_checks():
+    with pytest.raises(MeasurementError):
+        step_error_lsb([1.0])
+    with pytest.raises(MeasurementError):
+        step_error_lsb([1.0, 1.0, 1.0])
+    with pytest.raises(MeasurementError):
+        step_error_lsb([0.0, np.nan, 1.0])
+
+
+# Settling
+def first_order(tau, rising=True):
+    t = np.linspace(0, 2e-6, 20001)
+    start = 1e-7
+    x = np.where(t < start, 0.0, 1 - np.exp(-(t - start) / tau))
+    return t, (x if rising else 1 - x), start
+
+
+def test_first_order_settling():
+    t, x, start = first_order(50e-9)
+    # 1 - exp(-T/tau) = 0.99 at T = tau ln 100
+    assert settling_time(t, x, 1.0, 0.01, start) == pytest.approx(50e-9 * np.log(100), rel=1e-3)
+
+
+def test_falling_edge_settles_the_same():
+    t, x, start = first_order(50e-9, rising=False)
+    assert settling_time(t, x, 0.0, 0.01, start) == pytest.approx(50e-9 * np.log(100), rel=1e-3)
+
+
+def test_ringing_counts_last_entry():
+    t = np.linspace(0, 1e-6, 100001)
+    x = 1 - np.exp(-t / 100e-9) * np.cos(2 * np.pi * 20e6 * t)
+    settled = settling_time(t, x, 1.0, 0.01, 0.0)
+    late = t > settled + 1e-9
+    assert np.all(np.abs(x[late] - 1) <= 0.01)
+    assert abs(x[np.searchsorted(t, settled) - 2] - 1) > 0.0099
+
+
+def test_unsettled_waveform_fails():
+    t, x, start = first_order(5e-6)
+    with pytest.raises(MeasurementError):
+        settling_time(t, x, 1.0, 0.01, start)
+    with pytest.raises(MeasurementError):
+        settling_time(t, x, 1.0, -0.01, start)
+
+
+# Phase margin
+def two_pole_gain(dc, first, second, freq):
+    s = 2j * np.pi * freq
+    return dc / ((1 + s / (2 * np.pi * first)) * (1 + s / (2 * np.pi * second)))
+
+
+def test_two_pole_margin():
+    freq = np.logspace(2, 10, 4001)
+    gain = two_pole_gain(1000.0, 1e4, 10e6, freq)
+    margin, crossover = phase_margin(freq, gain)
+    # Exact unity-gain point of this two-pole loop
+    w = freq
+    expected_cross = w[np.argmin(np.abs(np.abs(gain) - 1))]
+    expected_margin = 180 + np.degrees(np.angle(two_pole_gain(1000.0, 1e4, 10e6, np.array([crossover]))))[0]
+    assert crossover == pytest.approx(expected_cross, rel=1e-2)
+    assert margin == pytest.approx(expected_margin, abs=0.2)
+    assert 50 < margin < 60
+
+
+def test_lower_second_pole_gives_lower_margin():
+    freq = np.logspace(2, 10, 4001)
+    high, _ = phase_margin(freq, two_pole_gain(1000.0, 1e4, 20e6, freq))
+    low, _ = phase_margin(freq, two_pole_gain(1000.0, 1e4, 2e6, freq))
+    assert high > low + 20
+
+
+def test_wrong_sign_and_bad_input_fail():
+    freq = np.logspace(2, 10, 401)
+    gain = two_pole_gain(1000.0, 1e4, 10e6, freq)
+    with pytest.raises(MeasurementError):
+        phase_margin(freq, -gain)
+    with pytest.raises(MeasurementError):
+        phase_margin(freq, gain * 1e-6)
+    with pytest.raises(MeasurementError):
+        phase_margin(freq[:-1], gain)
+    broken = gain.copy()
+    broken[5] = np.nan
+    with pytest.raises(MeasurementError):
+        phase_margin(freq, broken)

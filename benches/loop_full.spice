@@ -68,9 +68,12 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option noinit
+* XSPICE bridges make ngspice drop trtol to 1, which doubles the run time
+* with no gain in accuracy on the analog nodes, so the usual 7 is restored.
+option xtrtol=7
 * Only the last 170 ns are kept, which hold DONE, the final code and the port
 tran 5p 3.12u 2.95u 20p
-rusage cputime
+shell bash $ROOT/benches/cpu_time.sh cpu
 wrdata loop_full.txt v(RFOUT) v(VPA) v(DONE) i(vdd) i(vddldo) v(xdut.code5) v(xdut.code4) v(xdut.code3) v(xdut.code2) v(xdut.code1) v(xdut.code0)
 .endc
 .end

@@ -88,6 +88,9 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 option noinit
+* XSPICE bridges make ngspice drop trtol to 1, which doubles the run time
+* with no gain in accuracy on the analog nodes, so the usual 7 is restored.
+option xtrtol=7
 
 * Pass 1, staircase until CMP_OUT flips inside it
 let start = 11
@@ -125,7 +128,7 @@ dowhile trip < 0
   end
   let tries = tries + 1
 end
-rusage cputime
+shell bash $ROOT/benches/cpu_time.sh cpu
 if trip < 0
   echo "loop_lsb: no trip code found in five staircases" > lsb_trip.txt
   quit 1
@@ -140,7 +143,7 @@ alterparam lsb_run = 1
 alterparam hold_code = $&below
 reset
 tran 5p 1.62u 0 20p
-rusage cputime
+shell bash $ROOT/benches/cpu_time.sh cpu
 wrdata lsb_decide.txt v(RFOUT) v(DONE) v(xdut.code5) v(xdut.code4) v(xdut.code3) v(xdut.code2) v(xdut.code1) v(xdut.code0)
 .endc
 .end

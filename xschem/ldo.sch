@@ -111,10 +111,10 @@ C {lab_pin.sym} 400 570 0 1 {name=l68 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 400 630 0 1 {name=l69 sig_type=std_logic lab=CZ}
 C {lab_pin.sym} 380 600 0 0 {name=l70 sig_type=std_logic lab=VSS}
 T {nulling resistor puts a left-half-plane zero near the crossover at light load} 460 640 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 800 600 0 0 {name=CC model=cap_mim_m3_1 W=30 L=30 MF=2 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 600 0 0 {name=CC model=cap_mim_m3_1 W=30 L=25 MF=2 spiceprefix=X}
 C {lab_pin.sym} 800 570 0 1 {name=l71 sig_type=std_logic lab=CZ}
 C {lab_pin.sym} 800 630 0 1 {name=l72 sig_type=std_logic lab=VPA}
-T {Miller capacitor across the pass device, about 3.6 pF} 860 640 0 0 0.2 0.2 {}
+T {Miller capacitor across the pass device, about 3.0 pF, sets the crossover with the pair gm} 860 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 1200 600 0 0 {name=RTOP W=0.35 L=50 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 1200 570 0 1 {name=l73 sig_type=std_logic lab=FB}
 C {lab_pin.sym} 1200 630 0 1 {name=l74 sig_type=std_logic lab=VPA}

@@ -1,0 +1,76 @@
+#!/usr/bin/env python3
+# ============================================================================
+# tuning.py          Output power at each code of the staircase
+# ============================================================================
+import os
+import sys
+
+import numpy as np
+
+from meas.spectrum import cycle_mean, fundamental, power_dbm
+from meas.waveform import MeasurementError, column, read_columns
+
+CARRIER = 2.44e9
+WINDOW = 15e-9
+EDGE_MARGIN = 0.5e-9
+SHORTEST_STEP = 25e-9
+TOP_CODES = range(48, 64)
+
+
+def code_segments(columns, vdd):
+    t = column(columns, "time")
+    code = np.zeros(len(t), dtype=int)
+    for bit in range(6):
+        code += (column(columns, f"v(D{bit})") > vdd / 2).astype(int) << bit
+    change = np.flatnonzero(np.diff(code)) + 1
+    starts = np.concatenate(([0], change))
+    stops = np.concatenate((change, [len(t) - 1]))
+    segments = {}
+    for start, stop in zip(starts, stops):
+        t_start, t_stop = t[start], t[stop]
+        if t_stop - t_start >= SHORTEST_STEP:
+            segments[int(code[start])] = (t_start, t_stop)
+    return segments
+
+
+def main():
+    run = os.environ.get("SIGNOFF_DIR", ".")
+    vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    columns = read_columns(os.path.join(run, "tuning.txt"))
+    t = column(columns, "time")
+    rfout = column(columns, "v(RFOUT)")
+    vpa = column(columns, "v(VPA)")
+    segments = code_segments(columns, vdd)
+
+    wanted = [0] + list(TOP_CODES)
+    missing = [code for code in wanted if code not in segments]
+    if missing:
+        raise MeasurementError(f"codes {missing} were not held long enough in tuning.txt")
+
+    power = {}
+    for code in wanted:
+        _, t_stop = segments[code]
+        stop = t_stop - EDGE_MARGIN
+        start = stop - WINDOW
+        power[code] = power_dbm(fundamental(t, rfout, CARRIER, start, stop))
+        level = cycle_mean(t, vpa, CARRIER, start, stop)
+        drift = cycle_mean(t, vpa, CARRIER, stop - WINDOW / 4, stop) - cycle_mean(
+            t, vpa, CARRIER, start, start + WINDOW / 4)
+        print(f"vpa_c{code}_v = {level:.4f}")
+        print(f"vpa_drift_c{code}_mv = {drift * 1e3:.3f}")
+        if code:
+            print(f"pout_c{code}_dbm = {power[code]:.3f}")
+
+    steps = np.diff([power[code] for code in TOP_CODES])
+    print(f"pout_low_dbm = {power[0]:.3f}")
+    print(f"pout_high_dbm = {power[63]:.3f}")
+    print(f"top_code_smallest_step_db = {steps.min():.3f}")
+    print(f"top_code_falling_steps = {int(np.sum(steps <= 0))}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasurementError as error:
+        print(f"tuning: {error}", file=sys.stderr)
+        sys.exit(1)

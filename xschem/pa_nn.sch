@@ -1,0 +1,38 @@
+v {xschem version=3.4.5 file_version=1.2}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {pa_nn.sch         N-over-N class-D switches
+============================================================} 0 -260 0 0 0.4 0.4 {}
+C {ipin.sym} -300 0 0 0 {name=p1 lab=PH_HI}
+C {ipin.sym} -300 60 0 0 {name=p2 lab=PH_LO}
+C {iopin.sym} -300 120 0 0 {name=p3 lab=VPA}
+C {iopin.sym} -300 180 0 0 {name=p4 lab=SW}
+C {iopin.sym} -300 240 0 0 {name=p5 lab=VDD}
+C {iopin.sym} -300 300 0 0 {name=p6 lab=VSS}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=MH L=0.15 W=10 nf=1 mult=26 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 1 {name=l7 lab=VPA}
+C {lab_pin.sym} -20 0 0 0 {name=l8 lab=PH_HI}
+C {lab_pin.sym} 20 30 0 1 {name=l9 lab=SW}
+C {lab_pin.sym} 20 0 0 1 {name=l10 lab=SW}
+T {high switch in deep n-well, p-well on SW; width set at ss_cold, VPA = 0.9 to 1.0 V} 40 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 400 0 0 {name=ML L=0.15 W=8 nf=1 mult=10 ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {lab_pin.sym} 20 370 0 1 {name=l11 lab=SW}
+C {lab_pin.sym} -20 400 0 0 {name=l12 lab=PH_LO}
+C {lab_pin.sym} 20 430 0 1 {name=l13 lab=VSS}
+C {lab_pin.sym} 20 400 0 1 {name=l14 lab=VSS}
+T {low switch, full gate drive, so narrower} 40 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 400 0 0 0 {name=D1 model=model__parasitic__diode_pw2dn area=305 perim=75 spiceprefix=X}
+C {lab_pin.sym} 400 -30 0 1 {name=l15 lab=VDD}
+C {lab_pin.sym} 400 30 0 1 {name=l16 lab=SW}
+T {p-well of MH to deep n-well, estimated from the device outline} 430 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/diode.sym} 800 0 0 0 {name=D2 model=model__parasitic__diode_ps2dn area=430 perim=87 spiceprefix=X}
+C {lab_pin.sym} 800 -30 0 1 {name=l17 lab=VDD}
+C {lab_pin.sym} 800 30 0 1 {name=l18 lab=VSS}
+T {deep n-well to substrate} 830 -60 0 0 0.2 0.2 {}
+C {capa.sym} 1200 0 0 0 {name=C1 value=10f m=1}
+C {lab_pin.sym} 1200 -30 0 1 {name=l19 lab=SW}
+C {lab_pin.sym} 1200 30 0 1 {name=l20 lab=VSS}
+T {estimated wire load} 1230 -60 0 0 0.2 0.2 {}

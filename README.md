@@ -1,0 +1,59 @@
+# Igulo
+
+Igulo is the 2.4 GHz output stage of an ingestible sensor's BLE transmitter,
+built at transistor level in SKY130 with 1.8 V devices for a 1.62 to 1.98 V
+supply and 0 to 70 C. A class-D power amplifier of two nfet_01v8_lvt switches
+(N-over-N) drives the 50 ohm antenna port through an on-chip low-pass L-match.
+Its supply VPA comes from its own LDO, whose reference is a 6-bit resistor-string
+DAC. During the BLE preamble a successive-approximation search sets the DAC code
+so that the port holds 100 mV peak (-10 dBm) while gastric fluid detunes the
+load. A source-follower peak detector reads the port, a matched replica follower
+carries the target, and a StrongARM comparator decides each bit.
+
+```
+ RFIN -> drv_front -> drv_last -- PH_HI, PH_LO --> pa_nn -- SW --> match --> RFOUT (50 ohm)
+                                                    ^                         |
+                                                   VPA                     envdet <- VCM
+                                                    |                         | VDET
+ CODE[5:0] -> dac6 -- VREF --> ldo -----------------+     replica --> comparator <- VREP
+     ^                                                       ^           | CMP_OUT
+     +-------------- igulo_sar <-- CLK, EN, RST_N, FORCE,  VTARGET       |
+                         ^         FORCE_CODE, LSB_ONLY                  |
+                         +-----------------------------------------------+
+```
+
+## 1. Results
+
+RESULTS_TABLE
+
+## 2. Use
+
+The two commands below do all the set-up (Python packages, netlists from the
+xschem schematics, and the d_cosim library of the search logic).
+
+| Command | What it does |
+|---|---|
+| `make loop` | Runs the whole transistor search at typical from EN and prints the calibrated port amplitude |
+| `make test` | Runs the pytest suite of the measurement code |
+
+`make signoff` runs the whole sign-off, as CI does.
+
+## 3. Tools
+
+The project needs these tools on the machine: ngspice 45 with d_cosim and
+vlnggen, Verilator, xschem, Icarus Verilog, Python 3 with NumPy and pytest, the
+sky130A PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command.
+Only a last line of `SIGNOFF PASS` from `signoff run signoff/igulo.toml` is
+signed off. Rows not yet met stand in `signoff/pending`, which CI prints.
+
+## 4. Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `xschem/` | leaf cells, one schematic each |
+| `spice/` | top level and the netlist view of the search logic |
+| `rtl/` | search logic in SystemVerilog |
+| `benches/` | ngspice testbenches and their post scripts |
+| `meas/` | waveform measurements (NumPy), tested in `tests/` |
+| `signoff/` | sign-off configuration, locked limits and open items |
+| `doc/` | design review and design notes |

@@ -53,6 +53,6 @@ while code < 64
   setplot const
   let code = code + 1
 end
-rusage
+shell bash $ROOT/benches/cpu_time.sh cpu
 .endc
 .end

@@ -23,7 +23,9 @@ DET_EN_RISE = 21e-9
 FIRST_STROBE = 250e-9
 SETTLE_BAND = 1e-3
 
-DROOP_STEP = 1261e-9
+DROOP_STEP = 1301e-9
+KICK_STROBE = 750e-9
+KICK_WINDOW = 10e-9
 OFF_WINDOW = (1900e-9, 2000e-9)
 
 
@@ -44,6 +46,8 @@ def droop_rate(t, v, t_step, v_high, v_low):
     grid, mean = grid[after], mean[after]
     upper = v_low + 0.95 * (v_high - v_low)
     lower = v_low + 0.75 * (v_high - v_low)
+    if mean[0] < upper:
+        raise MeasurementError("the hold node is below 95 % of the step when the amplitude falls")
     below_upper = np.nonzero(mean < upper)[0]
     below_lower = np.nonzero(mean < lower)[0]
     if below_upper.size == 0 or below_lower.size == 0:
@@ -139,6 +143,11 @@ def main():
                     raise
                 print("note: a hold node is not settled at the first strobe", file=sys.stderr)
     figures["settle_ns"] = 1e9 * max(settle)
+
+    # Largest departure of the carrier average from the 100 mV level after a strobe
+    grid, mean = carrier_average(t, vdet)
+    after = (grid > KICK_STROBE) & (grid < KICK_STROBE + KICK_WINDOW)
+    figures["kick_mv"] = 1e3 * np.max(np.abs(mean[after] - levels[100]))
 
     figures["idd_off_ua"] = -1e6 * cycle_mean(t, supply, FREQ, *OFF_WINDOW)
 

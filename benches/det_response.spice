@@ -20,7 +20,9 @@ Vcmp_supply  vdd_cmp 0 {vdd}
 * Port, 50 ohm source into the 50 ohm antenna load
 * ----------------------------------------------------------------------------
 * The EMF is twice the port amplitude because the antenna load halves it.
-Vamplitude  amplitude 0 PWL(0 0.10 760n 0.10 761n 0.14 1260n 0.14 1261n 0.07)
+* The amplitude falls 50 ns after a strobe, once the comparator kickback has
+* recovered, so the droop is timed from the settled 140 mV level.
+Vamplitude  amplitude 0 PWL(0 0.10 760n 0.10 761n 0.14 1300n 0.14 1301n 0.07)
 Bemf        emf 0 V = 2*v(amplitude)*sin(6.283185307*{fcarrier}*time)
 Rsource     emf port 50
 Rantenna    port 0 50

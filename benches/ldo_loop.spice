@@ -113,6 +113,6 @@ let qh_re = real(v(xldoh.fb))
 let qh_im = imag(v(xldoh.fb))
 wrdata ldo_loop_shunt.txt pl_re pl_im ql_re ql_im ph_re ph_im qh_re qh_im
 
-rusage
+shell bash $ROOT/benches/cpu_time.sh cpu
 .endc
 .end

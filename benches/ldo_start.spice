@@ -72,6 +72,6 @@ alter v0 dc = 0
 
 tran 5p 450n 0 20p
 wrdata ldo_start.txt v(VPA) v(EN)
-rusage
+shell bash $ROOT/benches/cpu_time.sh cpu
 .endc
 .end

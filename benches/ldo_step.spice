@@ -58,6 +58,6 @@ set wr_singlescale
 set wr_vecnames
 tran 5p 750n 0 20p
 wrdata ldo_step.txt v(VPA) v(d5)
-rusage
+shell bash $ROOT/benches/cpu_time.sh cpu
 .endc
 .end

@@ -51,18 +51,18 @@ C {lab_pin.sym} -20 400 0 0 {name=l26 lab=E}
 C {lab_pin.sym} 20 430 0 1 {name=l27 lab=VSS}
 C {lab_pin.sym} 20 400 0 1 {name=l28 lab=VSS}
 T {tail} 50 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 400 0 0 {name=M8 L=2 W=16 nf=1 mult=1 ad=4.64 pd=32.58 as=4.64 ps=32.58 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 400 0 0 {name=M8 L=2 W=6 nf=1 mult=1 ad=1.74 pd=12.58 as=1.74 ps=12.58 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 370 0 1 {name=l29 lab=X1}
 C {lab_pin.sym} 380 400 0 0 {name=l30 lab=INP}
 C {lab_pin.sym} 420 430 0 1 {name=l31 lab=T}
 C {lab_pin.sym} 420 400 0 1 {name=l32 lab=VSS}
-T {32 um2 for matching, lvt for the low input level} 450 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 400 0 0 {name=M9 L=2 W=16 nf=1 mult=1 ad=4.64 pd=32.58 as=4.64 ps=32.58 nrd=0.0181 nrs=0.0181 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {12 um2 of standard nfet, lower mismatch and kickback than lvt} 450 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 400 0 0 {name=M9 L=2 W=6 nf=1 mult=1 ad=1.74 pd=12.58 as=1.74 ps=12.58 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 370 0 1 {name=l33 lab=X2}
 C {lab_pin.sym} 780 400 0 0 {name=l34 lab=INN}
 C {lab_pin.sym} 820 430 0 1 {name=l35 lab=T}
 C {lab_pin.sym} 820 400 0 1 {name=l36 lab=VSS}
-T {32 um2, separate instance} 850 440 0 0 0.2 0.2 {}
+T {12 um2, separate instance} 850 440 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1200 400 0 0 {name=M10 L=0.15 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 370 0 1 {name=l37 lab=SN}
 C {lab_pin.sym} 1180 400 0 0 {name=l38 lab=SP}

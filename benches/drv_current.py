@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from meas.spectrum import cycle_mean, fundamental, power_dbm
+from meas.spectrum import cycle_mean, fundamental, harmonic, power_dbm
 from meas.waveform import MeasurementError, column, read_columns
 
 CARRIER = 2.44e9
@@ -43,8 +43,11 @@ def main():
 
     current = cycle_mean(t, column(columns, "i(vdrv)"), CARRIER, START, stop)
     print(f"idrv_ma = {current * 1e3:.4f}")
-    amplitude = fundamental(t, column(columns, "v(RFOUT)"), CARRIER, START, stop)
+    rfout = column(columns, "v(RFOUT)")
+    amplitude = fundamental(t, rfout, CARRIER, START, stop)
+    third = harmonic(t, rfout, CARRIER, 3, START, stop)
     print(f"pout_dbm = {power_dbm(amplitude):.3f}")
+    print(f"h3_dbc = {20 * np.log10(third / amplitude):.2f}")
 
     # A gap longer than half a period means the phases overlap on that edge
     half = 0.5 / CARRIER

@@ -13,7 +13,7 @@ vrf     rf_src   0  pulse(0 {vdd} 0 40p 40p {period/2-40p} {period})
 rrf     rf_src   RFIN 50
 
 * PA supply from the bench at the -10 dBm level, through the LDO's decoupling
-vpa     pa_src   0  0.27
+vpa     pa_src   0  0.21
 rpa     pa_src   VPA 1
 cpa     VPA      0  33p
 
@@ -33,7 +33,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 tran 2p 12n 0 10p
-rusage cputime
+shell bash $ROOT/benches/cpu_time.sh cpu
 wrdata drv_current.txt v(A_HI) v(A_LO) v(PH_HI) v(PH_LO) v(RFOUT) i(vdrv)
 .endc
 .end

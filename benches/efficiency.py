@@ -11,9 +11,9 @@ from meas.spectrum import cycle_mean, fundamental, power_dbm
 from meas.waveform import MeasurementError, column, read_columns
 
 CARRIER = 2.44e9
-WINDOW = 15e-9
+WINDOW = 12e-9
 EDGE_MARGIN = 0.5e-9
-SHORTEST_STEP = 25e-9
+SHORTEST_STEP = 18e-9
 TARGET_DBM = 0.0
 
 

@@ -17,14 +17,14 @@ ven     en_src   0  pwl(0 0 1n 0 1.1n {vdd})
 ren     en_src   EN 1k
 
 * ----------------------------------------------------------------------------
-* Code staircase: 40 for 200 ns, then one code every 30 ns up to 63
+* Code staircase: 28 for 150 ns, then one code every 22 ns up to 63
 * ----------------------------------------------------------------------------
-vd5     d5_src 0 pwl(0 {vdd} 1n {vdd})
-vd4     d4_src 0 pwl(0 0 410n 0 410.1n {vdd})
-vd3     d3_src 0 pwl(0 {vdd} 410n {vdd} 410.1n 0 650n 0 650.1n {vdd})
-vd2     d2_src 0 pwl(0 0 290n 0 290.1n {vdd} 410n {vdd} 410.1n 0 530n 0 530.1n {vdd} 650n {vdd} 650.1n 0 770n 0 770.1n {vdd})
-vd1     d1_src 0 pwl(0 0 230n 0 230.1n {vdd} 290n {vdd} 290.1n 0 350n 0 350.1n {vdd} 410n {vdd} 410.1n 0 470n 0 470.1n {vdd} 530n {vdd} 530.1n 0 590n 0 590.1n {vdd} 650n {vdd} 650.1n 0 710n 0 710.1n {vdd} 770n {vdd} 770.1n 0 830n 0 830.1n {vdd})
-vd0     d0_src 0 pwl(0 0 200n 0 200.1n {vdd} 230n {vdd} 230.1n 0 260n 0 260.1n {vdd} 290n {vdd} 290.1n 0 320n 0 320.1n {vdd} 350n {vdd} 350.1n 0 380n 0 380.1n {vdd} 410n {vdd} 410.1n 0 440n 0 440.1n {vdd} 470n {vdd} 470.1n 0 500n 0 500.1n {vdd} 530n {vdd} 530.1n 0 560n 0 560.1n {vdd} 590n {vdd} 590.1n 0 620n 0 620.1n {vdd} 650n {vdd} 650.1n 0 680n 0 680.1n {vdd} 710n {vdd} 710.1n 0 740n 0 740.1n {vdd} 770n {vdd} 770.1n 0 800n 0 800.1n {vdd} 830n {vdd} 830.1n 0 860n 0 860.1n {vdd})
+vd5     d5_src 0 pwl(0 0 216n 0 216.1n {vdd})
+vd4     d4_src 0 pwl(0 {vdd} 216n {vdd} 216.1n 0 568n 0 568.1n {vdd})
+vd3     d3_src 0 pwl(0 {vdd} 216n {vdd} 216.1n 0 392n 0 392.1n {vdd} 568n {vdd} 568.1n 0 744n 0 744.1n {vdd})
+vd2     d2_src 0 pwl(0 {vdd} 216n {vdd} 216.1n 0 304n 0 304.1n {vdd} 392n {vdd} 392.1n 0 480n 0 480.1n {vdd} 568n {vdd} 568.1n 0 656n 0 656.1n {vdd} 744n {vdd} 744.1n 0 832n 0 832.1n {vdd})
+vd1     d1_src 0 pwl(0 0 172n 0 172.1n {vdd} 216n {vdd} 216.1n 0 260n 0 260.1n {vdd} 304n {vdd} 304.1n 0 348n 0 348.1n {vdd} 392n {vdd} 392.1n 0 436n 0 436.1n {vdd} 480n {vdd} 480.1n 0 524n 0 524.1n {vdd} 568n {vdd} 568.1n 0 612n 0 612.1n {vdd} 656n {vdd} 656.1n 0 700n 0 700.1n {vdd} 744n {vdd} 744.1n 0 788n 0 788.1n {vdd} 832n {vdd} 832.1n 0 876n 0 876.1n {vdd})
+vd0     d0_src 0 pwl(0 0 150n 0 150.1n {vdd} 172n {vdd} 172.1n 0 194n 0 194.1n {vdd} 216n {vdd} 216.1n 0 238n 0 238.1n {vdd} 260n {vdd} 260.1n 0 282n 0 282.1n {vdd} 304n {vdd} 304.1n 0 326n 0 326.1n {vdd} 348n {vdd} 348.1n 0 370n 0 370.1n {vdd} 392n {vdd} 392.1n 0 414n 0 414.1n {vdd} 436n {vdd} 436.1n 0 458n 0 458.1n {vdd} 480n {vdd} 480.1n 0 502n 0 502.1n {vdd} 524n {vdd} 524.1n 0 546n 0 546.1n {vdd} 568n {vdd} 568.1n 0 590n 0 590.1n {vdd} 612n {vdd} 612.1n 0 634n 0 634.1n {vdd} 656n {vdd} 656.1n 0 678n 0 678.1n {vdd} 700n {vdd} 700.1n 0 722n 0 722.1n {vdd} 744n {vdd} 744.1n 0 766n 0 766.1n {vdd} 788n {vdd} 788.1n 0 810n 0 810.1n {vdd} 832n {vdd} 832.1n 0 854n 0 854.1n {vdd} 876n {vdd} 876.1n 0 898n 0 898.1n {vdd})
 rd5     d5_src   D5 1k
 rd4     d4_src   D4 1k
 rd3     d3_src   D3 1k
@@ -49,15 +49,15 @@ rport   RFOUT 0 50
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 5p 890n 0 20p
-rusage cputime
+tran 5p 920n 0 20p
+shell bash $ROOT/benches/cpu_time.sh cpu
 wrdata efficiency_on.txt v(RFOUT) v(VPA) i(vildo) v(D5) v(D4) v(D3) v(D2) v(D1) v(D0)
 
 * Same staircase with RFIN held low, for the LDO's own current at each code
 alterparam carrier_on = 0
 reset
-tran 5p 890n 0 1n
-rusage cputime
+tran 5p 920n 0 1n
+shell bash $ROOT/benches/cpu_time.sh cpu
 wrdata efficiency_off.txt v(VPA) i(vildo) v(D5) v(D4) v(D3) v(D2) v(D1) v(D0)
 .endc
 .end

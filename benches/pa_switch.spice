@@ -33,6 +33,6 @@ foreach level 100 200 300 400 500 600 700 800 900 1000
   let ron = 0.02 / (-i(vpa))
   echo "ron_ohm_vpa_mv$level = $&ron"
 end
-rusage cputime
+shell bash $ROOT/benches/cpu_time.sh cpu
 .endc
 .end

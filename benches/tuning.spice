@@ -15,14 +15,14 @@ ven     en_src   0  pwl(0 0 1n 0 1.1n {vdd})
 ren     en_src   EN 1k
 
 * ----------------------------------------------------------------------------
-* Code staircase: 0 for 200 ns, 48 for 120 ns, then one code every 30 ns
+* Code staircase: 0 for 180 ns, 48 for 240 ns, then one code every 40 ns
 * ----------------------------------------------------------------------------
-vd5     d5_src 0 pwl(0 0 200n 0 200.1n {vdd})
-vd4     d4_src 0 pwl(0 0 200n 0 200.1n {vdd})
-vd3     d3_src 0 pwl(0 0 530n 0 530.1n {vdd})
-vd2     d2_src 0 pwl(0 0 410n 0 410.1n {vdd} 530n {vdd} 530.1n 0 650n 0 650.1n {vdd})
-vd1     d1_src 0 pwl(0 0 350n 0 350.1n {vdd} 410n {vdd} 410.1n 0 470n 0 470.1n {vdd} 530n {vdd} 530.1n 0 590n 0 590.1n {vdd} 650n {vdd} 650.1n 0 710n 0 710.1n {vdd})
-vd0     d0_src 0 pwl(0 0 320n 0 320.1n {vdd} 350n {vdd} 350.1n 0 380n 0 380.1n {vdd} 410n {vdd} 410.1n 0 440n 0 440.1n {vdd} 470n {vdd} 470.1n 0 500n 0 500.1n {vdd} 530n {vdd} 530.1n 0 560n 0 560.1n {vdd} 590n {vdd} 590.1n 0 620n 0 620.1n {vdd} 650n {vdd} 650.1n 0 680n 0 680.1n {vdd} 710n {vdd} 710.1n 0 740n 0 740.1n {vdd})
+vd5     d5_src 0 pwl(0 0 180n 0 180.1n {vdd})
+vd4     d4_src 0 pwl(0 0 180n 0 180.1n {vdd})
+vd3     d3_src 0 pwl(0 0 700n 0 700.1n {vdd})
+vd2     d2_src 0 pwl(0 0 540n 0 540.1n {vdd} 700n {vdd} 700.1n 0 860n 0 860.1n {vdd})
+vd1     d1_src 0 pwl(0 0 460n 0 460.1n {vdd} 540n {vdd} 540.1n 0 620n 0 620.1n {vdd} 700n {vdd} 700.1n 0 780n 0 780.1n {vdd} 860n {vdd} 860.1n 0 940n 0 940.1n {vdd})
+vd0     d0_src 0 pwl(0 0 420n 0 420.1n {vdd} 460n {vdd} 460.1n 0 500n 0 500.1n {vdd} 540n {vdd} 540.1n 0 580n 0 580.1n {vdd} 620n {vdd} 620.1n 0 660n 0 660.1n {vdd} 700n {vdd} 700.1n 0 740n 0 740.1n {vdd} 780n {vdd} 780.1n 0 820n 0 820.1n {vdd} 860n {vdd} 860.1n 0 900n 0 900.1n {vdd} 940n {vdd} 940.1n 0 980n 0 980.1n {vdd})
 rd5     d5_src   D5 1k
 rd4     d4_src   D4 1k
 rd3     d3_src   D3 1k
@@ -47,8 +47,8 @@ rport   RFOUT 0 50
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 5p 770n 0 20p
-rusage cputime
+tran 5p 1020n 0 20p
+shell bash $ROOT/benches/cpu_time.sh cpu
 wrdata tuning.txt v(RFOUT) v(VPA) v(D5) v(D4) v(D3) v(D2) v(D1) v(D0)
 .endc
 .end

@@ -35,13 +35,13 @@ C {lab_pin.sym} 380 0 0 0 {name=l20 lab=B_HI}
 C {lab_pin.sym} 420 -30 0 1 {name=l21 lab=VDD}
 C {lab_pin.sym} 420 0 0 1 {name=l22 lab=VDD}
 T {wide pull-up, PH_HI must pass VPA + Vt early at ss_cold} 440 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=MN3 L=0.15 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=MN3 L=0.15 W=3 nf=1 mult=1 ad=0.87 pd=6.58 as=0.87 ps=6.58 nrd=0.0967 nrs=0.0967 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 270 0 1 {name=l23 lab=B_LO}
 C {lab_pin.sym} 780 300 0 0 {name=l24 lab=A_LO}
 C {lab_pin.sym} 820 330 0 1 {name=l25 lab=VSS}
 C {lab_pin.sym} 820 300 0 1 {name=l26 lab=VSS}
 T {first stage, fanout about 4} 840 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MP3 L=0.15 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MP3 L=0.15 W=6 nf=1 mult=1 ad=1.74 pd=12.58 as=1.74 ps=12.58 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 30 0 1 {name=l27 lab=B_LO}
 C {lab_pin.sym} 780 0 0 0 {name=l28 lab=A_LO}
 C {lab_pin.sym} 820 -30 0 1 {name=l29 lab=VDD}
@@ -51,8 +51,8 @@ C {lab_pin.sym} 1220 270 0 1 {name=l31 lab=PH_LO}
 C {lab_pin.sym} 1180 300 0 0 {name=l32 lab=B_LO}
 C {lab_pin.sym} 1220 330 0 1 {name=l33 lab=VSS}
 C {lab_pin.sym} 1220 300 0 1 {name=l34 lab=VSS}
-T {last stage, about 0.1 pF of low-switch gate} 1240 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MP4 L=0.15 W=3.5 nf=1 mult=4 ad=1.015 pd=7.58 as=1.015 ps=7.58 nrd=0.0829 nrs=0.0829 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {last stage into about 0.1 pF of low-switch gate, pull-up widened for the PH_LO rise at ss_cold} 1240 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MP4 L=0.15 W=3.5 nf=1 mult=8 ad=1.015 pd=7.58 as=1.015 ps=7.58 nrd=0.0829 nrs=0.0829 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 30 0 1 {name=l35 lab=PH_LO}
 C {lab_pin.sym} 1180 0 0 0 {name=l36 lab=B_LO}
 C {lab_pin.sym} 1220 -30 0 1 {name=l37 lab=VDD}

@@ -14,7 +14,10 @@ from meas.waveform import MeasurementError, column, read_columns
 CARRIER = 2.44e9
 FIRST_EDGE = 10e-9
 CLOCK = 500e-9
+CODE_READ = 100e-9
+PORT_WINDOW = (200e-9, 250e-9)
 STROBE_READ = 490e-9
+SETTLE_AFTER_DONE = 20e-9
 
 
 def read_trip(path):
@@ -28,42 +31,49 @@ def read_trip(path):
     return int(match.group(1))
 
 
-def code_at(columns, index, vdd):
-    bits = [column(columns, f"v(xdut.code{bit})")[index] > vdd / 2 for bit in range(5, -1, -1)]
-    return int("".join("1" if bit else "0" for bit in bits), 2)
+def bits_at(columns, names, t, time, vdd):
+    value = 0
+    for name in names:
+        value = 2 * value + int(np.interp(time, t, column(columns, name)) > vdd / 2)
+    return value
 
 
 def main():
     run = os.environ.get("SIGNOFF_DIR", ".")
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     trip = read_trip(os.path.join(run, "lsb_trip.txt"))
-    stair = read_columns(os.path.join(run, "lsb_stair.txt"))
-    decide = read_columns(os.path.join(run, "lsb_decide.txt"))
+    columns = read_columns(os.path.join(run, "loop_lsb.txt"))
+    t = column(columns, "time")
+    port = column(columns, "v(RFOUT)")
+    forced = [f"v(FC{bit})" for bit in range(5, -1, -1)]
+    code_bits = [f"v(xdut.code{bit})" for bit in range(5, -1, -1)]
 
-    # Static comparison and port amplitude of each staircase code
-    t = column(stair, "time")
-    port = column(stair, "v(RFOUT)")
+    # Static comparison and port amplitude of every strobed forced code
     static = {}
     amplitude = {}
-    for step in range(4):
-        edge = FIRST_EDGE + step * CLOCK
-        code = int(round(np.interp(edge + 100e-9, t, column(stair, "v(code_val)"))))
-        static[code] = np.interp(edge + STROBE_READ, t, column(stair, "v(CMP_OUT)")) > vdd / 2
-        amplitude[code] = fundamental(t, port, CARRIER, edge + 200e-9, edge + 250e-9)
-    if trip not in static or trip - 1 not in static or not static[trip] or static[trip - 1]:
-        raise MeasurementError(f"staircase does not show a flip at code {trip}")
+    edge = FIRST_EDGE
+    while edge + STROBE_READ < t[-1]:
+        force_high = np.interp(edge + STROBE_READ, t, column(columns, "v(FORCE)")) > vdd / 2
+        if not force_high:
+            break
+        code = bits_at(columns, forced, t, edge + CODE_READ, vdd)
+        static[code] = np.interp(edge + STROBE_READ, t, column(columns, "v(CMP_OUT)")) > vdd / 2
+        amplitude[code] = fundamental(t, port, CARRIER, edge + PORT_WINDOW[0], edge + PORT_WINDOW[1])
+        edge += CLOCK
+    if static.get(trip) is not True or static.get(trip - 1) is not False:
+        raise MeasurementError(f"the strobed codes {sorted(static)} do not show a flip at code {trip}")
 
     # Decision of bit 0 from the code below the trip
-    t2 = column(decide, "time")
-    done = column(decide, "v(DONE)") > vdd / 2
+    done = column(columns, "v(DONE)") > vdd / 2
     if not done.any():
         raise MeasurementError("DONE never rose in the last-bit run")
-    final = code_at(decide, -1, vdd)
+    t_done = t[np.argmax(done)]
+    final = bits_at(columns, code_bits, t, t[-1], vdd)
     trial = (trip - 1) | 1
     expected = trial if not static[trial] else trial - 1
-    t_done = t2[np.argmax(done)]
-    final_port = fundamental(t2, column(decide, "v(RFOUT)"), CARRIER, t_done + 20e-9, t2[-1])
+    final_port = fundamental(t, port, CARRIER, t_done + SETTLE_AFTER_DONE, t[-1])
 
+    print(f"strobed_codes = {len(static)}")
     print(f"trial_code = {trial}")
     print(f"final_code = {final}")
     print(f"wrong_decisions = {int(final != expected)}")

@@ -8,22 +8,22 @@
 * ----------------------------------------------------------------------------
 * Test programme
 * ----------------------------------------------------------------------------
-* Pass 1 strobes four forced codes from stair_start, one a clock period, and
-* reads CMP_OUT before each next rising edge. Pass 2 forces the code below the
-* trip, then drops FORCE with LSB_ONLY high so that the logic decides bit 0.
-.param carrier     = 2.44e9
-.param period      = {1/carrier}
-.param stair_start = 11
-.param lsb_run     = 0
-.param hold_code   = 0
-.param force_off   = 610n
+* The control block drives the test pins as a tester would, stopping 10 ns
+* before each rising CLK edge. It strobes forced codes, stepping down while
+* CMP_OUT says the port is above target and up while below, until CMP_OUT flips
+* between two neighbouring codes. It then holds the code below the trip and
+* drops FORCE with LSB_ONLY high, so the logic decides bit 0 on a settled LDO.
+.param carrier = 2.44e9
+.param period   = {1/carrier}
 
 * ----------------------------------------------------------------------------
 * Supplies, carrier and clock
 * ----------------------------------------------------------------------------
 vdd     VDD      0  {vdd}
 vddldo  VDD_LDO  0  {vdd}
-vrf     rf_src   0  pulse(0 {vdd} 0 40p 40p {period/2-40p} {period})
+* The oscillator's limited sine has 30 ps edges and, unlike a pulse source,
+* sets no breakpoint at every edge, which saves a third of the run time.
+brf     rf_src   0  v = vdd * (0.5 + 0.5 * tanh(5 * sin(2 * pi * carrier * time)))
 rrf     rf_src   RFIN 50
 vclk    clk_src  0  pulse(0 {vdd} 9.5n 1n 1n 249n 500n)
 rclk    clk_src  CLK 50
@@ -35,18 +35,16 @@ vrst    rst_src  0  pwl(0 0 2n 0 3n {vdd})
 rrst    rst_src  RST_N 50
 
 * ----------------------------------------------------------------------------
-* Forced code, FORCE and LSB_ONLY as a tester drives them
+* Forced code, FORCE and LSB_ONLY through the tester's drivers
 * ----------------------------------------------------------------------------
-bcode   code_val 0  v = lsb_run > 0.5 ? hold_code
-+                       : stair_start + min(3, max(0, floor((time - 10n) / 500n)))
-bfc5    fc5_src  0  v = vdd * (floor((v(code_val) + 0.5) / 32) - 2 * floor((v(code_val) + 0.5) / 64))
-bfc4    fc4_src  0  v = vdd * (floor((v(code_val) + 0.5) / 16) - 2 * floor((v(code_val) + 0.5) / 32))
-bfc3    fc3_src  0  v = vdd * (floor((v(code_val) + 0.5) / 8)  - 2 * floor((v(code_val) + 0.5) / 16))
-bfc2    fc2_src  0  v = vdd * (floor((v(code_val) + 0.5) / 4)  - 2 * floor((v(code_val) + 0.5) / 8))
-bfc1    fc1_src  0  v = vdd * (floor((v(code_val) + 0.5) / 2)  - 2 * floor((v(code_val) + 0.5) / 4))
-bfc0    fc0_src  0  v = vdd * (floor(v(code_val) + 0.5)        - 2 * floor((v(code_val) + 0.5) / 2))
-bforce  force_src 0 v = vdd * (lsb_run > 0.5 ? (time < force_off ? 1 : 0) : 1)
-blsb    lsb_src  0  v = vdd * lsb_run
+vfc5    fc5_src  0  0
+vfc4    fc4_src  0  0
+vfc3    fc3_src  0  0
+vfc2    fc2_src  0  0
+vfc1    fc1_src  0  0
+vfc0    fc0_src  0  0
+vforce  force_src 0 {vdd}
+vlsb    lsb_src  0  {vdd}
 rfc5    fc5_src  FC5 1k
 rfc4    fc4_src  FC4 1k
 rfc3    fc3_src  FC3 1k
@@ -80,7 +78,7 @@ rport   RFOUT 0 50
 * Hold nodes left charged by a previous packet
 .ic v(xdut.vdet)=0.42 v(xdut.vrep)=0.42
 
-.save v(RFOUT) v(CMP_OUT) v(DONE) v(code_val)
+.save v(VDD) v(RFOUT) v(CMP_OUT) v(DONE) v(FORCE) v(FC5) v(FC4) v(FC3) v(FC2) v(FC1) v(FC0)
 + v(xdut.code5) v(xdut.code4) v(xdut.code3) v(xdut.code2) v(xdut.code1) v(xdut.code0)
 
 .control
@@ -92,58 +90,105 @@ option noinit
 * with no gain in accuracy on the analog nodes, so the usual 7 is restored.
 option xtrtol=7
 
-* Pass 1, staircase until CMP_OUT flips inside it
-let start = 11
+* Tester stops, 10 ns before and 60 ns after each rising CLK edge
+stop when time = 5n
+stop when time = 500n
+stop when time = 570n
+stop when time = 1000n
+stop when time = 1070n
+stop when time = 1500n
+stop when time = 1570n
+stop when time = 2000n
+stop when time = 2070n
+stop when time = 2500n
+stop when time = 2570n
+tran 5p 2.6u 0 20p
+
+* First code, one above the trip expected from the supply
+let supply = v(VDD)[length(time) - 1]
+let half = supply / 2
+let code = floor(10 + (1.8 - supply) * 14 + 0.5)
 let trip = -1
-let tries = 0
-dowhile trip < 0
-  if tries >= 5
-    break
+let previous_cmp = -1
+let state = 0
+let dropped_at = 0
+let finished = 0
+
+dowhile finished eq 0
+  let b5 = supply * (floor(code / 32) - 2 * floor(code / 64))
+  let b4 = supply * (floor(code / 16) - 2 * floor(code / 32))
+  let b3 = supply * (floor(code / 8) - 2 * floor(code / 16))
+  let b2 = supply * (floor(code / 4) - 2 * floor(code / 8))
+  let b1 = supply * (floor(code / 2) - 2 * floor(code / 4))
+  let b0 = supply * (code - 2 * floor(code / 2))
+  alter vfc5 dc = $&b5
+  alter vfc4 dc = $&b4
+  alter vfc3 dc = $&b3
+  alter vfc2 dc = $&b2
+  alter vfc1 dc = $&b1
+  alter vfc0 dc = $&b0
+  if state eq 2
+    alter vforce dc = 0
+    let dropped_at = time[length(time) - 1]
+    let state = 3
   end
-  alterparam stair_start = $&start
-  reset
-  tran 5p 2.01u 0 20p
-  meas tran cmp0 find v(CMP_OUT) at=500n
-  meas tran cmp1 find v(CMP_OUT) at=1000n
-  meas tran cmp2 find v(CMP_OUT) at=1500n
-  meas tran cmp3 find v(CMP_OUT) at=2000n
-  meas tran supply find v(VDD) at=100n
-  let half = supply / 2
-  if cmp0 > half
-    let start = start - 3
-  else
-    if cmp1 > half
-      let trip = start + 1
-    else
-      if cmp2 > half
-        let trip = start + 2
-      else
-        if cmp3 > half
-          let trip = start + 3
-        else
-          let start = start + 3
+
+  resume
+  let now = time[length(time) - 1]
+  if now gt 2.55u
+    let finished = 1
+  end
+  * Stops after an edge only end the run once the decision edge has passed
+  if now - 500n * floor((now + 1n) / 500n) gt 30n
+    if state eq 3
+      if now gt dropped_at + 520n
+        let finished = 1
+      end
+    end
+    if finished eq 0
+      resume
+      let now = time[length(time) - 1]
+    end
+  end
+
+  if finished eq 0
+    let cmp = v(CMP_OUT)[length(time) - 1] gt half
+    if state eq 0
+      if previous_cmp ge 0
+        if cmp ne previous_cmp
+          if cmp eq 1
+            let trip = code
+            let code = code - 1
+            let state = 1
+          else
+            let trip = code + 1
+            let state = 2
+          end
         end
+      end
+      if state eq 0
+        let previous_cmp = cmp
+        if cmp eq 1
+          let code = code - 1
+        else
+          let code = code + 1
+        end
+      end
+    else
+      if state eq 1
+        let state = 2
       end
     end
   end
-  let tries = tries + 1
 end
+
 shell bash $ROOT/benches/cpu_time.sh cpu
-if trip < 0
-  echo "loop_lsb: no trip code found in five staircases" > lsb_trip.txt
+if trip lt 0
+  echo "loop_lsb: CMP_OUT did not flip within the run" > lsb_trip.txt
   quit 1
 end
-wrdata lsb_stair.txt v(RFOUT) v(CMP_OUT) v(code_val)
 echo "trip_code = $&trip"
 echo "trip_code = $&trip" > lsb_trip.txt
-
-* Pass 2, last bit from the code below the trip
-let below = trip - 1
-alterparam lsb_run = 1
-alterparam hold_code = $&below
-reset
-tran 5p 1.62u 0 20p
-shell bash $ROOT/benches/cpu_time.sh cpu
-wrdata lsb_decide.txt v(RFOUT) v(DONE) v(xdut.code5) v(xdut.code4) v(xdut.code3) v(xdut.code2) v(xdut.code1) v(xdut.code0)
+wrdata loop_lsb.txt v(RFOUT) v(CMP_OUT) v(DONE) v(FORCE) v(FC5) v(FC4) v(FC3) v(FC2) v(FC1) v(FC0) v(xdut.code5) v(xdut.code4) v(xdut.code3) v(xdut.code2) v(xdut.code1) v(xdut.code0)
 .endc
 .end

@@ -91,3 +91,42 @@ The table below lists the findings of the first review (R1 to R9).
      - Model trip point from transistor runs at the same corner; typical trip
        half an LSB from a code edge; both final codes printed.
      - ``loop_full`` prints the transistor code; the model is not built yet
+
+2. Cases from the second review
+-------------------------------
+
+A second reading of the plan and the specification gave two more cases. Each
+was worked through against the design as built, and the table below gives its
+state.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - Packet 1 ends with DONE high. The clock stops, or EN is low for only
+       300 ns between two rising edges, so the capture flop still holds 1 when
+       EN rises for packet 2. No search runs, the detector stays off and the
+       code stays at the last packet's value.
+     - blocks row 1 on the chip
+     - EN low clears the capture flop and the whole search state (code back to
+       100000, DONE low) asynchronously, so the first edge after EN rises
+       starts a search.
+     - ``logic_packet`` (row ``second_packet``): a second packet with CLK
+       stopped while EN is low, and a third after 300 ns of EN low
+   * - S2
+     - The plan budgets quantization at 1.8 V. At ff_hot a code is 18 mV, so a
+       load needing 0.11 V can end at -1.1 dB, and the plan's terms add to
+       -2.3 dB against 2 dB. A model run samples one quantization residue for
+       each load and can miss the worst phase.
+     - blocks row 1
+     - The target is placed 0.7 dB above 100 mV instead of 0.4 dB, which
+       centres the one-sided residue. The model must report, at each load, the
+       trip amplitude and the amplitude one LSB below it.
+     - ``det_target`` sets VTARGET at 0.7 dB; the report of ``model_loads`` is
+       not built yet and stands on ``signoff/pending``

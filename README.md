@@ -26,7 +26,40 @@ carries the target, and a StrongARM comparator decides each bit.
 
 RESULTS_TABLE
 
-## 2. Use
+## 2. Pins
+
+The top level, `spice/igulo.spice`, has the pins in the table below. VDD and
+VDD_LDO are both the main supply, kept apart so that testbenches can measure the
+LDO's power.
+
+| Pin | Direction | Function |
+|---|---|---|
+| VDD, VDD_LDO, VSS | supply | main supply 1.62 to 1.98 V, LDO input, ground |
+| RFIN | in | 2.44 GHz carrier |
+| RFOUT | analog | antenna port, 50 ohm |
+| CLK | in | 2 MHz search clock |
+| RST_N | in | asynchronous reset, active low |
+| EN | in | enables the LDO and the detector at once; a search starts at the next rising CLK edge |
+| FORCE, FORCE_CODE[5:0] | in | production test: the code follows FORCE_CODE while FORCE is high |
+| LSB_ONLY | in | a search started with this high keeps FORCE_CODE[5:1] and decides bit 0 only |
+| VTARGET, VCM | analog in | replica gate voltage and detector gate bias (1.341 V and 1.3 V nominal) |
+| CMP_OUT | out | latched comparator decision |
+| DONE | out | search finished |
+| VPA | analog out | PA supply, for test |
+
+## 3. Operation
+
+EN reaches the search logic through exactly one flop, and EN low clears the
+whole search at once. While the logic is idle the code is 100000, so the LDO
+heads for mid-scale as soon as EN rises. The comparator is strobed on each
+falling CLK edge, and at the next rising edge the bit under trial is kept if
+VDET is below VREP. DONE rises six clock periods after the capture edge, after
+which the code holds and the detector and comparator draw no current. The
+target is VTARGET minus VCM, set so that the search trips at 108.4 mV of port
+fundamental at tt (100 mV placed 0.7 dB high, which centres the one-sided
+quantization).
+
+## 4. Use
 
 The two commands below do all the set-up (Python packages, netlists from the
 xschem schematics, and the d_cosim library of the search logic).
@@ -38,7 +71,7 @@ xschem schematics, and the d_cosim library of the search logic).
 
 `make signoff` runs the whole sign-off, as CI does.
 
-## 3. Tools
+## 5. Tools
 
 The project needs these tools on the machine: ngspice 45 with d_cosim and
 vlnggen, Verilator, xschem, Icarus Verilog, Python 3 with NumPy and pytest, the
@@ -46,7 +79,7 @@ sky130A PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command.
 Only a last line of `SIGNOFF PASS` from `signoff run signoff/igulo.toml` is
 signed off. Rows not yet met stand in `signoff/pending`, which CI prints.
 
-## 4. Layout of the repository
+## 6. Repository
 
 | Folder | Contents |
 |---|---|

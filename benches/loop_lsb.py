@@ -49,15 +49,17 @@ def main():
     code_bits = [f"v(xdut.code{bit})" for bit in range(5, -1, -1)]
 
     # Static comparison and port amplitude of every strobed forced code
+    # The first strobe after EN is not read, and a code strobed twice keeps
+    # its latest comparison, as the test programme does
     static = {}
     amplitude = {}
-    edge = FIRST_EDGE
+    edge = FIRST_EDGE + CLOCK
     while edge + STROBE_READ < t[-1]:
         force_high = np.interp(edge + STROBE_READ, t, column(columns, "v(FORCE)")) > vdd / 2
         if not force_high:
             break
         code = bits_at(columns, forced, t, edge + CODE_READ, vdd)
-        static[code] = np.interp(edge + STROBE_READ, t, column(columns, "v(CMP_OUT)")) > vdd / 2
+        static[code] = bool(np.interp(edge + STROBE_READ, t, column(columns, "v(CMP_OUT)")) > vdd / 2)
         amplitude[code] = fundamental(t, port, CARRIER, edge + PORT_WINDOW[0], edge + PORT_WINDOW[1])
         edge += CLOCK
     if static.get(trip) is not True or static.get(trip - 1) is not False:

@@ -9,10 +9,14 @@
 * Test programme
 * ----------------------------------------------------------------------------
 * The control block drives the test pins as a tester would, stopping 10 ns
-* before each rising CLK edge. It strobes forced codes, stepping down while
-* CMP_OUT says the port is above target and up while below, until CMP_OUT flips
-* between two neighbouring codes. It then holds the code below the trip and
-* drops FORCE with LSB_ONLY high, so the logic decides bit 0 on a settled LDO.
+* before each rising CLK edge. The first strobe after EN is not read, because
+* VPA and the hold nodes are still settling from start-up. It then strobes
+* forced codes, stepping down while CMP_OUT says the port is above target and
+* up while below, until CMP_OUT flips between two neighbouring codes. It holds
+* the code below the trip, strobes it again, and drops FORCE with LSB_ONLY
+* high, so the logic decides bit 0 on a settled LDO. A run holds 2.07 us of
+* carrier when the first code is at the trip, and 0.5 us more for each further
+* strobe.
 .param carrier = 2.44e9
 .param period   = {1/carrier}
 
@@ -102,12 +106,18 @@ stop when time = 2000n
 stop when time = 2070n
 stop when time = 2500n
 stop when time = 2570n
-tran 5p 2.6u 0 20p
+stop when time = 3000n
+stop when time = 3070n
+tran 5p 3.1u 0 20p
 
-* First code, one above the trip expected from the supply
+* First code, at the trip expected from the supply
 let supply = v(VDD)[length(time) - 1]
 let half = supply / 2
-let code = floor(10 + (1.8 - supply) * 14 + 0.5)
+let code = floor(10 + (1.8 - supply) * 5.6 + 0.5)
+if supply lt 1.8
+  let code = floor(10 + (1.8 - supply) * 17 + 0.5)
+end
+let warming = 1
 let trip = -1
 let previous_cmp = -1
 let state = 0
@@ -135,7 +145,7 @@ dowhile finished eq 0
 
   resume
   let now = time[length(time) - 1]
-  if now gt 2.55u
+  if now gt 3.05u
     let finished = 1
   end
   * Stops after an edge only end the run once the decision edge has passed
@@ -153,30 +163,40 @@ dowhile finished eq 0
 
   if finished eq 0
     let cmp = v(CMP_OUT)[length(time) - 1] gt half
-    if state eq 0
-      if previous_cmp ge 0
-        if cmp ne previous_cmp
+    if warming eq 1
+      let warming = 0
+    else
+      if state eq 0
+        if previous_cmp ge 0
+          if cmp ne previous_cmp
+            if cmp eq 1
+              let trip = code
+              let code = code - 1
+              let state = 1
+            else
+              let trip = code + 1
+              let state = 2
+            end
+          end
+        end
+        if state eq 0
+          let previous_cmp = cmp
+          if cmp eq 1
+            let code = code - 1
+          else
+            let code = code + 1
+          end
+        end
+      else
+        * The code below the trip was strobed again after the trip itself
+        if state eq 1
           if cmp eq 1
             let trip = code
             let code = code - 1
-            let state = 1
           else
-            let trip = code + 1
             let state = 2
           end
         end
-      end
-      if state eq 0
-        let previous_cmp = cmp
-        if cmp eq 1
-          let code = code - 1
-        else
-          let code = code + 1
-        end
-      end
-    else
-      if state eq 1
-        let state = 2
       end
     end
   end

@@ -11,7 +11,7 @@ Igulo design notes
 Each entry below records a failure met while the blocks were brought up, the
 cause found, and the fix taken. Figures name the testbench run that showed them.
 
-1.1 Search logic
+1.1 Search logic and whole loop
 ~~~~~~~~~~~~~~~~
 
 **vlnggen names the library after the first .v file.** The first build of the
@@ -24,15 +24,39 @@ passes ``-sv`` after ``--``.
 ``loop_full`` run took 16.5 CPU minutes (``cpu_s = 989``), past the 15-minute
 aim. Two causes were found in 100 ns runs of the same deck: ngspice lowers
 ``trtol`` to 1 for any circuit with XSPICE devices, and the pulse source of the
-carrier sets a breakpoint at each of its 9,760 edges a microsecond. Fix:
+carrier sets a breakpoint at both ends of every edge, 9,760 a microsecond. Fix:
 ``option xtrtol=7`` restores the usual truncation tolerance (27 s against 55 s
 for 100 ns), and the carrier is a limited sine with 30 ps edges, which needs no
 breakpoints (20 s against 29 s for 100 ns). ``option bypass=1`` was also tried
 and gave 12 minutes, but it moved the last decision by one code, so it is not
 used.
 
+**A comparison in ngspice's control language became a redirect.** The first
+adaptive last-bit run read every strobe as "below target", because
+``let cmp = v(CMP_OUT) > half`` writes the value to a file named ``half``
+instead of comparing. Fix: the control block uses ``gt``, ``lt``, ``eq`` and
+``ne`` throughout.
+
+**The first strobe after EN is not settled at ss_cold.** Two of five
+mismatch samples at ss_cold and 1.62 V read code 13 below target right after
+start-up and above target one period later, so the staircase reported a trip
+that the static comparison contradicted. The first strobe comes 250 ns after EN,
+where VPA has only just reached half an LSB (``ldo_start``, 217 ns) and the hold
+nodes are still settling from +0.42 V. Fix: the last-bit test programme does not
+read the first strobe, strobes the code below the trip again before it drops
+FORCE, and keeps the latest comparison of a code. The run then holds 2.07 us of
+carrier when the first code is at the trip. The search itself is not affected,
+because its first trial is code 32, far above the trip.
+
+**DAC offset.** With VTARGET placed, code 9 gave 108.1 mV at the port against a
+target of 108.4 mV (``det_target``), so the typical trip sat on a code edge.
+Fix: the bottom resistor of the string went from 4.05 to 3.45 units and the top
+from 146 to 144.7 units, which moves the low codes down by half an LSB and keeps
+code 63 (code 0 at ff_hot 0.070 V, code 63 at ss_cold 1.006 V, ``dac_ldo``).
+Code 9 now gives 103.4 mV and code 10 about 112 mV (``loop_full``, ``loop_lsb``).
+
 1.2 LDO and DAC
-~~~~~~~~~~~~~~~
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 **Model bins.** A pfet_01v8 of W = 200 um in one instance and widths between
 the kit's bins gave "could not find a valid modelname". Fix: every device uses

@@ -24,7 +24,31 @@ carries the target, and a StrongARM comparator decides each bit.
 
 ## 1. Results
 
-RESULTS_TABLE
+The figures below come from one `signoff run signoff/igulo.toml` (its
+`spec/table.md`), with every block as transistors from its schematic, the
+search logic cosimulated, and no layout yet. Each names the testbench and the
+corners of the run that made it.
+
+| Row | Limit | Figure | Run | Status |
+|---|---|---|---|---|
+| Whole search from EN, port amplitude against 100 mV (loop_typical) | -2 to 2 dB | 0.287 dB (103.4 mV, code 9) | `loop_full`, tt | met |
+| Supply current at -10 dBm (supply_current) | at most 7.2 mA | 4.611 mA | `loop_full`, tt | met |
+| Last-bit decisions from a forced code (loop_last_bit) | at most 0 | 0 at tt, ss_cold, ff_hot | `loop_lsb`, every corner | met |
+| Last-bit decisions, 5 mismatch samples at 1.62 V (loop_last_bit_mismatch) | at most 0 | 0 in every sample | `loop_lsb`, tt at 1.62 V | met |
+| Lowest output power, code 0 (tune_low) | at most -16 dBm | -19.51 dBm | `tuning`, ss_cold | met |
+| Highest output power, code 63 (tune_high) | at least 0 dBm | 0.267 dBm | `tuning`, ss_cold | met |
+| Drain efficiency at 0 dBm (drain_eff) | at least 25 % | 69.32 % (ff_hot) to 76.15 % (tt) | `efficiency`, every corner | met |
+| LDO step error over all codes (dac_steps) | -0.5 to 0.5 LSB | -0.046 to 0.005 LSB | `dac_ldo`, every corner | met |
+| LDO phase margin, lightest and heaviest load (ldo_phase_margin) | at least 45 deg | 64.68 deg (ff_hot, light) | `ldo_loop`, every corner | met |
+| LDO within half an LSB of mid-scale after EN (ldo_start) | at most 250 ns | 217.28 ns (ss_cold) | `ldo_start`, every corner | met |
+| Second packet after EN low (second_packet, own row) | 0 failures | 0 | `logic_packet`, Icarus | met |
+| Drain efficiency at 0 dBm, stretch | at least 35 % | 76.15 % | `efficiency`, tt | met |
+| Calibration over loads, search time, mismatch yield, model agreement | see limits file | none | model not built | pending |
+| Logic bench, reset test, flow slack and violations | see limits file | none | not built | pending |
+
+The last signoff run ended SIGNOFF OPEN: every row that failed stands on
+`signoff/pending`. The search takes 3.0 us from the capture edge to DONE
+(`loop_full`, `search_us = 3.0011`).
 
 ## 2. Pins
 

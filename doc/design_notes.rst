@@ -12,7 +12,7 @@ Each entry below records a failure met while the blocks were brought up, the
 cause found, and the fix taken. Figures name the testbench run that showed them.
 
 1.1 Search logic and whole loop
-~~~~~~~~~~~~~~~~
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 **vlnggen names the library after the first .v file.** The first build of the
 cosimulation library gave no ``.so`` because the sources end in ``.sv`` and a
@@ -56,7 +56,7 @@ code 63 (code 0 at ff_hot 0.070 V, code 63 at ss_cold 1.006 V, ``dac_ldo``).
 Code 9 now gives 103.4 mV and code 10 about 112 mV (``loop_full``, ``loop_lsb``).
 
 1.2 LDO and DAC
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+~~~~~~~~~~~~~~~
 
 **Model bins.** A pfet_01v8 of W = 200 um in one instance and widths between
 the kit's bins gave "could not find a valid modelname". Fix: every device uses

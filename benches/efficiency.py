@@ -8,6 +8,7 @@ import sys
 import numpy as np
 
 from meas.spectrum import cycle_mean, fundamental, power_dbm
+from meas.steps import held_codes
 from meas.waveform import MeasurementError, column, read_columns
 
 CARRIER = 2.44e9
@@ -18,17 +19,9 @@ TARGET_DBM = 0.0
 
 
 def code_segments(columns, vdd):
-    t = column(columns, "time")
-    code = np.zeros(len(t), dtype=int)
-    for bit in range(6):
-        code += (column(columns, f"v(D{bit})") > vdd / 2).astype(int) << bit
-    change = np.flatnonzero(np.diff(code)) + 1
-    starts = np.concatenate(([0], change))
-    stops = np.concatenate((change, [len(t) - 1]))
-    segments = {}
-    for start, stop in zip(starts, stops):
-        if t[stop] - t[start] >= SHORTEST_STEP:
-            segments[int(code[start])] = (t[stop] - EDGE_MARGIN - WINDOW, t[stop] - EDGE_MARGIN)
+    bits = [column(columns, f"v(D{bit})") for bit in range(5, -1, -1)]
+    held = held_codes(column(columns, "time"), bits, vdd / 2, SHORTEST_STEP)
+    segments = {code: (stop - EDGE_MARGIN - WINDOW, stop - EDGE_MARGIN) for code, (start, stop) in held.items()}
     if len(segments) < 2:
         raise MeasurementError("fewer than two codes were held in the staircase")
     return segments

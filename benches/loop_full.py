@@ -8,17 +8,13 @@ import sys
 import numpy as np
 
 from meas.spectrum import cycle_mean, error_db, fundamental
+from meas.steps import code_at
 from meas.waveform import MeasurementError, column, read_columns
 
 CARRIER = 2.44e9
 CAPTURE_EDGE = 10e-9
 TARGET = 0.1
 SETTLE_AFTER_DONE = 20e-9
-
-
-def code_at(columns, index, vdd):
-    bits = [column(columns, f"v(xdut.code{bit})")[index] > vdd / 2 for bit in range(5, -1, -1)]
-    return int("".join("1" if bit else "0" for bit in bits), 2)
 
 
 def main():
@@ -40,7 +36,8 @@ def main():
     vpa = cycle_mean(t, column(columns, "v(VPA)"), CARRIER, start, stop)
 
     print(f"search_us = {(t_done - CAPTURE_EDGE) * 1e6:.4f}")
-    print(f"final_code = {code_at(columns, -1, vdd)}")
+    bits = [column(columns, f"v(xdut.code{bit})") for bit in range(5, -1, -1)]
+    print(f"final_code = {code_at(t, bits, vdd / 2, t[-1])}")
     print(f"vpa_v = {vpa:.4f}")
     print(f"port_mv = {amplitude * 1e3:.3f}")
     print(f"cal_error_db = {error_db(amplitude, TARGET):.3f}")

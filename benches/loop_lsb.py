@@ -9,6 +9,7 @@ import sys
 import numpy as np
 
 from meas.spectrum import fundamental
+from meas.steps import code_at
 from meas.waveform import MeasurementError, column, read_columns
 
 CARRIER = 2.44e9
@@ -31,13 +32,6 @@ def read_trip(path):
     return int(match.group(1))
 
 
-def bits_at(columns, names, t, time, vdd):
-    value = 0
-    for name in names:
-        value = 2 * value + int(np.interp(time, t, column(columns, name)) > vdd / 2)
-    return value
-
-
 def main():
     run = os.environ.get("SIGNOFF_DIR", ".")
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
@@ -45,8 +39,8 @@ def main():
     columns = read_columns(os.path.join(run, "loop_lsb.txt"))
     t = column(columns, "time")
     port = column(columns, "v(RFOUT)")
-    forced = [f"v(FC{bit})" for bit in range(5, -1, -1)]
-    code_bits = [f"v(xdut.code{bit})" for bit in range(5, -1, -1)]
+    forced = [column(columns, f"v(FC{bit})") for bit in range(5, -1, -1)]
+    code_bits = [column(columns, f"v(xdut.code{bit})") for bit in range(5, -1, -1)]
 
     # Static comparison and port amplitude of every strobed forced code
     # The first strobe after EN is not read, and a code strobed twice keeps
@@ -58,7 +52,7 @@ def main():
         force_high = np.interp(edge + STROBE_READ, t, column(columns, "v(FORCE)")) > vdd / 2
         if not force_high:
             break
-        code = bits_at(columns, forced, t, edge + CODE_READ, vdd)
+        code = code_at(t, forced, vdd / 2, edge + CODE_READ)
         static[code] = bool(np.interp(edge + STROBE_READ, t, column(columns, "v(CMP_OUT)")) > vdd / 2)
         amplitude[code] = fundamental(t, port, CARRIER, edge + PORT_WINDOW[0], edge + PORT_WINDOW[1])
         edge += CLOCK
@@ -70,7 +64,7 @@ def main():
     if not done.any():
         raise MeasurementError("DONE never rose in the last-bit run")
     t_done = t[np.argmax(done)]
-    final = bits_at(columns, code_bits, t, t[-1], vdd)
+    final = code_at(t, code_bits, vdd / 2, t[-1])
     trial = (trip - 1) | 1
     expected = trial if not static[trial] else trial - 1
     final_port = fundamental(t, port, CARRIER, t_done + SETTLE_AFTER_DONE, t[-1])

@@ -8,6 +8,7 @@ import sys
 import numpy as np
 
 from meas.spectrum import cycle_mean, fundamental, power_dbm
+from meas.steps import held_codes
 from meas.waveform import MeasurementError, column, read_columns
 
 CARRIER = 2.44e9
@@ -18,19 +19,8 @@ TOP_CODES = range(48, 64)
 
 
 def code_segments(columns, vdd):
-    t = column(columns, "time")
-    code = np.zeros(len(t), dtype=int)
-    for bit in range(6):
-        code += (column(columns, f"v(D{bit})") > vdd / 2).astype(int) << bit
-    change = np.flatnonzero(np.diff(code)) + 1
-    starts = np.concatenate(([0], change))
-    stops = np.concatenate((change, [len(t) - 1]))
-    segments = {}
-    for start, stop in zip(starts, stops):
-        t_start, t_stop = t[start], t[stop]
-        if t_stop - t_start >= SHORTEST_STEP:
-            segments[int(code[start])] = (t_start, t_stop)
-    return segments
+    bits = [column(columns, f"v(D{bit})") for bit in range(5, -1, -1)]
+    return held_codes(column(columns, "time"), bits, vdd / 2, SHORTEST_STEP)
 
 
 def main():

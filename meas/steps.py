@@ -27,3 +27,38 @@ def levels_at(t, x, times):
     if times.min() < t[0] or times.max() > t[-1]:
         raise MeasurementError("a sample time lies outside the waveform")
     return np.interp(times, t, np.asarray(x, dtype=float))
+
+
+def code_at(t, bits, threshold, time):
+    """Code read from bit waveforms, most significant first, at a time."""
+    t = np.asarray(t, dtype=float)
+    if not bits:
+        raise MeasurementError("a code needs at least one bit")
+    if not t[0] <= time <= t[-1]:
+        raise MeasurementError(f"time {time:.4g} s lies outside the waveform")
+    value = 0
+    for bit in bits:
+        value = 2 * value + int(np.interp(time, t, np.asarray(bit, dtype=float)) > threshold)
+    return value
+
+
+def held_codes(t, bits, threshold, shortest):
+    """Start and stop time of every code held for at least shortest seconds."""
+    t = np.asarray(t, dtype=float)
+    if not bits:
+        raise MeasurementError("a code needs at least one bit")
+    code = np.zeros(t.size, dtype=int)
+    for bit in bits:
+        bit = np.asarray(bit, dtype=float)
+        if bit.shape != t.shape:
+            raise MeasurementError("a bit waveform does not match the time vector")
+        code = 2 * code + (bit > threshold).astype(int)
+
+    change = np.flatnonzero(np.diff(code)) + 1
+    starts = np.concatenate(([0], change))
+    stops = np.concatenate((change, [t.size - 1]))
+    segments = {}
+    for start, stop in zip(starts, stops):
+        if t[stop] - t[start] >= shortest:
+            segments[int(code[start])] = (float(t[start]), float(t[stop]))
+    return segments

@@ -6,7 +6,7 @@ import pytest
 
 from meas.loop import phase_margin
 from meas.settle import settling_time
-from meas.steps import step_error_lsb
+from meas.steps import code_at, held_codes, step_error_lsb
 from meas.waveform import MeasurementError
 
 
@@ -112,3 +112,38 @@ def test_wrong_sign_and_bad_input_fail():
     broken[5] = np.nan
     with pytest.raises(MeasurementError):
         phase_margin(freq, broken)
+
+
+# Codes from bit waveforms
+def staircase_bits():
+    t = np.linspace(0, 400e-9, 4001)
+    codes = np.where(t < 100e-9, 5, np.where(t < 250e-9, 6, np.where(t < 260e-9, 3, 12)))
+    bits = [((codes >> bit) & 1) * 1.8 for bit in range(3, -1, -1)]
+    return t, bits
+
+
+def test_code_at_reads_msb_first():
+    t, bits = staircase_bits()
+    assert code_at(t, bits, 0.9, 50e-9) == 5
+    assert code_at(t, bits, 0.9, 200e-9) == 6
+    assert code_at(t, bits, 0.9, 399e-9) == 12
+    assert code_at(t, bits[::-1], 0.9, 50e-9) == 10
+
+
+def test_held_codes_skip_short_steps():
+    t, bits = staircase_bits()
+    segments = held_codes(t, bits, 0.9, 20e-9)
+    assert sorted(segments) == [5, 6, 12]
+    assert segments[6][0] == pytest.approx(100e-9, abs=0.2e-9)
+    assert segments[6][1] == pytest.approx(250e-9, abs=0.2e-9)
+    assert 3 in held_codes(t, bits, 0.9, 5e-9)
+
+
+def test_code_input_checks():
+    t, bits = staircase_bits()
+    with pytest.raises(MeasurementError):
+        code_at(t, [], 0.9, 50e-9)
+    with pytest.raises(MeasurementError):
+        code_at(t, bits, 0.9, 1e-6)
+    with pytest.raises(MeasurementError):
+        held_codes(t, [bits[0][:-1]], 0.9, 20e-9)

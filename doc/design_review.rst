@@ -90,7 +90,10 @@ The table below lists the findings of the first review (R1 to R9).
      - blocks ``model_agreement``
      - Model trip point from transistor runs at the same corner; typical trip
        half an LSB from a code edge; both final codes printed.
-     - ``loop_full`` prints the transistor code; the model is not built yet
+     - ``dac6`` bottom resistor trimmed so the typical target falls between
+       code 9 (103.4 mV, ``loop_full``) and code 10 (112.0 mV, ``loop_lsb``
+       at tt); ``loop_full`` prints the transistor code; the model is not
+       built yet
 
 2. Cases from the second review
 -------------------------------

@@ -8,22 +8,11 @@ import sys
 import numpy as np
 
 from meas.settle import settling_time
-from meas.spectrum import cycle_mean
+from meas.spectrum import cycle_mean, running_mean
 from meas.waveform import MeasurementError, column, read_columns
 
 CARRIER = 2.44e9
 FINAL_WINDOW = 50e-9
-
-
-def carrier_average(t, v):
-    """VPA averaged over one carrier period, on a uniform grid."""
-    period = 1.0 / CARRIER
-    step = period / 16
-    grid = np.arange(t[0], t[-1], step)
-    resampled = np.interp(grid, t, v)
-    kernel = np.ones(16) / 16
-    averaged = np.convolve(resampled, kernel, mode="valid")
-    return grid[: averaged.size] + period / 2, averaged
 
 
 def main():
@@ -43,7 +32,7 @@ def main():
     t_enable = t[high[0]]
 
     final = cycle_mean(t, vpa, CARRIER, t[-1] - FINAL_WINDOW, t[-1])
-    t_mean, vpa_mean = carrier_average(t, vpa)
+    t_mean, vpa_mean = running_mean(t, vpa, CARRIER)
     settle = settling_time(t_mean, vpa_mean, final, lsb / 2, t_enable)
 
     print(f"lsb_mv = {lsb * 1e3:.3f}")

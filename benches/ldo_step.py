@@ -8,21 +8,12 @@ import sys
 import numpy as np
 
 from meas.settle import settling_time
-from meas.spectrum import cycle_mean
+from meas.spectrum import cycle_mean, running_mean
 from meas.waveform import MeasurementError, column, read_columns
 
 CARRIER = 2.44e9
 STEP_LSB = 16
 FINAL_WINDOW = 40e-9
-
-
-def carrier_average(t, v):
-    """VPA averaged over one carrier period, on a uniform grid."""
-    period = 1.0 / CARRIER
-    step = period / 16
-    grid = np.arange(t[0], t[-1], step)
-    averaged = np.convolve(np.interp(grid, t, v), np.ones(16) / 16, mode="valid")
-    return grid[: averaged.size] + period / 2, averaged
 
 
 def edges(t, x, level):
@@ -50,7 +41,7 @@ def main():
     if lsb <= 0:
         raise MeasurementError("VPA did not rise with the code")
 
-    t_mean, vpa_mean = carrier_average(t, vpa)
+    t_mean, vpa_mean = running_mean(t, vpa, CARRIER)
     window = t_mean < t_down
     up = settling_time(t_mean[window], vpa_mean[window], high, lsb / 4, t_up)
     down = settling_time(t_mean, vpa_mean, low_end, lsb / 4, t_down)

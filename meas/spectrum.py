@@ -70,3 +70,17 @@ def error_db(amplitude, target):
     if amplitude <= 0 or target <= 0:
         raise MeasurementError("amplitudes in dB must be positive")
     return float(20.0 * np.log10(amplitude / target))
+
+
+def running_mean(t, v, freq, points=16):
+    """Mean over one carrier period at every grid point, timed at the period's centre."""
+    t = check_time(t)
+    v = check_signal(t, v, "voltage")
+    if freq <= 0 or points < 2:
+        raise MeasurementError("a running mean needs a positive frequency and two points a period")
+    period = 1.0 / freq
+    if t[-1] - t[0] < period:
+        raise MeasurementError("the waveform is shorter than one carrier period")
+    grid = np.arange(t[0], t[-1], period / points)
+    averaged = np.convolve(np.interp(grid, t, v), np.ones(points) / points, mode="valid")
+    return grid[: averaged.size] + period / 2, averaged

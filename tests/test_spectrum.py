@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from meas.spectrum import cycle_mean, error_db, fundamental, harmonic, power_dbm
+from meas.spectrum import cycle_mean, error_db, fundamental, harmonic, power_dbm, running_mean
 from meas.waveform import MeasurementError
 
 CARRIER = 2.44e9
@@ -78,3 +78,23 @@ def test_garbled_input_fails():
         fundamental(t, v[:-1], CARRIER, 0.0, t[-1])
     with pytest.raises(MeasurementError):
         power_dbm(0.0)
+
+
+def test_running_mean_removes_the_carrier():
+    t = np.linspace(0, 40 / CARRIER, 40 * 200 + 1)
+    v = 0.3 + np.where(t > 20 / CARRIER, 0.1, 0.0) + 0.05 * np.sin(2 * np.pi * CARRIER * t)
+    centre, mean = running_mean(t, v, CARRIER)
+    early = centre < 18 / CARRIER
+    late = centre > 22 / CARRIER
+    assert np.allclose(mean[early], 0.3, atol=1e-3)
+    assert np.allclose(mean[late], 0.4, atol=1e-3)
+    # The step shows half-way when the window is centred on it
+    assert np.interp(20 / CARRIER, centre, mean) == pytest.approx(0.35, abs=0.01)
+
+
+def test_running_mean_input_checks():
+    t = np.linspace(0, 0.5 / CARRIER, 51)
+    with pytest.raises(MeasurementError):
+        running_mean(t, np.zeros_like(t), CARRIER)
+    with pytest.raises(MeasurementError):
+        running_mean(t, np.zeros_like(t), -CARRIER)

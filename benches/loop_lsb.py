@@ -41,19 +41,20 @@ def main():
     port = column(columns, "v(RFOUT)")
     forced = [column(columns, f"v(FC{bit})") for bit in range(5, -1, -1)]
     code_bits = [column(columns, f"v(xdut.code{bit})") for bit in range(5, -1, -1)]
+    force = column(columns, "v(FORCE)")
+    cmp_out = column(columns, "v(CMP_OUT)")
 
-    # Static comparison and port amplitude of every strobed forced code
-    # The first strobe after EN is not read, and a code strobed twice keeps
-    # its latest comparison, as the test programme does
+    # Static comparison and port amplitude of every strobed forced code. The
+    # first strobe after EN is not read, and a code strobed twice keeps its
+    # latest comparison, as the test programme does.
     static = {}
     amplitude = {}
     edge = FIRST_EDGE + CLOCK
     while edge + STROBE_READ < t[-1]:
-        force_high = np.interp(edge + STROBE_READ, t, column(columns, "v(FORCE)")) > vdd / 2
-        if not force_high:
+        if np.interp(edge + STROBE_READ, t, force) <= vdd / 2:
             break
         code = code_at(t, forced, vdd / 2, edge + CODE_READ)
-        static[code] = bool(np.interp(edge + STROBE_READ, t, column(columns, "v(CMP_OUT)")) > vdd / 2)
+        static[code] = bool(np.interp(edge + STROBE_READ, t, cmp_out) > vdd / 2)
         amplitude[code] = fundamental(t, port, CARRIER, edge + PORT_WINDOW[0], edge + PORT_WINDOW[1])
         edge += CLOCK
     if static.get(trip) is not True or static.get(trip - 1) is not False:

@@ -20,15 +20,6 @@ def step_error_lsb(levels):
     return steps / mean_step - 1.0
 
 
-def levels_at(t, x, times):
-    """Values of x at the given settled times."""
-    t = np.asarray(t, dtype=float)
-    times = np.asarray(times, dtype=float)
-    if times.min() < t[0] or times.max() > t[-1]:
-        raise MeasurementError("a sample time lies outside the waveform")
-    return np.interp(times, t, np.asarray(x, dtype=float))
-
-
 def code_at(t, bits, threshold, time):
     """Code read from bit waveforms, most significant first, at a time."""
     t = np.asarray(t, dtype=float)

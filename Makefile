@@ -10,6 +10,9 @@ BUILD       := build
 CELLS       := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS    := $(CELLS:%=$(BUILD)/spice/%.spice)
 COSIM       := $(BUILD)/cosim/igulo_sar_cosim.so
+LAYOUTS     := $(basename $(notdir $(wildcard layout/*.tcl)))
+MAGS        := $(LAYOUTS:%=$(BUILD)/mag/%.mag)
+MAGICRC     := $(PDK_ROOT)/$(PDK)/libs.tech/magic/sky130A.magicrc
 PYTHON      ?= python3
 
 # xschem needs a home with a .xschem folder, and undo kept in memory for parallel runs
@@ -17,9 +20,9 @@ XSCHEM_HOME := $(abspath $(BUILD)/xschem_home)
 XSCHEM      := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
                --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all setup netlists cosim test loop signoff clean
+.PHONY: all setup netlists cosim layout test loop signoff clean
 
-all: setup netlists cosim
+all: setup netlists cosim layout
 
 # ----------------------------------------------------------------------------
 # Python packages of the measurement code
@@ -38,6 +41,17 @@ $(BUILD)/spice/%.spice: xschem/%.sch
 	$(XSCHEM) -o $(abspath $(@D)) -N $(notdir $@) $(abspath $<) > $(BUILD)/spice/$*.log 2>&1
 	@test -s $@ || { cat $(BUILD)/spice/$*.log; echo "no netlist for $*"; exit 1; }
 	@grep -q '^\.subckt $* ' $@ || { echo "netlist of $* has no .subckt line"; exit 1; }
+
+# ----------------------------------------------------------------------------
+# Drawn core: each layout/CELL.tcl writes build/mag/CELL.mag and its subcells
+# ----------------------------------------------------------------------------
+layout: $(MAGS)
+
+$(BUILD)/mag/%.mag: layout/%.tcl
+	@mkdir -p $(@D)
+	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) < /dev/null > $*.log 2>&1 \
+	  || { cat $*.log; echo "magic failed on $*"; exit 1; }
+	@test -s $@ || { cat $(@D)/$*.log; echo "no layout for $*"; exit 1; }
 
 # ----------------------------------------------------------------------------
 # Search logic for d_cosim

@@ -20,7 +20,7 @@ XSCHEM_HOME := $(abspath $(BUILD)/xschem_home)
 XSCHEM      := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
                --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all setup netlists cosim layout test loop signoff clean
+.PHONY: all setup netlists cosim layout test loop signoff crossed clean
 
 all: setup netlists cosim layout
 
@@ -80,6 +80,18 @@ test: all
 
 signoff: all
 	signoff run signoff/igulo.toml
+
+# ----------------------------------------------------------------------------
+# Each block's shortest testbench at the crossed corners (outside CI)
+# ----------------------------------------------------------------------------
+CROSSED_BENCHES := drv_current pa_switch tuning ldo_loop ldo_start dac_ldo det_response cmp_resolve
+
+crossed: all
+	@mkdir -p $(BUILD)/crossed
+	for bench in $(CROSSED_BENCHES); do \
+	  signoff sim benches/crossed.toml $$bench > $(BUILD)/crossed/$$bench.log 2>&1; \
+	  grep -E "^$$bench " $(BUILD)/crossed/$$bench.log; \
+	done
 
 clean:
 	rm -rf $(BUILD)

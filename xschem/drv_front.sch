@@ -33,30 +33,30 @@ C {lab_pin.sym} 420 30 0 1 {name=l18 lab=RFIN}
 C {lab_pin.sym} 380 0 0 0 {name=l19 lab=VSS}
 C {lab_pin.sym} 420 -30 0 1 {name=l20 lab=P1}
 C {lab_pin.sym} 420 0 0 1 {name=l21 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=MN2 L=0.15 W=6 nf=1 mult=1 ad=1.74 pd=12.58 as=1.74 ps=12.58 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=MN2 L=0.15 W=5 nf=1 mult=1 ad=1.45 pd=10.58 as=1.45 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 270 0 1 {name=l22 lab=A_HI}
 C {lab_pin.sym} 780 300 0 0 {name=l23 lab=N1}
 C {lab_pin.sym} 820 330 0 1 {name=l24 lab=VSS}
 C {lab_pin.sym} 820 300 0 1 {name=l25 lab=VSS}
 T {strong pull-down, A_HI falls early} 840 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MP2 L=0.15 W=5 nf=1 mult=1 ad=1.45 pd=10.58 as=1.45 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 0 0 0 {name=MP2 L=0.15 W=5.6 nf=1 mult=1 ad=1.624 pd=11.78 as=1.624 ps=11.78 nrd=0.0518 nrs=0.0518 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 30 0 1 {name=l26 lab=A_HI}
 C {lab_pin.sym} 780 0 0 0 {name=l27 lab=N1}
 C {lab_pin.sym} 820 -30 0 1 {name=l28 lab=VDD}
 C {lab_pin.sym} 820 0 0 1 {name=l29 lab=VDD}
-T {weak pull-up, A_HI rises late} 840 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=MN3 L=0.15 W=3.5 nf=1 mult=1 ad=1.015 pd=7.58 as=1.015 ps=7.58 nrd=0.0829 nrs=0.0829 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {weak pull-up, A_HI rises late, balanced against A_LO at sf and fs} 840 -60 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=MN3 L=0.15 W=5.4 nf=1 mult=1 ad=1.566 pd=11.38 as=1.566 ps=11.38 nrd=0.0537 nrs=0.0537 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 270 0 1 {name=l30 lab=A_LO}
 C {lab_pin.sym} 1180 300 0 0 {name=l31 lab=P1}
 C {lab_pin.sym} 1220 330 0 1 {name=l32 lab=VSS}
 C {lab_pin.sym} 1220 300 0 1 {name=l33 lab=VSS}
-T {strong pull-down, A_LO falls early into 9 um of gate} 1240 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MP3 L=0.15 W=1.8 nf=1 mult=1 ad=0.522 pd=4.18 as=0.522 ps=4.18 nrd=0.1611 nrs=0.1611 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {strong pull-down, A_LO falls early into 13 um of gate} 1240 240 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MP3 L=0.15 W=2.8 nf=1 mult=1 ad=0.812 pd=6.18 as=0.812 ps=6.18 nrd=0.1036 nrs=0.1036 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 30 0 1 {name=l34 lab=A_LO}
 C {lab_pin.sym} 1180 0 0 0 {name=l35 lab=P1}
 C {lab_pin.sym} 1220 -30 0 1 {name=l36 lab=VDD}
 C {lab_pin.sym} 1220 0 0 1 {name=l37 lab=VDD}
-T {weak pull-up sets the dead time} 1240 -60 0 0 0.2 0.2 {}
+T {weak pull-up sets the dead time, sized for 5 ps at 1.98 V} 1240 -60 0 0 0.2 0.2 {}
 C {capa.sym} 1600 0 0 0 {name=C1 value=2f m=1}
 C {lab_pin.sym} 1600 -30 0 1 {name=l38 lab=A_HI}
 C {lab_pin.sym} 1600 30 0 1 {name=l39 lab=VSS}

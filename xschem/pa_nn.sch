@@ -18,21 +18,11 @@ C {lab_pin.sym} -20 0 0 0 {name=l8 lab=PH_HI}
 C {lab_pin.sym} 20 30 0 1 {name=l9 lab=SW}
 C {lab_pin.sym} 20 0 0 1 {name=l10 lab=SW}
 T {high switch in deep n-well, p-well on SW; width set at ss_cold, VPA = 0.9 to 1.0 V} 40 -60 0 0 0.2 0.2 {}
+T {The well junctions (p-well to deep n-well, deep n-well to substrate) carry no device here.
+Magic extracts them only as capacitance from SW and VSS to VDD.} 400 -60 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 400 0 0 {name=ML L=0.15 W=8 nf=1 mult=10 ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=l11 lab=SW}
 C {lab_pin.sym} -20 400 0 0 {name=l12 lab=PH_LO}
 C {lab_pin.sym} 20 430 0 1 {name=l13 lab=VSS}
 C {lab_pin.sym} 20 400 0 1 {name=l14 lab=VSS}
 T {low switch, full gate drive, so narrower} 40 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 400 0 0 0 {name=D1 model=model__parasitic__diode_pw2dn area=305 perim=75 spiceprefix=X}
-C {lab_pin.sym} 400 -30 0 1 {name=l15 lab=VDD}
-C {lab_pin.sym} 400 30 0 1 {name=l16 lab=SW}
-T {p-well of MH to deep n-well, estimated from the device outline} 430 -60 0 0 0.2 0.2 {}
-C {sky130_fd_pr/diode.sym} 800 0 0 0 {name=D2 model=model__parasitic__diode_ps2dn area=430 perim=87 spiceprefix=X}
-C {lab_pin.sym} 800 -30 0 1 {name=l17 lab=VDD}
-C {lab_pin.sym} 800 30 0 1 {name=l18 lab=VSS}
-T {deep n-well to substrate} 830 -60 0 0 0.2 0.2 {}
-C {capa.sym} 1200 0 0 0 {name=C1 value=10f m=1}
-C {lab_pin.sym} 1200 -30 0 1 {name=l19 lab=SW}
-C {lab_pin.sym} 1200 30 0 1 {name=l20 lab=VSS}
-T {estimated wire load} 1230 -60 0 0 0.2 0.2 {}

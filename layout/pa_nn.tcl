@@ -1,0 +1,209 @@
+# ============================================================================
+# pa_nn.tcl          N-over-N class-D switches, drawn in Magic
+# ============================================================================
+
+# ----------------------------------------------------------------------------
+# Sizes
+# ----------------------------------------------------------------------------
+set high_w        10
+set high_fingers  26
+set low_w         8
+set low_fingers   10
+set length        0.15
+
+# ----------------------------------------------------------------------------
+# Floorplan (um)
+# ----------------------------------------------------------------------------
+set rail_top      5.0
+set low_x         4.5
+set low_y         11.0
+set high_x        19.0
+set high_y        15.0
+set ph_lo_y       $low_y
+set ph_hi_y       17.3
+set cell_right    28.5
+set cell_top      23.5
+
+# ----------------------------------------------------------------------------
+# Helpers
+# ----------------------------------------------------------------------------
+proc rect {layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    box ${x1}um ${y1}um ${x2}um ${y2}um
+    paint $layer
+    label $name c $layer
+    port make
+}
+
+# Square via1 with its metals grown 0.05 um each way, enough for either rule direction
+proc via1_at {x y} {
+    rect metal1 [expr {$x-0.18}] [expr {$y-0.18}] [expr {$x+0.18}] [expr {$y+0.18}]
+    rect metal2 [expr {$x-0.18}] [expr {$y-0.18}] [expr {$x+0.18}] [expr {$y+0.18}]
+    rect via1   [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
+}
+
+# The kit's generator interleaves the gate contacts (even fingers at the bottom,
+# odd ones at the top), so both gate buses are drawn and joined by metal2 spines
+# at both ends. Returns the device outline {ring_x ring_y} about its centre.
+proc fet {name device w nf cx cy} {
+    set pad [expr {[string match *pfet* $device] ? 0.205 : 0.16}]
+    set ring_x [expr {$nf*0.24 + 0.57}]
+    set ring_y [expr {$w/2.0 + ([string match *pfet* $device] ? 0.83 : 0.785)}]
+    box [expr {$cx-$ring_x}]um [expr {$cy-$ring_y}]um [expr {$cx-$ring_x}]um [expr {$cy-$ring_y}]um
+    magic::gencell sky130::$device $name w $w l $::length nf $nf guard 1 \
+        viagl 0 viagr 0 viagt 0 viagb 0
+    return [list $ring_x $ring_y $pad]
+}
+
+# Gate buses on metal1 over both ends of the fingers, out past the guard ring to
+# a metal2 spine on each side, and a metal2 link that closes the loop
+proc gate_loop {cx cy w nf outline link_side} {
+    lassign $outline ring_x ring_y pad
+    set half [expr {$w/2.0}]
+    set spine_in  [expr {$ring_x + 0.45}]
+    set spine_out [expr {$ring_x + 0.95}]
+    set via_x     [expr {$ring_x + 0.70}]
+    foreach side {1 -1} {
+        set y1 [expr {$cy + $side*($half + $pad)}]
+        set y2 [expr {$cy + $side*($half + $pad + 0.30)}]
+        rect metal1 [expr {$cx-$via_x}] [expr {min($y1,$y2)}] [expr {$cx+$via_x}] [expr {max($y1,$y2)}]
+        set yv [expr {($y1+$y2)/2.0}]
+        via1_at [expr {$cx-$via_x}] $yv
+        via1_at [expr {$cx+$via_x}] $yv
+    }
+    set y_low  [expr {$cy - $half - $pad - 0.5}]
+    set y_high [expr {$cy + $half + $pad + 0.5}]
+    if {$link_side > 0} {
+        set link1 [expr {$cy + $ring_y + 0.45}]
+        set y_high [expr {$link1 + 0.5}]
+        rect metal2 [expr {$cx-$spine_out}] $link1 [expr {$cx+$spine_out}] $y_high
+    } else {
+        set link2 [expr {$cy - $ring_y - 0.45}]
+        set y_low [expr {$link2 - 0.5}]
+        rect metal2 [expr {$cx-$spine_out}] $y_low [expr {$cx+$spine_out}] $link2
+    }
+    rect metal2 [expr {$cx-$spine_out}] $y_low [expr {$cx-$spine_in}] $y_high
+    rect metal2 [expr {$cx+$spine_in}] $y_low [expr {$cx+$spine_out}] $y_high
+}
+
+# Source and drain straps: strips of one parity get via1 into a metal2 strap
+# over one half of the fingers, and the strap goes up to metal3 through via2
+proc strap {cx cy w nf parity half} {
+    set h [expr {$w/2.0}]
+    if {$half > 0} {
+        set y1 [expr {$cy + 0.25}]
+        set y2 [expr {$cy + $h - 0.1}]
+    } else {
+        set y1 [expr {$cy - $h + 0.1}]
+        set y2 [expr {$cy - 0.25}]
+    }
+    set edge [expr {$nf*0.24 + 0.2}]
+    rect metal2 [expr {$cx-$edge}] $y1 [expr {$cx+$edge}] $y2
+    for {set i $parity} {$i <= $nf} {incr i 2} {
+        set x [expr {$cx + ($i - $nf/2.0)*0.48}]
+        rect metal1 [expr {$x-0.13}] [expr {$y1+0.07}] [expr {$x+0.13}] [expr {$y2-0.07}]
+        rect via1   [expr {$x-0.13}] [expr {$y1+0.1}] [expr {$x+0.13}] [expr {$y2-0.1}]
+    }
+    rect via2 [expr {$cx-$edge+0.1}] [expr {$y1+0.1}] [expr {$cx+$edge-0.1}] [expr {$y2-0.1}]
+    return [list $y1 $y2]
+}
+
+# Guard ring tap: contacts on the ring's left and right sides at y, joined on
+# metal2 to the strap of the same net
+proc ring_tie {cx nf ring_x y} {
+    set edge [expr {$nf*0.24 + 0.1}]
+    foreach side {1 -1} {
+        set x [expr {$cx + $side*$ring_x}]
+        rect viali  [expr {$x-0.085}] [expr {$y-0.3}] [expr {$x+0.085}] [expr {$y+0.3}]
+        rect metal1 [expr {$x-0.13}] [expr {$y-0.36}] [expr {$x+0.13}] [expr {$y+0.36}]
+        rect via1   [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
+        rect metal2 [expr {min($x+0.2*$side, $cx+$side*$edge)}] [expr {$y-0.3}] [expr {max($x+0.2*$side, $cx+$side*$edge)}] [expr {$y+0.3}]
+    }
+}
+
+cellname rename (UNNAMED) pa_nn
+
+# ----------------------------------------------------------------------------
+# Low switch, drain on SW (odd strips, upper half), source on VSS
+# ----------------------------------------------------------------------------
+set low [fet low sky130_fd_pr__nfet_01v8_lvt $low_w $low_fingers $low_x $low_y]
+lassign $low low_ring_x low_ring_y
+gate_loop $low_x $low_y $low_w $low_fingers $low 1
+lassign [strap $low_x $low_y $low_w $low_fingers 1 1] low_sw1 low_sw2
+lassign [strap $low_x $low_y $low_w $low_fingers 0 -1] low_vss1 low_vss2
+
+# guard ring to the VSS rail
+set ring_bottom [expr {$low_y - $low_ring_y}]
+rect viali  [expr {$low_x-1.3}] [expr {$ring_bottom-0.085}] [expr {$low_x+1.3}] [expr {$ring_bottom+0.085}]
+rect metal1 [expr {$low_x-1.36}] [expr {$rail_top-0.1}] [expr {$low_x+1.36}] [expr {$ring_bottom+0.115}]
+
+# ----------------------------------------------------------------------------
+# High switch in deep n-well, drain on VPA (odd strips, lower half), source
+# and p-well on SW
+# ----------------------------------------------------------------------------
+set high [fet high sky130_fd_pr__nfet_01v8_lvt $high_w $high_fingers $high_x $high_y]
+lassign $high high_ring_x high_ring_y
+gate_loop $high_x $high_y $high_w $high_fingers $high -1
+lassign [strap $high_x $high_y $high_w $high_fingers 0 1] high_sw1 high_sw2
+lassign [strap $high_x $high_y $high_w $high_fingers 1 -1] high_vpa1 high_vpa2
+ring_tie $high_x $high_fingers $high_ring_x [expr {$high_y + $high_w/4.0}]
+
+set well_x [expr {$high_ring_x + 1.8}]
+set well_y [expr {$high_ring_y + 1.8}]
+box [expr {$high_x-$well_x}]um [expr {$high_y-$well_y}]um [expr {$high_x+$well_x}]um [expr {$high_y+$well_y}]um
+sky130::deep_nwell_draw
+
+# n-well ring contacts along the top side, on VDD
+set well_top [expr {$high_y + $well_y + 0.03}]
+rect viali  [expr {$high_x-$well_x+1.0}] [expr {$well_top-0.085}] [expr {$high_x+$well_x-1.0}] [expr {$well_top+0.085}]
+rect metal1 [expr {$high_x-$well_x+0.94}] [expr {$well_top-0.145}] [expr {$high_x+$well_x-0.94}] [expr {$well_top+0.145}]
+
+# ----------------------------------------------------------------------------
+# Power and switch node on metal3
+# ----------------------------------------------------------------------------
+set low_edge  [expr {$low_fingers*0.24 + 0.2}]
+set high_edge [expr {$high_fingers*0.24 + 0.2}]
+set high_side [expr {$high_ring_x + 0.2}]
+
+# VSS: low source plate down onto the rail
+rect metal3 [expr {$low_x-$low_edge}] 0.5 [expr {$low_x+$low_edge}] $low_vss2
+rect via2   [expr {$low_x-$low_edge+0.1}] 0.6 [expr {$low_x+$low_edge-0.1}] [expr {$rail_top-0.6}]
+
+# VPA: high drain plate out to the right edge
+rect metal3 [expr {$high_x-$high_edge}] $high_vpa1 $cell_right $high_vpa2
+
+# SW: low drain plate, high source plate and ring tie, up to the top edge
+set sw_left [expr {$low_x-$low_edge}]
+rect metal3 $sw_left $low_sw1 [expr {$low_x+$low_edge}] $cell_top
+rect metal3 $sw_left $high_sw1 [expr {$high_x+$high_side}] $cell_top
+
+# ----------------------------------------------------------------------------
+# Rails, gate feeds and ports
+# ----------------------------------------------------------------------------
+rect metal1 0 0 $cell_right $rail_top
+rect metal2 0 0 $cell_right $rail_top
+rect via1 0.3 0.3 [expr {$cell_right-0.3}] [expr {$rail_top-0.3}]
+
+set low_spine [expr {$low_x - $low_ring_x - 0.95}]
+set high_spine [expr {$high_x - $high_ring_x - 0.95}]
+
+pin PH_HI metal2 0 [expr {$ph_hi_y-0.25}] [expr {$high_spine+0.5}] [expr {$ph_hi_y+0.25}]
+pin PH_LO metal2 0 [expr {$ph_lo_y-0.25}] [expr {$low_spine+0.5}] [expr {$ph_lo_y+0.25}]
+pin VPA metal3 [expr {$cell_right-1.0}] $high_vpa1 $cell_right $high_vpa2
+pin SW metal3 $sw_left [expr {$cell_top-1.0}] [expr {$high_x+$high_side}] $cell_top
+pin VDD metal1 [expr {$high_x-1.0}] [expr {$well_top-0.145}] [expr {$high_x+1.0}] [expr {$well_top+0.145}]
+pin VSS metal2 0 0 $cell_right $rail_top
+
+set index 1
+foreach name {PH_HI PH_LO VPA SW VDD VSS} {
+    port $name index $index
+    incr index
+}
+
+select top cell
+writeall force
+quit -noprompt

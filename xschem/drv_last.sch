@@ -57,11 +57,3 @@ C {lab_pin.sym} 1220 30 0 1 {name=l35 lab=PH_LO}
 C {lab_pin.sym} 1180 0 0 0 {name=l36 lab=B_LO}
 C {lab_pin.sym} 1220 -30 0 1 {name=l37 lab=VDD}
 C {lab_pin.sym} 1220 0 0 1 {name=l38 lab=VDD}
-C {capa.sym} 1600 0 0 0 {name=C1 value=10f m=1}
-C {lab_pin.sym} 1600 -30 0 1 {name=l39 lab=PH_HI}
-C {lab_pin.sym} 1600 30 0 1 {name=l40 lab=VSS}
-T {estimated wire load} 1630 -60 0 0 0.2 0.2 {}
-C {capa.sym} 1600 300 0 0 {name=C2 value=6f m=1}
-C {lab_pin.sym} 1600 270 0 1 {name=l41 lab=PH_LO}
-C {lab_pin.sym} 1600 330 0 1 {name=l42 lab=VSS}
-T {estimated wire load} 1630 240 0 0 0.2 0.2 {}

@@ -137,7 +137,7 @@ proc column {n_name n_w n_nf p_name p_w p_nf x0} {
     set gate_high [expr {$p_cy + $p_w/2.0 + $p_pad + 0.5}]
     rect metal2 [expr {$spine-0.25}] $gate_low [expr {$spine+0.25}] $gate_high
     rect metal2 [expr {$x_out-0.25}] [expr {$n_cy+0.25}] [expr {$x_out+0.25}] [expr {$p_cy-0.25}]
-    return [list $x_out $gate_low $gate_high]
+    return [list $x_out [expr {$n_cy+0.25}] [expr {$p_cy-0.25}]]
 }
 
 cellname rename (UNNAMED) drv_last
@@ -161,14 +161,21 @@ set cell_top    [expr {$vdd_rail + $rail_height}]
 # last stages, so that PH_HI is shortest
 # ----------------------------------------------------------------------------
 set x0 1.15
-lassign [column mn3 $mn3_w $mn3_fingers mp3 $mp3_w $mp3_fingers $x0] b_lo a_lo_low a_lo_high
+lassign [column mn3 $mn3_w $mn3_fingers mp3 $mp3_w $mp3_fingers $x0] b_lo
 set a_lo_spine [expr {$x0 - 0.7}]
-lassign [column mn4 $mn4_w $mn4_fingers mp4 $mp4_w $mp4_fingers [expr {$b_lo + 0.7}]] ph_lo_bar
+lassign [column mn4 $mn4_w $mn4_fingers mp4 $mp4_w $mp4_fingers [expr {$b_lo + 0.7}]] ph_lo_bar ph_lo_low ph_lo_high
 set x0 [expr {$ph_lo_bar + 1.7}]
-lassign [column mn1 $mn1_w $mn1_fingers mp1 $mp1_w $mp1_fingers $x0] b_hi a_hi_low a_hi_high
+lassign [column mn1 $mn1_w $mn1_fingers mp1 $mp1_w $mp1_fingers $x0] b_hi
 set a_hi_spine [expr {$x0 - 0.7}]
-lassign [column mn2 $mn2_w $mn2_fingers mp2 $mp2_w $mp2_fingers [expr {$b_hi + 0.7}]] ph_hi_bar
+lassign [column mn2 $mn2_w $mn2_fingers mp2 $mp2_w $mp2_fingers [expr {$b_hi + 0.7}]] ph_hi_bar ph_hi_low ph_hi_high
 set cell_right [expr {$ph_hi_bar + 1.6}]
+
+if {$ph_lo_y < $ph_lo_low + 0.25 || $ph_lo_y > $ph_lo_high - 0.25} {
+    error "PH_LO at $ph_lo_y um misses the output bar of MN4 and MP4"
+}
+if {$ph_hi_y < $ph_hi_low + 0.25 || $ph_hi_y > $ph_hi_high - 0.25} {
+    error "PH_HI at $ph_hi_y um misses the output bar of MN2 and MP2"
+}
 
 # n-well over the whole p row, so that neighbouring wells merge
 rect nwell 0 [expr {$pmos_bottom - 0.45}] $cell_right [expr {$pmos_top + 0.45}]

@@ -15,14 +15,10 @@ set length        0.15
 # Floorplan (um)
 # ----------------------------------------------------------------------------
 set rail_top      5.0
-set low_x         4.5
-set low_y         11.0
-set high_x        19.0
-set high_y        15.0
-set ph_lo_y       $low_y
+set ph_lo_y       11.0
 set ph_hi_y       17.3
-set cell_right    28.5
-set cell_top      23.5
+set well_bottom   7.0
+set switch_gap    1.5
 
 # ----------------------------------------------------------------------------
 # Helpers
@@ -49,10 +45,12 @@ proc via1_at {x y} {
 # The kit's generator interleaves the gate contacts (even fingers at the bottom,
 # odd ones at the top), so both gate buses are drawn and joined by metal2 spines
 # at both ends. Returns the device outline {ring_x ring_y} about its centre.
+proc outline {w nf} {
+    list [expr {$nf*0.24 + 0.57}] [expr {$w/2.0 + 0.785}] 0.16
+}
+
 proc fet {name device w nf cx cy} {
-    set pad [expr {[string match *pfet* $device] ? 0.205 : 0.16}]
-    set ring_x [expr {$nf*0.24 + 0.57}]
-    set ring_y [expr {$w/2.0 + ([string match *pfet* $device] ? 0.83 : 0.785)}]
+    lassign [outline $w $nf] ring_x ring_y pad
     box [expr {$cx-$ring_x}]um [expr {$cy-$ring_y}]um [expr {$cx-$ring_x}]um [expr {$cy-$ring_y}]um
     magic::gencell sky130::$device $name w $w l $::length nf $nf guard 1 \
         viagl 0 viagr 0 viagt 0 viagb 0
@@ -125,13 +123,33 @@ proc ring_tie {cx nf ring_x y} {
     }
 }
 
+# ----------------------------------------------------------------------------
+# Placement from the sizes, checked against the gate feed heights
+# ----------------------------------------------------------------------------
+lassign [outline $low_w $low_fingers] low_ring_x low_ring_y
+lassign [outline $high_w $high_fingers] high_ring_x high_ring_y
+set low_x      [expr {$low_ring_x + 1.53}]
+set low_y      [expr {$rail_top + 1.215 + $low_ring_y}]
+set well_x     [expr {$high_ring_x + 1.8}]
+set well_y     [expr {$high_ring_y + 1.8}]
+set high_x     [expr {$low_x + $low_ring_x + 0.95 + $switch_gap + 0.4 + $well_x}]
+set high_y     [expr {$well_bottom + 0.4 + $well_y}]
+set cell_right [expr {$high_x + $well_x + 0.9}]
+set cell_top   [expr {$high_y + $well_y + 0.9}]
+
+if {$ph_lo_y < $low_y - $low_w/2.0 - 0.41 || $ph_lo_y > $low_y + $low_ring_y + 0.7} {
+    error "PH_LO at $ph_lo_y um misses the low switch's gate spine"
+}
+if {$ph_hi_y < $low_y + $low_ring_y + 1.34 || $ph_hi_y > $high_y + $high_w/2.0 + 0.41} {
+    error "PH_HI at $ph_hi_y um crosses the low switch or misses the high switch's gate spine"
+}
+
 cellname rename (UNNAMED) pa_nn
 
 # ----------------------------------------------------------------------------
 # Low switch, drain on SW (odd strips, upper half), source on VSS
 # ----------------------------------------------------------------------------
 set low [fet low sky130_fd_pr__nfet_01v8_lvt $low_w $low_fingers $low_x $low_y]
-lassign $low low_ring_x low_ring_y
 gate_loop $low_x $low_y $low_w $low_fingers $low 1
 lassign [strap $low_x $low_y $low_w $low_fingers 1 1] low_sw1 low_sw2
 lassign [strap $low_x $low_y $low_w $low_fingers 0 -1] low_vss1 low_vss2
@@ -146,14 +164,11 @@ rect metal1 [expr {$low_x-1.36}] [expr {$rail_top-0.1}] [expr {$low_x+1.36}] [ex
 # and p-well on SW
 # ----------------------------------------------------------------------------
 set high [fet high sky130_fd_pr__nfet_01v8_lvt $high_w $high_fingers $high_x $high_y]
-lassign $high high_ring_x high_ring_y
 gate_loop $high_x $high_y $high_w $high_fingers $high -1
 lassign [strap $high_x $high_y $high_w $high_fingers 0 1] high_sw1 high_sw2
 lassign [strap $high_x $high_y $high_w $high_fingers 1 -1] high_vpa1 high_vpa2
 ring_tie $high_x $high_fingers $high_ring_x [expr {$high_y + $high_w/4.0}]
 
-set well_x [expr {$high_ring_x + 1.8}]
-set well_y [expr {$high_ring_y + 1.8}]
 box [expr {$high_x-$well_x}]um [expr {$high_y-$well_y}]um [expr {$high_x+$well_x}]um [expr {$high_y+$well_y}]um
 sky130::deep_nwell_draw
 

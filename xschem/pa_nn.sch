@@ -18,8 +18,8 @@ C {lab_pin.sym} -20 0 0 0 {name=l8 lab=PH_HI}
 C {lab_pin.sym} 20 30 0 1 {name=l9 lab=SW}
 C {lab_pin.sym} 20 0 0 1 {name=l10 lab=SW}
 T {high switch in deep n-well, p-well on SW; width set at ss_cold, VPA = 0.9 to 1.0 V} 40 -60 0 0 0.2 0.2 {}
-T {The well junctions (p-well to deep n-well, deep n-well to substrate) carry no device here.
-Magic extracts them only as capacitance from SW and VSS to VDD.} 400 -60 0 0 0.2 0.2 {}
+T {VDD biases the deep n-well. Its junctions with the p-well and the substrate carry no device here,
+because Magic extracts them only as capacitance from SW and VSS to VDD.} 40 -160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 400 0 0 {name=ML L=0.15 W=8 nf=1 mult=10 ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 20 370 0 1 {name=l11 lab=SW}
 C {lab_pin.sym} -20 400 0 0 {name=l12 lab=PH_LO}

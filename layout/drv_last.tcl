@@ -5,22 +5,22 @@
 # ----------------------------------------------------------------------------
 # Sizes (width of one finger, and fingers for the schematic's m)
 # ----------------------------------------------------------------------------
-set mn1_w        7
+set mn1_w        11
 set mn1_fingers  1
 set mp1_w        14
 set mp1_fingers  1
 set mn2_w        8
-set mn2_fingers  3
+set mn2_fingers  6
 set mp2_w        8
-set mp2_fingers  10
-set mn3_w        3
+set mp2_fingers  9
+set mn3_w        4.3
 set mn3_fingers  1
-set mp3_w        6
+set mp3_w        9
 set mp3_fingers  1
 set mn4_w        3.5
-set mn4_fingers  2
+set mn4_fingers  4
 set mp4_w        3.5
-set mp4_fingers  8
+set mp4_fingers  12
 set length       0.15
 
 # ----------------------------------------------------------------------------

@@ -28,9 +28,6 @@ set cout_w       30.0    ;# XCOUT
 set cout_l       30.0
 set cout_units   19
 
-# Poly resistor segments
-set rseg         8       ;# segments of XRREF, and of XRTOP and XRBOT together
-set res_end      0.0     ;# generator length minus extracted length of one segment
 
 # ----------------------------------------------------------------------------
 # Floorplan (um)
@@ -229,29 +226,61 @@ proc smallrow {gen well l w s d g y0} {
 }
 
 # ----------------------------------------------------------------------------
-# Poly resistor chains. Segments of one generated array are joined in series on
-# metal2 at alternate ends; both ends of a chain of an even count are on top.
+# Poly resistors, each one straight segment of its full length so that the
+# extracted device keeps the end resistance of the schematic's one. Every
+# segment starts at y0; each is {x length top_net bottom_net}, and ends that
+# share a net with the next segment are joined on metal1.
 # ----------------------------------------------------------------------------
-proc reschain {xs y0 seglen order level first last topnets} {
-    upvar $topnets tops
-    set ctop [expr {$seglen/2 + 1.0}]
-    set n [llength $order]
-    for {set i 0} {$i < $n - 1} {incr i} {
-        set a [lindex $xs [lindex $order $i]]
-        set b [lindex $xs [lindex $order [expr {$i + 1}]]]
-        set yc [expr {$y0 + ($i % 2 ? $ctop : -$ctop) + ($level ? 0.3 : -0.5)}]
-        via via1 $a $yc
-        via via1 $b $yc
-        rect metal2 [expr {min($a,$b) - 0.13}] [expr {$yc - 0.2}] [expr {max($a,$b) + 0.13}] [expr {$yc + 0.2}]
+proc resrow {segments y0 xend} {
+    set top_nets {}
+    set bottom_nets {}
+    set ytop 0
+    foreach seg $segments {
+        lassign $seg x len t b
+        if {$t ni $top_nets} { lappend top_nets $t }
+        if {$b ni $bottom_nets} { lappend bottom_nets $b }
+        set ytop [expr {max($ytop, $y0 + $len + 3.05)}]
     }
-    lappend tops [list [lindex $xs [lindex $order 0]] $first]
-    lappend tops [list [lindex $xs [lindex $order end]] $last]
+    set ytrack [expr {$ytop + 1.9}]
+    set ybottom [expr {$y0 - 0.8}]
+    set n [llength $segments]
+    for {set i 0} {$i < $n} {incr i} {
+        lassign [lindex $segments $i] x len t b
+        set ytpad [expr {$y0 + $len + 3.05}]
+        set ybpad [expr {$y0 + 1.05}]
+        set next [lindex $segments [expr {$i + 1}]]
+        if {$next ne "" && [lindex $next 2] eq $t && [lindex $next 1] == $len} {
+            rect metal1 $x [expr {$ytpad - 0.3}] [lindex $next 0] [expr {$ytpad + 0.3}]
+        }
+        if {$next ne "" && [lindex $next 3] eq $b} {
+            rect metal1 $x [expr {$ybpad - 0.3}] [lindex $next 0] [expr {$ybpad + 0.3}]
+        }
+        set k [lsearch $top_nets $t]
+        set yt [expr {$ytrack + $k * 0.9}]
+        rect metal1 [expr {$x - 0.125}] $ytpad [expr {$x + 0.125}] [expr {$yt + 0.5}]
+        via via1 $x [expr {$yt + 0.25}]
+        set k [lsearch $bottom_nets $b]
+        set yb [expr {$ybottom - $k * 0.9}]
+        rect metal1 [expr {$x - 0.125}] [expr {$yb - 0.5}] [expr {$x + 0.125}] $ybpad
+        via via1 $x [expr {$yb - 0.25}]
+    }
+    foreach net $top_nets {
+        set yt [expr {$ytrack + [lsearch $top_nets $net] * 0.9}]
+        track $net $xend $yt [expr {$yt + 0.5}]
+    }
+    foreach net $bottom_nets {
+        set yb [expr {$ybottom - [lsearch $bottom_nets $net] * 0.9}]
+        track $net $xend [expr {$yb - 0.5}] $yb
+    }
+    return [list [llength $bottom_nets] [expr {$ytrack + [llength $top_nets] * 0.9}]]
 }
 
 # ============================================================================
 # Cell
 # ============================================================================
+# Start from an empty cell, never from the last build's
 snap internal
+file delete -force ldo.mag
 load ldo -silent
 foreach {net x w} $spines { set spine($net) [list $x [expr {$x + $w}]] }
 
@@ -330,62 +359,28 @@ set y [expr {$top + $row_gap + 1.9 + $w/2}]
 set top [mosrow sky130_fd_pr__pfet_01v8_lvt n $load_l $w $units $y]
 
 # ----------------------------------------------------------------------------
-# Resistors: reference, interdigitated divider, nulling resistor
+# Resistors: reference, divider between dummies, nulling resistor
 # ----------------------------------------------------------------------------
-set seglen [expr {$rref_l / $rseg}]
-set y [expr {$top + $row_gap + 3.0 + $seglen/2 + 2.1}]
-set x $rows_x
-set tops {}
-
-set ref_xs {}
-for {set i 0} {$i < $rseg} {incr i} { lappend ref_xs [expr {$x + 0.5 + $i * 0.83}] }
-place [device sky130_fd_pr__res_high_po_0p35 l [expr {$seglen + $res_end}] nx $rseg guard 0] \
-    [expr {$x + 0.5 + ($rseg - 1) * 0.415}] $y
-set order {}
-for {set i 0} {$i < $rseg} {incr i} { lappend order $i }
-reschain $ref_xs $y $seglen $order 0 PBIAS NREF tops
-
-set x [expr {$x + 0.5 + $rseg * 0.83 + 2.0}]
-set segdiv [expr {$rdiv_l / ($rseg / 2)}]
-set div_xs {}
-for {set i 0} {$i < $rseg} {incr i} { lappend div_xs [expr {$x + 0.5 + $i * 0.83}] }
-place [device sky130_fd_pr__res_high_po_0p35 l [expr {$segdiv + $res_end}] nx $rseg guard 0] \
-    [expr {$x + 0.5 + ($rseg - 1) * 0.415}] $y
-set upper {}
-set lower {}
-for {set i 0} {$i < $rseg} {incr i 2} { lappend upper $i; lappend lower [expr {$i + 1}] }
-reschain $div_xs $y $segdiv $upper 0 VPA FB tops
-reschain $div_xs $y $segdiv $lower 1 FB VSS tops
-
-set x [expr {$x + 0.5 + $rseg * 0.83 + 2.0}]
-set rz_x [expr {$x + 0.5}]
-place [device sky130_fd_pr__res_high_po_0p35 l [expr {$rz_l + $res_end}] nx 1 guard 0] $rz_x $y
-lappend tops [list $rz_x CZ]
-set rz_bottom [expr {$y - $rz_l/2 - 1.0}]
-set res_end_x [expr {$rz_x + 1.0}]
-
-# Terminal risers on metal1 to tracks above, XRZ's lower end to a track below
-set ytrack [expr {$y + $seglen/2 + 2.1 + 0.8}]
-set nets {}
-foreach t $tops { if {[lindex $t 1] ni $nets} { lappend nets [lindex $t 1] } }
-foreach t $tops {
-    lassign $t xt net
-    set i [lsearch $nets $net]
-    set yt [expr {$ytrack + $i * 0.9}]
-    set yend [expr {$y + ($net eq "CZ" ? $rz_l : ($xt < [lindex $div_xs 0] ? $seglen : $segdiv))/2 + 1.0}]
-    rect metal1 [expr {$xt - 0.125}] $yend [expr {$xt + 0.125}] [expr {$yt + 0.5}]
-    via via1 $xt [expr {$yt + 0.25}]
+proc resistor {len {nx 1}} {
+    return [device sky130_fd_pr__res_high_po_0p35 l $len nx $nx guard 0]
 }
-foreach net $nets {
-    set i [lsearch $nets $net]
-    set yt [expr {$ytrack + $i * 0.9}]
-    track $net $res_end_x $yt [expr {$yt + 0.5}]
+set y [expr {$top + $row_gap + 4 * 0.9 + 1.0}]
+set x [expr {$rows_x + 0.5}]
+place [resistor $rref_l] $x [expr {$y + $rref_l/2 + 2.05}]
+set segments [list [list $x $rref_l PBIAS NREF]]
+
+# XRTOP and XRBOT side by side in one array, a shorted dummy at either end
+set x [expr {$x + 2.0}]
+place [resistor $rdiv_l 4] [expr {$x + 1.5 * 0.83}] [expr {$y + $rdiv_l/2 + 2.05}]
+foreach {top bottom} {VSS VSS FB VPA FB VSS VSS VSS} {
+    lappend segments [list $x $rdiv_l $top $bottom]
+    set x [expr {$x + 0.83}]
 }
-set ypg [expr {$y - $seglen/2 - 2.1 - 1.3}]
-rect metal1 [expr {$rz_x - 0.125}] $ypg [expr {$rz_x + 0.125}] $rz_bottom
-via via1 $rz_x [expr {$ypg + 0.25}]
-track PG $res_end_x $ypg [expr {$ypg + 0.5}]
-set rows_top [expr {$ytrack + [llength $nets] * 0.9}]
+
+set x [expr {$x + 2.0}]
+place [resistor $rz_l] $x [expr {$y + $rz_l/2 + 2.05}]
+lappend segments [list $x $rz_l CZ PG]
+lassign [resrow $segments $y [expr {$x + 1.0}]] count rows_top
 
 # ----------------------------------------------------------------------------
 # Decoupling capacitor beside the devices, Miller capacitor above it
@@ -393,7 +388,7 @@ set rows_top [expr {$ytrack + [llength $nets] * 0.9}]
 set rows_right 0
 foreach t $tracks { set rows_right [expr {max($rows_right, [lindex $t 1])}] }
 set cap_x [expr {$rows_right + $cap_gap}]
-set cols 5
+set cols 4
 set pitch_x [expr {$cout_w + 4.0}]
 set pitch_y [expr {$cout_l + 3.0}]
 set cout [device sky130_fd_pr__cap_mim_m3_1 w $cout_w l $cout_l nx 1 ny 1 bconnect 0]
@@ -412,7 +407,7 @@ rect metal3 $cap_x 1.0 $cap_right [expr {$cap_top - 1.0}]
 rect via2 [expr {$cap_x + 0.5}] 1.5 [expr {$cap_right - 0.5}] [expr {$rail_h - 0.5}]
 
 # Upper plates: a metal4 strip per column up to the VPA strap
-set vpa_strap [expr {max($cap_top, $rows_top) + 2.0}]
+set vpa_strap [expr {$cap_top + 2.0}]
 for {set c 0} {$c < $cols} {incr c} {
     set cx [expr {$cap_x + ($c + 0.5) * $pitch_x}]
     rect metal4 [expr {$cx - 2.0}] [expr {$cap_y + $pitch_y/2}] [expr {$cx + 2.0}] [expr {$vpa_strap + 3.0}]
@@ -455,7 +450,8 @@ foreach t $tracks {
 set lo(VSS) 0.5
 set lo(VPA) [expr {min($lo(VPA), $vpa_y1)}]
 set hi(VPA) [expr {max($hi(VPA), $vpa_strap + 3.0)}]
-set hi(CZ) [expr {$cz_strap + 1.0}]
+set lo(CZ) [expr {min($lo(CZ), $cz_strap)}]
+set hi(CZ) [expr {max($hi(CZ), $cz_strap + 1.0)}]
 foreach {net x w} $spines {
     lassign $spine($net) sx1 sx2
     rect metal3 $sx1 $lo($net) $sx2 $hi($net)

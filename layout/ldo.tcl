@@ -417,17 +417,18 @@ rect metal4 [lindex $spine(VPA) 0] $vpa_strap $cap_right [expr {$vpa_strap + 3.0
 # Miller capacitor: lower plate on the VPA strap, upper plate to CZ
 set cc [device sky130_fd_pr__cap_mim_m3_1 w $cc_w l $cc_l nx 1 ny 1 bconnect 0]
 set ccy [expr {$vpa_strap + 3.0 + 2.5 + $cc_l/2}]
+set tab [expr {min(4.0, $cc_w/2)}]
 for {set i 0} {$i < $cc_units} {incr i} {
     set cx [expr {$cap_x + ($i + 0.5) * ($cc_w + 4.0)}]
     place $cc $cx $ccy
-    rect metal3 [expr {$cx - 4.0}] [expr {$vpa_strap + 0.5}] [expr {$cx + 4.0}] [expr {$ccy - $cc_l/2}]
-    rect via3 [expr {$cx - 3.5}] [expr {$vpa_strap + 1.0}] [expr {$cx + 3.5}] [expr {$vpa_strap + 2.5}]
+    rect metal3 [expr {$cx - $tab}] [expr {$vpa_strap + 0.5}] [expr {$cx + $tab}] [expr {$ccy - $cc_l/2}]
+    rect via3 [expr {$cx - $tab + 0.5}] [expr {$vpa_strap + 1.0}] [expr {$cx + $tab - 0.5}] [expr {$vpa_strap + 2.5}]
 }
 set cc_right [expr {$cap_x + $cc_units * ($cc_w + 4.0)}]
 set cz_strap [expr {$ccy + $cc_l/2 + 2.5}]
 for {set i 0} {$i < $cc_units} {incr i} {
     set cx [expr {$cap_x + ($i + 0.5) * ($cc_w + 4.0)}]
-    rect metal4 [expr {$cx - 2.0}] $ccy [expr {$cx + 2.0}] [expr {$cz_strap + 1.0}]
+    rect metal4 [expr {$cx - $tab/2}] $ccy [expr {$cx + $tab/2}] [expr {$cz_strap + 1.0}]
 }
 rect metal4 [lindex $spine(CZ) 0] $cz_strap $cc_right [expr {$cz_strap + 1.0}]
 set top_y [expr {$cz_strap + 1.0}]

@@ -85,9 +85,9 @@ proc device {gen args} {
     return $def
 }
 
-proc place {def x y} {
+proc place {def x y {orient 0}} {
     box values [q $x] [q $y] [q $x] [q $y]
-    getcell $def child 0 0
+    getcell $def $orient child 0 0
     select clear
 }
 
@@ -227,52 +227,28 @@ proc smallrow {gen well l w s d g y0} {
 
 # ----------------------------------------------------------------------------
 # Poly resistors, each one straight segment of its full length so that the
-# extracted device keeps the end resistance of the schematic's one. Every
-# segment starts at y0; each is {x length top_net bottom_net}, and ends that
-# share a net with the next segment are joined on metal1.
+# extracted device keeps the end resistance of the schematic's one. Segments lie
+# along x from x0, one line each; every line is {length left_net right_net} and
+# reaches a metal2 track below it from its left end and above it from its
+# right end. Returns the top of the block.
 # ----------------------------------------------------------------------------
-proc resrow {segments y0 xend} {
-    set top_nets {}
-    set bottom_nets {}
-    set ytop 0
-    foreach seg $segments {
-        lassign $seg x len t b
-        if {$t ni $top_nets} { lappend top_nets $t }
-        if {$b ni $bottom_nets} { lappend bottom_nets $b }
-        set ytop [expr {max($ytop, $y0 + $len + 3.05)}]
+proc resrow {lines x0 y0} {
+    set y $y0
+    foreach line $lines {
+        lassign $line len left right
+        place [device sky130_fd_pr__res_high_po_0p35 l $len nx 1 guard 0] \
+            [expr {$x0 + $len/2 + 2.1}] $y 90
+        set xl [expr {$x0 + 1.05}]
+        set xr [expr {$x0 + $len + 3.15}]
+        rect metal1 [expr {$xl - 0.15}] [expr {$y - 0.9}] [expr {$xl + 0.15}] $y
+        via via1 $xl [expr {$y - 0.7}]
+        track $left [expr {$xl + 0.3}] [expr {$y - 0.9}] [expr {$y - 0.5}]
+        rect metal1 [expr {$xr - 0.15}] $y [expr {$xr + 0.15}] [expr {$y + 0.9}]
+        via via1 $xr [expr {$y + 0.7}]
+        track $right [expr {$xr + 0.3}] [expr {$y + 0.5}] [expr {$y + 0.9}]
+        set y [expr {$y + 2.2}]
     }
-    set ytrack [expr {$ytop + 1.9}]
-    set ybottom [expr {$y0 - 0.8}]
-    set n [llength $segments]
-    for {set i 0} {$i < $n} {incr i} {
-        lassign [lindex $segments $i] x len t b
-        set ytpad [expr {$y0 + $len + 3.05}]
-        set ybpad [expr {$y0 + 1.05}]
-        set next [lindex $segments [expr {$i + 1}]]
-        if {$next ne "" && [lindex $next 2] eq $t && [lindex $next 1] == $len} {
-            rect metal1 $x [expr {$ytpad - 0.3}] [lindex $next 0] [expr {$ytpad + 0.3}]
-        }
-        if {$next ne "" && [lindex $next 3] eq $b} {
-            rect metal1 $x [expr {$ybpad - 0.3}] [lindex $next 0] [expr {$ybpad + 0.3}]
-        }
-        set k [lsearch $top_nets $t]
-        set yt [expr {$ytrack + $k * 0.9}]
-        rect metal1 [expr {$x - 0.125}] $ytpad [expr {$x + 0.125}] [expr {$yt + 0.5}]
-        via via1 $x [expr {$yt + 0.25}]
-        set k [lsearch $bottom_nets $b]
-        set yb [expr {$ybottom - $k * 0.9}]
-        rect metal1 [expr {$x - 0.125}] [expr {$yb - 0.5}] [expr {$x + 0.125}] $ybpad
-        via via1 $x [expr {$yb - 0.25}]
-    }
-    foreach net $top_nets {
-        set yt [expr {$ytrack + [lsearch $top_nets $net] * 0.9}]
-        track $net $xend $yt [expr {$yt + 0.5}]
-    }
-    foreach net $bottom_nets {
-        set yb [expr {$ybottom - [lsearch $bottom_nets $net] * 0.9}]
-        track $net $xend [expr {$yb - 0.5}] $yb
-    }
-    return [list [llength $bottom_nets] [expr {$ytrack + [llength $top_nets] * 0.9}]]
+    return [expr {$y - 2.2 + 0.9}]
 }
 
 # ============================================================================
@@ -359,36 +335,20 @@ set y [expr {$top + $row_gap + 1.9 + $w/2}]
 set top [mosrow sky130_fd_pr__pfet_01v8_lvt n $load_l $w $units $y]
 
 # ----------------------------------------------------------------------------
-# Resistors: reference, divider between dummies, nulling resistor
+# Resistors: divider between shorted dummies, reference, nulling resistor
 # ----------------------------------------------------------------------------
-proc resistor {len {nx 1}} {
-    return [device sky130_fd_pr__res_high_po_0p35 l $len nx $nx guard 0]
-}
-set y [expr {$top + $row_gap + 4 * 0.9 + 1.0}]
-set x [expr {$rows_x + 0.5}]
-place [resistor $rref_l] $x [expr {$y + $rref_l/2 + 2.05}]
-set segments [list [list $x $rref_l PBIAS NREF]]
-
-# XRTOP and XRBOT side by side in one array, a shorted dummy at either end
-set x [expr {$x + 2.0}]
-place [resistor $rdiv_l 4] [expr {$x + 1.5 * 0.83}] [expr {$y + $rdiv_l/2 + 2.05}]
-foreach {top bottom} {VSS VSS FB VPA FB VSS VSS VSS} {
-    lappend segments [list $x $rdiv_l $top $bottom]
-    set x [expr {$x + 0.83}]
-}
-
-set x [expr {$x + 2.0}]
-place [resistor $rz_l] $x [expr {$y + $rz_l/2 + 2.05}]
-lappend segments [list $x $rz_l CZ PG]
-lassign [resrow $segments $y [expr {$x + 1.0}]] count rows_top
+set rows_top [resrow [list \
+    [list $rdiv_l VSS VSS] [list $rdiv_l FB VPA] [list $rdiv_l FB VSS] [list $rdiv_l VSS VSS] \
+    [list $rref_l PBIAS NREF] [list $rz_l CZ PG]] \
+    $rows_x [expr {$top + $row_gap + 1.5}]]
 
 # ----------------------------------------------------------------------------
-# Decoupling capacitor beside the devices, Miller capacitor above it
+# Decoupling capacitor beside the devices, Miller capacitor beside it
 # ----------------------------------------------------------------------------
 set rows_right 0
 foreach t $tracks { set rows_right [expr {max($rows_right, [lindex $t 1])}] }
 set cap_x [expr {$rows_right + $cap_gap}]
-set cols 4
+set cols 5
 set pitch_x [expr {$cout_w + 4.0}]
 set pitch_y [expr {$cout_l + 3.0}]
 set cout [device sky130_fd_pr__cap_mim_m3_1 w $cout_w l $cout_l nx 1 ny 1 bconnect 0]
@@ -412,26 +372,23 @@ for {set c 0} {$c < $cols} {incr c} {
     set cx [expr {$cap_x + ($c + 0.5) * $pitch_x}]
     rect metal4 [expr {$cx - 2.0}] [expr {$cap_y + $pitch_y/2}] [expr {$cx + 2.0}] [expr {$vpa_strap + 3.0}]
 }
-rect metal4 [lindex $spine(VPA) 0] $vpa_strap $cap_right [expr {$vpa_strap + 3.0}]
 
-# Miller capacitor: lower plate on the VPA strap, upper plate to CZ
+# Miller capacitor in a column: lower plates joined on metal3 and taken up to
+# the VPA strap on the left half, upper plates on metal4 up to CZ on the right
 set cc [device sky130_fd_pr__cap_mim_m3_1 w $cc_w l $cc_l nx 1 ny 1 bconnect 0]
-set ccy [expr {$vpa_strap + 3.0 + 2.5 + $cc_l/2}]
 set tab [expr {min(4.0, $cc_w/2)}]
+set cx [expr {$cap_right + 2.0 + ($cc_w + 4.0)/2}]
 for {set i 0} {$i < $cc_units} {incr i} {
-    set cx [expr {$cap_x + ($i + 0.5) * ($cc_w + 4.0)}]
-    place $cc $cx $ccy
-    rect metal3 [expr {$cx - $tab}] [expr {$vpa_strap + 0.5}] [expr {$cx + $tab}] [expr {$ccy - $cc_l/2}]
-    rect via3 [expr {$cx - $tab + 0.5}] [expr {$vpa_strap + 1.0}] [expr {$cx + $tab - 0.5}] [expr {$vpa_strap + 2.5}]
+    place $cc $cx [expr {$cap_y + ($i + 0.5) * ($cc_l + 3.0)}]
 }
-set cc_right [expr {$cap_x + $cc_units * ($cc_w + 4.0)}]
-set cz_strap [expr {$ccy + $cc_l/2 + 2.5}]
-for {set i 0} {$i < $cc_units} {incr i} {
-    set cx [expr {$cap_x + ($i + 0.5) * ($cc_w + 4.0)}]
-    rect metal4 [expr {$cx - $tab/2}] $ccy [expr {$cx + $tab/2}] [expr {$cz_strap + 1.0}]
-}
-rect metal4 [lindex $spine(CZ) 0] $cz_strap $cc_right [expr {$cz_strap + 1.0}]
-set top_y [expr {$cz_strap + 1.0}]
+set cc_bottom [expr {$cap_y + 1.5 + $cc_l/2}]
+rect metal3 [expr {$cx - $tab}] $cc_bottom [expr {$cx + $tab}] [expr {$vpa_strap + 3.0}]
+rect via3 [expr {$cx - $tab + 0.5}] [expr {$vpa_strap + 0.5}] [expr {$cx - 0.5}] [expr {$vpa_strap + 2.5}]
+rect metal4 [lindex $spine(VPA) 0] $vpa_strap [expr {$cx - 0.3}] [expr {$vpa_strap + 3.0}]
+set cz_strap [expr {$vpa_strap + 4.0}]
+rect metal4 [expr {$cx + 0.5}] $cc_bottom [expr {$cx + 0.5 + $tab/2}] [expr {$cz_strap + 1.0}]
+rect metal4 [lindex $spine(CZ) 0] $cz_strap [expr {$cx + 0.5 + $tab/2}] [expr {$cz_strap + 1.0}]
+set cc_right [expr {$cap_right + 2.0 + $cc_w + 4.0}]
 
 # ----------------------------------------------------------------------------
 # Spines on metal3, joined to every track, strap and rail

@@ -28,7 +28,6 @@ set cout_w       30.0    ;# XCOUT
 set cout_l       30.0
 set cout_units   19
 
-
 # ----------------------------------------------------------------------------
 # Floorplan (um)
 # ----------------------------------------------------------------------------
@@ -122,7 +121,6 @@ proc tap {kind net x1 x2 y} {
 # ----------------------------------------------------------------------------
 proc mosrow {gen well l w units y0 {gap 0.8}} {
     global rows_x
-    puts "row $gen l=$l at y=$y0"
     set w [expr {round($w * 100) / 100.0}]
     set bands {}
     set gates {}
@@ -366,12 +364,22 @@ set cap_top [expr {$cap_y + $rows * $pitch_y}]
 rect metal3 $cap_x 1.0 $cap_right [expr {$cap_top - 1.0}]
 rect via2 [expr {$cap_x + 0.5}] 1.5 [expr {$cap_right - 0.5}] [expr {$rail_h - 0.5}]
 
-# Upper plates: a metal4 strip per column up to the VPA strap
+# Upper plates: a metal4 strip per column between two VPA straps. The lower
+# strap is on metal5, as wide as the VPA pin, to keep the path from the PA to
+# the decoupling well below the capacitor's 1.9 ohm at the carrier; metal4
+# there would touch the lower plates' own via3 at each unit's right side.
 set vpa_strap [expr {$cap_top + 2.0}]
 for {set c 0} {$c < $cols} {incr c} {
     set cx [expr {$cap_x + ($c + 0.5) * $pitch_x}]
-    rect metal4 [expr {$cx - 2.0}] [expr {$cap_y + $pitch_y/2}] [expr {$cx + 2.0}] [expr {$vpa_strap + 3.0}]
+    rect metal4 [expr {$cx - 2.0}] $vpa_y1 [expr {$cx + 2.0}] [expr {$vpa_strap + 3.0}]
+    rect via4 [expr {$cx - 1.5}] [expr {$vpa_y1 + 1.0}] [expr {$cx + 1.5}] [expr {$vpa_y2 - 1.0}]
 }
+set vpa_x2 [lindex $spine(VPA) 1]
+# held 2 um off the left edge, which only metal3 crosses
+rect metal4 2.0 $vpa_y1 $vpa_x2 $vpa_y2
+rect via3 2.5 [expr {$vpa_y1 + 0.5}] [expr {$vpa_x2 - 0.3}] [expr {$vpa_y2 - 0.5}]
+rect via4 3.0 [expr {$vpa_y1 + 1.0}] [expr {$vpa_x2 - 1.0}] [expr {$vpa_y2 - 1.0}]
+rect metal5 2.0 $vpa_y1 $cap_right $vpa_y2
 
 # Miller capacitor in a column: lower plates joined on metal3 and taken up to
 # the VPA strap on the left half, upper plates on metal4 up to CZ on the right

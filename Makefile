@@ -20,7 +20,7 @@ XSCHEM_HOME := $(abspath $(BUILD)/xschem_home)
 XSCHEM      := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
                --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all setup netlists cosim layout test loop signoff crossed clean
+.PHONY: all setup netlists cosim layout core_png test loop signoff crossed clean
 
 all: setup netlists cosim layout
 
@@ -52,6 +52,15 @@ $(BUILD)/mag/%.mag: layout/%.tcl
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) < /dev/null > $*.log 2>&1 \
 	  || { cat $*.log; echo "magic failed on $*"; exit 1; }
 	@test -s $@ || { cat $(@D)/$*.log; echo "no layout for $*"; exit 1; }
+
+# Picture of the abutted core for the README (committed, remade by this target)
+core_png: layout
+	@mkdir -p $(BUILD)/gds
+	cd $(BUILD)/mag && for cell in $(LAYOUTS); do \
+	  printf 'load %s\ngds write ../gds/%s.gds\nquit -noprompt\n' $$cell $$cell > ../gds/$$cell.tcl; \
+	  magic -dnull -noconsole -rcfile $(MAGICRC) ../gds/$$cell.tcl < /dev/null > ../gds/$$cell.log 2>&1 || exit 1; \
+	done
+	$${PYTHON_EXE:-python3} layout/core_png.py $(BUILD)/gds doc/core_layout.png
 
 # ----------------------------------------------------------------------------
 # Search logic for d_cosim

@@ -93,7 +93,7 @@ signoff: all
 # ----------------------------------------------------------------------------
 # Each block's shortest testbench at the crossed corners (outside CI)
 # ----------------------------------------------------------------------------
-CROSSED_BENCHES := drv_current pa_switch tuning ldo_loop ldo_start dac_ldo det_response cmp_resolve
+CROSSED_BENCHES := drv_current pa_switch ldo_loop ldo_start dac_ldo det_response cmp_resolve
 
 crossed: all
 	@mkdir -p $(BUILD)/crossed

@@ -44,10 +44,7 @@ rport   RFOUT 0 50
 xdac    d5 d4 d3 d2 d1 d0 vref VDD 0          dac6
 xldo    EN vref VPA VDD_LDO 0                 ldo
 cw_sw     sw     0 15f
-cw_vpa    VPA    0 20f
 cw_rfout  RFOUT  0 15f
-cw_ph_hi  ph_hi  0 10f
-cw_ph_lo  ph_lo  0 10f
 
 * ----------------------------------------------------------------------------
 * Detector and two replicas that probe the replica law

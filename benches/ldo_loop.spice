@@ -51,8 +51,6 @@ rheavy  vpa_h 0 {rheavy}
 * ----------------------------------------------------------------------------
 * Estimated wire loads
 * ----------------------------------------------------------------------------
-cw_vpal  vpa_l 0 20f
-cw_vpah  vpa_h 0 20f
 cw_swl   sw_l  0 15f
 cw_swh   sw_h  0 15f
 

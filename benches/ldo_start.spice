@@ -48,10 +48,7 @@ xldo    EN vref VPA VDD_LDO 0         ldo
 * Estimated wire loads
 * ----------------------------------------------------------------------------
 cw_sw     sw     0 15f
-cw_vpa    VPA    0 20f
 cw_rfout  RFOUT  0 15f
-cw_ph_hi  ph_hi  0 10f
-cw_ph_lo  ph_lo  0 10f
 
 .save v(VPA) v(EN) v(vref) v(VDD)
 

@@ -34,11 +34,8 @@ xsar     CLK RST_N EN FORCE FORCE_CODE5 FORCE_CODE4 FORCE_CODE3 FORCE_CODE2
 +        code5 code4 code3 code2 code1 code0 DONE det_en cmp_en VDD VSS igulo_sar
 
 * ----------------------------------------------------------------------------
-* Estimated wire loads between blocks
+* Estimated wire loads to the match and the port, which are not drawn
 * ----------------------------------------------------------------------------
 cw_sw     sw     VSS 15f
-cw_vpa    VPA    VSS 20f
 cw_rfout  RFOUT  VSS 15f
-cw_ph_hi  ph_hi  VSS 10f
-cw_ph_lo  ph_lo  VSS 10f
 .ends igulo

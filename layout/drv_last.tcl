@@ -5,7 +5,7 @@
 # ----------------------------------------------------------------------------
 # Sizes (width of one finger, and fingers for the schematic's m)
 # ----------------------------------------------------------------------------
-set mn1_w        11
+set mn1_w        10
 set mn1_fingers  1
 set mp1_w        14
 set mp1_fingers  1
@@ -18,7 +18,7 @@ set mn3_fingers  1
 set mp3_w        9
 set mp3_fingers  1
 set mn4_w        3.5
-set mn4_fingers  4
+set mn4_fingers  6
 set mp4_w        3.5
 set mp4_fingers  12
 set length       0.15

@@ -22,18 +22,18 @@ C {lab_pin.sym} 20 30 0 1 {name=l10 lab=N1}
 C {lab_pin.sym} -20 0 0 0 {name=l11 lab=RFIN}
 C {lab_pin.sym} 20 -30 0 1 {name=l12 lab=VDD}
 C {lab_pin.sym} 20 0 0 1 {name=l13 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=MN1 L=0.15 W=1.5 nf=1 mult=1 ad=0.435 pd=3.58 as=0.435 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=MN1 L=0.15 W=1.65 nf=1 mult=1 ad=0.4785 pd=3.88 as=0.4785 ps=3.88 nrd=0.1758 nrs=0.1758 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 270 0 1 {name=l14 lab=RFIN}
 C {lab_pin.sym} 380 300 0 0 {name=l15 lab=VDD}
 C {lab_pin.sym} 420 330 0 1 {name=l16 lab=P1}
 C {lab_pin.sym} 420 300 0 1 {name=l17 lab=VSS}
 T {pass gate matches the input inverter delay} 440 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MP1 L=0.15 W=1.5 nf=1 mult=1 ad=0.435 pd=3.58 as=0.435 ps=3.58 nrd=0.1933 nrs=0.1933 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MP1 L=0.15 W=1.65 nf=1 mult=1 ad=0.4785 pd=3.88 as=0.4785 ps=3.88 nrd=0.1758 nrs=0.1758 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 30 0 1 {name=l18 lab=RFIN}
 C {lab_pin.sym} 380 0 0 0 {name=l19 lab=VSS}
 C {lab_pin.sym} 420 -30 0 1 {name=l20 lab=P1}
 C {lab_pin.sym} 420 0 0 1 {name=l21 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=MN2 L=0.15 W=5 nf=1 mult=1 ad=1.45 pd=10.58 as=1.45 ps=10.58 nrd=0.058 nrs=0.058 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 800 300 0 0 {name=MN2 L=0.15 W=6 nf=1 mult=1 ad=1.74 pd=12.58 as=1.74 ps=12.58 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 270 0 1 {name=l22 lab=A_HI}
 C {lab_pin.sym} 780 300 0 0 {name=l23 lab=N1}
 C {lab_pin.sym} 820 330 0 1 {name=l24 lab=VSS}
@@ -51,7 +51,7 @@ C {lab_pin.sym} 1180 300 0 0 {name=l31 lab=P1}
 C {lab_pin.sym} 1220 330 0 1 {name=l32 lab=VSS}
 C {lab_pin.sym} 1220 300 0 1 {name=l33 lab=VSS}
 T {strong pull-down, A_LO falls early into 13 um of gate} 1240 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MP3 L=0.15 W=2.8 nf=1 mult=1 ad=0.812 pd=6.18 as=0.812 ps=6.18 nrd=0.1036 nrs=0.1036 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 0 0 0 {name=MP3 L=0.15 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 30 0 1 {name=l34 lab=A_LO}
 C {lab_pin.sym} 1180 0 0 0 {name=l35 lab=P1}
 C {lab_pin.sym} 1220 -30 0 1 {name=l36 lab=VDD}

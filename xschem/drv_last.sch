@@ -12,7 +12,7 @@ C {opin.sym} -300 120 0 0 {name=p3 lab=PH_HI}
 C {opin.sym} -300 180 0 0 {name=p4 lab=PH_LO}
 C {iopin.sym} -300 240 0 0 {name=p5 lab=VDD}
 C {iopin.sym} -300 300 0 0 {name=p6 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MN1 L=0.15 W=11 nf=1 mult=1 ad=3.19 pd=22.58 as=3.19 ps=22.58 nrd=0.0264 nrs=0.0264 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=MN1 L=0.15 W=10 nf=1 mult=1 ad=2.9 pd=20.58 as=2.9 ps=20.58 nrd=0.029 nrs=0.029 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 270 0 1 {name=l7 lab=B_HI}
 C {lab_pin.sym} -20 300 0 0 {name=l8 lab=A_HI}
 C {lab_pin.sym} 20 330 0 1 {name=l9 lab=VSS}
@@ -46,7 +46,7 @@ C {lab_pin.sym} 820 30 0 1 {name=l27 lab=B_LO}
 C {lab_pin.sym} 780 0 0 0 {name=l28 lab=A_LO}
 C {lab_pin.sym} 820 -30 0 1 {name=l29 lab=VDD}
 C {lab_pin.sym} 820 0 0 1 {name=l30 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=MN4 L=0.15 W=3.5 nf=1 mult=4 ad=1.015 pd=7.58 as=1.015 ps=7.58 nrd=0.0829 nrs=0.0829 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 300 0 0 {name=MN4 L=0.15 W=3.5 nf=1 mult=6 ad=1.015 pd=7.58 as=1.015 ps=7.58 nrd=0.0829 nrs=0.0829 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 270 0 1 {name=l31 lab=PH_LO}
 C {lab_pin.sym} 1180 300 0 0 {name=l32 lab=B_LO}
 C {lab_pin.sym} 1220 330 0 1 {name=l33 lab=VSS}

@@ -12,6 +12,7 @@ NETLISTS    := $(CELLS:%=$(BUILD)/spice/%.spice)
 COSIM       := $(BUILD)/cosim/igulo_sar_cosim.so
 LAYOUTS     := $(basename $(notdir $(wildcard layout/*.tcl)))
 MAGS        := $(LAYOUTS:%=$(BUILD)/mag/%.mag)
+EXTRACTED   := $(LAYOUTS:%=$(BUILD)/extracted/%.merged.spice)
 MAGICRC     := $(PDK_ROOT)/$(PDK)/libs.tech/magic/sky130A.magicrc
 PYTHON      ?= python3
 
@@ -20,9 +21,9 @@ XSCHEM_HOME := $(abspath $(BUILD)/xschem_home)
 XSCHEM      := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
                --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all setup netlists cosim layout core_png test loop signoff crossed clean
+.PHONY: all setup netlists cosim layout extracted core_png test loop signoff crossed clean
 
-all: setup netlists cosim layout
+all: setup netlists cosim layout extracted
 
 # ----------------------------------------------------------------------------
 # Python packages of the measurement code
@@ -52,6 +53,14 @@ $(BUILD)/mag/%.mag: layout/%.tcl
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) < /dev/null > $*.log 2>&1 \
 	  || { cat $*.log; echo "magic failed on $*"; exit 1; }
 	@test -s $@ || { cat $(@D)/$*.log; echo "no layout for $*"; exit 1; }
+
+# Magic's extraction with parallel fingers as one device, for the long testbenches
+extracted: $(EXTRACTED)
+
+$(BUILD)/extracted/%.merged.spice: $(BUILD)/mag/%.mag $(BUILD)/spice/%.spice layout/merge_parallel.py
+	signoff extract signoff/igulo_core.toml $* > $(BUILD)/mag/$*.extract.log 2>&1 \
+	  || { cat $(BUILD)/mag/$*.extract.log; exit 1; }
+	$(PYTHON) layout/merge_parallel.py $(BUILD)/extracted/$*.spice > $@
 
 # Picture of the abutted core for the README (committed, remade by this target)
 core_png: layout

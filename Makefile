@@ -21,7 +21,7 @@ XSCHEM_HOME := $(abspath $(BUILD)/xschem_home)
 XSCHEM      := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
                --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all setup netlists cosim layout extracted core_png test loop signoff crossed clean
+.PHONY: all setup netlists cosim layout extracted core_png test loop signoff crossed ldo_tail clean
 
 all: setup netlists cosim layout extracted
 
@@ -103,6 +103,9 @@ signoff: all
 # Each block's shortest testbench at the crossed corners (outside CI)
 # ----------------------------------------------------------------------------
 CROSSED_BENCHES := drv_current pa_switch ldo_loop ldo_start dac_ldo det_response cmp_resolve
+
+ldo_tail: all
+	signoff sim benches/design.toml ldo_tail --corner tt
 
 crossed: all
 	@mkdir -p $(BUILD)/crossed

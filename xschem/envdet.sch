@@ -16,7 +16,7 @@ C {iopin.sym} -400 500 0 0 {name=p6 lab=VDD}
 C {iopin.sym} -400 600 0 0 {name=p7 lab=VSS}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 0 0 0 {name=C1 model=cap_mim_m3_1 W=28 L=28 MF=1 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 1 {name=l1 lab=IN}
-C {lab_pin.sym} 0 30 0 1 {name=l2 lab=G}
+C {lab_pin.sym} 0 30 0 1 {name=l2 lab=LP}
 T {coupling} 50 40 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 400 0 0 0 {name=R1 W=0.35 L=3 model=res_high_po spiceprefix=X mult=1}
 C {lab_pin.sym} 400 -30 0 1 {name=l3 lab=G}
@@ -116,3 +116,8 @@ C {lab_pin.sym} 420 1170 0 1 {name=l66 lab=DENB}
 C {lab_pin.sym} 380 1200 0 0 {name=l67 lab=DET_EN}
 C {lab_pin.sym} 420 1230 0 1 {name=l68 lab=VSS}
 C {lab_pin.sym} 420 1200 0 1 {name=l69 lab=VSS}
+C {sky130_fd_pr/res_high_po.sym} 800 1200 0 0 {name=R6 W=2.85 L=1 model=res_high_po spiceprefix=X mult=1}
+C {lab_pin.sym} 800 1170 0 1 {name=l70 lab=LP}
+C {lab_pin.sym} 800 1230 0 1 {name=l71 lab=G}
+C {lab_pin.sym} 780 1200 0 0 {name=l72 lab=VSS}
+T {low-pass into the gate, reads the port harmonics 3.5 times less} 850 1240 0 0 0.2 0.2 {}

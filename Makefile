@@ -20,7 +20,7 @@ XSCHEM_HOME := $(abspath $(BUILD)/xschem_home)
 XSCHEM      := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
                --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all setup netlists cosim layout test loop signoff clean
+.PHONY: all setup netlists cosim layout test loop loads signoff clean
 
 all: setup netlists cosim layout
 
@@ -74,6 +74,29 @@ $(COSIM): rtl/igulo_sar.sv rtl/igulo_sar_cosim.sv
 loop: all
 	signoff sim signoff/igulo.toml loop_full --corner tt | tee $(BUILD)/loop_full.log
 	@grep -E '^loop_full tt:' $(BUILD)/loop_full.log | tr ',' '\n' | grep -E 'port_mv|cal_error_db|final_code'
+
+# ----------------------------------------------------------------------------
+# Whole searches over row-1 loads, outside CI
+# ----------------------------------------------------------------------------
+# Matched port and reflection 0.6 at 0 and 30 degrees, at every corner, three
+# runs side by side. Each run takes about 11 CPU minutes.
+MISMATCHED  := --at gamma=0.6 --at phase=0,30
+LOAD_FIGURES := final_code|port_mv|cal_error_db|cpu_s
+
+define load_run
+	-signoff sim signoff/igulo.toml loop_full --corner tt,ss_cold,ff_hot -j 3 \
+	  --out $(BUILD)/loads/$(1) $(2) > $(BUILD)/loads/$(1).log 2>&1
+	@grep -h '^loop_full ' $(BUILD)/loads/$(1).log | while read -r line; do \
+	  figures=$$(echo "$$line" | grep -oE '($(LOAD_FIGURES))=[^, ]*' | tr '\n' ' '); \
+	  echo "$${line%%:*}: $${figures:-$${line#*: }}"; \
+	done | tee -a $(BUILD)/loads/summary.txt
+endef
+
+loads: all
+	@mkdir -p $(BUILD)/loads
+	@rm -f $(BUILD)/loads/summary.txt
+	$(call load_run,matched,)
+	$(call load_run,mismatched,$(MISMATCHED))
 
 test: all
 	$(PYTHON) -m pytest -q tests

@@ -1,4 +1,4 @@
-* loop_full.spice   Whole search from enable, typical, matched load
+* loop_full.spice   Whole search from enable into the port load
 * ============================================================================
 .include $ROOT/spice/igulo.spice
 .include $ROOT/spice/igulo_sar.spice
@@ -12,6 +12,18 @@
 .param period    = {1/carrier}
 .param clk_first = 10n
 .param en_lead   = 20p
+
+* ----------------------------------------------------------------------------
+* Port load
+* ----------------------------------------------------------------------------
+* Reflection gamma at phase degrees (0 to 180), built as a resistor with a
+* series inductor. 1 pH stands in for the plain resistor.
+.param gamma     = 0
+.param phase     = 0
+.param angle     = {phase * 3.14159265 / 180}
+.param denom     = {1 - 2 * gamma * cos(angle) + gamma * gamma}
+.param rload     = {50 * (1 - gamma * gamma) / denom}
+.param lload     = {max(100 * gamma * sin(angle) / denom / (2 * 3.14159265 * carrier), 1e-12)}
 
 * ----------------------------------------------------------------------------
 * Supplies
@@ -53,11 +65,12 @@ vvcm    vcm_src  0  {vcm_v}
 rvcm    vcm_src  VCM 10k
 
 * ----------------------------------------------------------------------------
-* Igulo into a matched port
+* Igulo into the port load
 * ----------------------------------------------------------------------------
 xdut VDD VDD_LDO 0 RFIN RFOUT CLK RST_N EN FORCE FC5 FC4 FC3 FC2 FC1 FC0
 + LSB_ONLY VTARGET VCM CMP_OUT DONE VPA igulo
-rport   RFOUT 0 50
+lport   RFOUT port_l {lload}
+rport   port_l 0     {rload}
 
 * Hold nodes left charged by a previous packet
 .ic v(xdut.vdet)=0.42 v(xdut.vrep)=0.42

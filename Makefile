@@ -20,7 +20,7 @@ XSCHEM_HOME := $(abspath $(BUILD)/xschem_home)
 XSCHEM      := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
                --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all setup netlists cosim layout test loop loads signoff crossed clean
+.PHONY: all setup netlists cosim layout core_png test loop loads signoff crossed clean
 
 all: setup netlists cosim layout
 

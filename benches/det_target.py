@@ -11,7 +11,7 @@ from meas.spectrum import cycle_mean, fundamental
 from meas.waveform import MeasurementError, column, read_columns
 
 CARRIER = 2.44e9
-CODES = (8, 9, 10, 11)
+CODES = (9, 10, 11, 12)
 STEP_ENDS = (400e-9, 700e-9, 1000e-9, 1300e-9)
 WINDOW = 40e-9
 

@@ -3,7 +3,7 @@
 .include $ROOT/benches/detector_levels.spice
 
 * ----------------------------------------------------------------------------
-* Forced codes 8 to 11, 300 ns each after a 400 ns start
+* Forced codes 9 to 12, 300 ns each after a 400 ns start
 * ----------------------------------------------------------------------------
 .param carrier = 2.44e9
 .param t1 = 400n
@@ -16,12 +16,13 @@ vdd     VDD      0  {vdd}
 vddldo  VDD_LDO  0  {vdd}
 vlow    low_src  0  0
 vhigh   high_src 0  {vdd}
-v1      d1_src   0  pwl(0 0 {t2} 0 {t2+1n} {vdd})
-v0      d0_src   0  pwl(0 0 {t1} 0 {t1+1n} {vdd} {t2} {vdd} {t2+1n} 0 {t3} 0 {t3+1n} {vdd})
+v2      d2_src   0  pwl(0 0 {t3} 0 {t3+1n} {vdd})
+v1      d1_src   0  pwl(0 0 {t1} 0 {t1+1n} {vdd} {t3} {vdd} {t3+1n} 0)
+v0      d0_src   0  pwl(0 {vdd} {t1} {vdd} {t1+1n} 0 {t2} 0 {t2+1n} {vdd} {t3} {vdd} {t3+1n} 0)
 r5      low_src  d5  1k
 r4      low_src  d4  1k
 r3      high_src d3  1k
-r2      low_src  d2  1k
+r2      d2_src   d2  1k
 r1      d1_src   d1  1k
 r0      d0_src   d0  1k
 

@@ -88,12 +88,14 @@ loop: all
 # Whole searches over row-1 loads, outside CI
 # ----------------------------------------------------------------------------
 # Matched port and reflection 0.6 at 0 and 30 degrees, at every corner, three
-# runs side by side. Each run takes about 11 CPU minutes.
-MISMATCHED  := --at gamma=0.6 --at phase=0,30
+# runs side by side. LOAD_OPTIONS=--schematic simulates the drawn core from its
+# schematics, which is about three times quicker than its extracted netlists.
+MISMATCHED   := --at gamma=0.6 --at phase=0,30
 LOAD_FIGURES := final_code|port_mv|cal_error_db|cpu_s
+LOAD_OPTIONS ?=
 
 define load_run
-	-signoff sim signoff/igulo.toml loop_full --corner tt,ss_cold,ff_hot -j 3 \
+	-signoff sim signoff/igulo.toml loop_full --corner tt,ss_cold,ff_hot -j 3 $(LOAD_OPTIONS) \
 	  --out $(BUILD)/loads/$(1) $(2) > $(BUILD)/loads/$(1).log 2>&1
 	@grep -h '^loop_full ' $(BUILD)/loads/$(1).log | while read -r line; do \
 	  figures=$$(echo "$$line" | grep -oE '($(LOAD_FIGURES))=[^, ]*' | tr '\n' ' '); \

@@ -15,7 +15,7 @@
 .param denom   = {1 - 2 * gamma * cos(angle) + gamma * gamma}
 .param rload   = {50 * (1 - gamma * gamma) / denom}
 .param lload   = {max(100 * gamma * sin(angle) / denom / (2 * 3.14159265 * carrier), 1e-12)}
-.param code    = 9
+.param code    = 11
 .param b5      = {floor(code / 32) - 2 * floor(code / 64)}
 .param b4      = {floor(code / 16) - 2 * floor(code / 32)}
 .param b3      = {floor(code / 8) - 2 * floor(code / 16)}

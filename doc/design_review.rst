@@ -44,9 +44,11 @@ The table below lists the findings of the first review (R1 to R9).
        wrong.
      - blocks rows 1 and 5
      - Low-pass L-match with a DC-blocking MIM at the port; loads are physical
-       networks; the detector law comes from the PA waveform.
-     - ``match`` cell, ``loop_full`` on the PA waveform; the load sweep of
-       ``model_loads`` is not built yet
+       networks; the detector law comes from the PA waveform; a low-pass into
+       the follower's gate, matched in the replica.
+     - ``match`` cell, ``loop_full`` on the PA waveform, ``det_loads`` and
+       ``make loads`` (whole searches into reflection 0.6 at 0 and 30 degrees
+       at every corner); the load sweep of ``model_loads`` is not built yet
    * - R4
      - A 5 MHz loop at 45 degrees overshoots 23 % and misses the 180 ns step and
        250 ns start budgets; at 0.1 mA the output pole falls to 1 MHz.

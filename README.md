@@ -66,7 +66,7 @@ LDO's power.
 | EN | in | enables the LDO and the detector at once; a search starts at the next rising CLK edge |
 | FORCE, FORCE_CODE[5:0] | in | production test: the code follows FORCE_CODE while FORCE is high |
 | LSB_ONLY | in | a search started with this high keeps FORCE_CODE[5:1] and decides bit 0 only |
-| VTARGET, VCM | analog in | replica gate voltage and detector gate bias (1.341 V and 1.3 V nominal) |
+| VTARGET, VCM | analog in | replica gate voltage and detector gate bias (1.3307 V and 1.3 V nominal) |
 | CMP_OUT | out | latched comparator decision |
 | DONE | out | search finished |
 | VPA | analog out | PA supply, for test |
@@ -81,16 +81,19 @@ VDET is below VREP. DONE rises six clock periods after the capture edge, after
 which the code holds and the detector and comparator draw no current. The
 target is VTARGET minus VCM, set so that the search trips at 108.4 mV of port
 fundamental at tt (100 mV placed 0.7 dB high, which centres the one-sided
-quantization).
+quantization). The detector reads the port through a low-pass into the
+follower's gate, so the harmonics that a detuned load raises at the port are
+read 3 to 4 times less than the fundamental.
 
 ## 4. Use
 
-The two commands below do all the set-up (Python packages, netlists from the
+The commands below do all the set-up (Python packages, netlists from the
 xschem schematics, and the d_cosim library of the search logic).
 
 | Command | What it does |
 |---|---|
 | `make loop` | Runs the whole transistor search at typical from EN and prints the calibrated port amplitude |
+| `make loads` | Runs the whole transistor search into the matched port and into reflection 0.6 at 0 and 30 degrees, at every corner, and prints the final code, port amplitude, calibration error and CPU time of each run |
 | `make test` | Runs the pytest suite of the measurement code |
 
 `make signoff` runs the whole sign-off, as CI does.

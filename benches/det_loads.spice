@@ -12,7 +12,7 @@
 .param gamma   = 0
 .param phase   = 0
 .param angle   = {phase * 3.14159265 / 180}
-.param denom   = {1 - 2 * gamma * cos(angle) + gamma * gamma}
+.param denom   = {gamma * gamma - 2 * gamma * cos(angle) + 1}
 .param rload   = {50 * (1 - gamma * gamma) / denom}
 .param lload   = {max(100 * gamma * sin(angle) / denom / (2 * 3.14159265 * carrier), 1e-12)}
 .param code    = 11

@@ -55,6 +55,30 @@ from 146 to 144.7 units, which moves the low codes down by half an LSB and keeps
 code 63 (code 0 at ff_hot 0.070 V, code 63 at ss_cold 1.006 V, ``dac_ldo``).
 Code 9 now gives 103.4 mV and code 10 about 112 mV (``loop_full``, ``loop_lsb``).
 
+**Trip on a code edge again.** With the 85 ohm match and the detector's
+low-pass, ``det_target`` at tt gives 107.5 mV at code 11 and 114.5 mV at
+code 12 on the extracted core, so the trip at 108.4 mV sits 0.9 mV above
+code 11. VTARGET is placed at 1.3307 V (target 30.66 mV) all the same. Not
+trimmed yet: the DAC string needs to move the low codes by about half an LSB
+again.
+
+**DET_EN stays low at tt when EN rises 20 ps before the capture edge.** The
+whole search into the matched port at tt ended at code 0 (32.4 mV, -9.78 dB),
+while ss_cold and ff_hot ended at codes 13 and 9. DET_EN stayed low for the
+whole run, so neither follower was biased, both hold nodes sat at 73 mV and
+CMP_OUT read high at every strobe. The same deck with the detector of the
+previous revision and a plain 50 ohm port failed the same way, and with EN
+200 ps ahead of the edge DET_EN rose at 10.5 ns. DET_EN is combinational on
+the EN input, so the output update is lost when the EN and CLK events reach
+the cosimulated logic together. Not fixed yet.
+
+**Run time of the drawn core.** With drv_last, pa_nn and ldo simulated from
+their extracted netlists, ``det_target`` took 1304 CPU seconds against 533 on
+the schematics, and 20 ns of the same deck took 21.7 s against 7.3 s. A whole
+search on the extracted core will therefore take well over 15 CPU minutes. On
+the schematics the whole search took 1383 to 1747 CPU seconds over the
+corners.
+
 1.2 LDO and DAC
 ~~~~~~~~~~~~~~~
 
@@ -124,6 +148,78 @@ from VDD with its bias off (1.5 uA). Fix: a PMOS drain switch on DET_EN.
 or 0.5 ns maximum step. Fix: ``cmp_resolve`` uses 50 ps and ``det_offset``
 100 ps.
 
+**Harmonics read as amplitude.** Whole searches into reflection 0.6 near zero
+phase (a resistor above 50 ohm with a series inductor) ended at -2.1 dB at
+ss_cold (78.5 mV, code 4), -1.0 dB at tt and -0.8 dB at ff_hot. The series
+inductor raises the load impedance at the harmonics, so the port's third
+harmonic was 0.39 of the fundamental at 200 ohm and 0.56 at 30 degrees (99.8 ohm
+with 6.1 nH), against 0.15 at a matched load, and the follower read the changed
+waveform as amplitude. Driven with those harmonics at 100 mV of fundamental, the
+detector read 0.73 dB high at 0 degrees and 1.44 dB high at 30 degrees against
+the matched waveform. A follower biased 4 or 16 times harder to conduct over
+more of the cycle still read 0.57 to 0.65 dB and 1.28 to 1.36 dB, because the
+hold capacitor keeps its source still and the exponential law still rectifies.
+Fix: a res_high_po resistor between the coupling capacitor and the gate, which
+makes a low-pass with the gate capacitance. The replica carries the same
+resistor, so the DC levels and the gate leakage stay matched. The table below
+gives the options tried, with the PA's harmonics at tt as the input at every
+corner. The trip is the sine amplitude that meets the replica at VTARGET =
+1.341 V, and only its spread over the corners matters here, because VTARGET is
+placed again for the chosen law.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 26 20 20
+
+   * - Gate resistor
+     - Slope
+     - Trip, tt / ss_cold / ff_hot (dB)
+     - Reading at 0 deg (dB)
+     - Reading at 30 deg (dB)
+   * - none
+     - 0.57
+     - -0.20 / -0.36 / 0.16
+     - 0.70 to 0.75
+     - 1.41 to 1.47
+   * - 100 ohm (W = 5.73, L = 0.5)
+     - 0.53
+     - 0.11 / 0.05 / 0.39
+     - 0.46 to 0.50
+     - 0.88 to 0.99
+   * - 200 ohm (W = 2.85, L = 0.5)
+     - 0.48
+     - 0.70 / 0.76 / 0.88
+     - 0.24 to 0.30
+     - 0.48 to 0.61
+   * - 257 ohm (W = 2.85, L = 1), chosen
+     - 0.44
+     - 1.18 / 1.34 / 1.28
+     - 0.16 to 0.23
+     - 0.36 to 0.47
+   * - 310 ohm (W = 2.85, L = 1.5)
+     - 0.40
+     - 1.70 / 1.91 / 1.70
+     - 0.12 to 0.18
+     - 0.29 to 0.38
+   * - 390 ohm (W = 1.41, L = 0.5)
+     - 0.35
+     - 2.40 / 2.72 / 2.30
+     - 0.09 to 0.13
+     - 0.24 to 0.30
+   * - 200 ohm and 0.2 pF MIM at the gate
+     - 0.27 to 0.31
+     - 3.79 / 5.20 / 3.05
+     - 0.05 to 0.11
+     - 0.17 to 0.27
+
+The slope is VDET mV per port mV on a sine, which sets the offset referred to
+the port. The filter loses more of the fundamental where res and cap are both
+high, and this cancels most of the detector's own corner spread, which was
+0.52 dB without it. The 257 ohm resistor gives the smallest spread (0.16 dB) and
+reads the harmonics 3 to 4 times less, for a port-referred offset about 1.3
+times the old one. Larger resistors lose slope faster than they gain rejection,
+and a shunt capacitor at the gate spreads the trip by 2 dB over the corners.
+
 1.4 PA chain
 ~~~~~~~~~~~~
 
@@ -158,3 +254,36 @@ raises the third harmonic at the port to about -15.5 dBc.
 **Unsettled staircase.** Tuning steps of 30 ns left VPA drifting by up to 33 mV.
 Fix: 180 ns at code 0, 240 ns at code 48 and 40 ns a code above, with the drift
 over the last 15 ns printed for every code (1.1 to 3.0 mV).
+
+2. Calibration budget over loads
+--------------------------------
+
+The table below gives the terms of the specification's row 1 (loads of
+reflection up to 0.6, every corner) as measured with the gate low-pass. The
+harmonic term is the detector's reading of the PA's port harmonics at tt
+against the matched waveform, over the three corners (``det_loads`` and the
+option table in 1.3). The trip is placed 0.7 dB above 100 mV and the search
+keeps the code below it, so quantization is one-sided.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Term
+     - Low side (dB)
+     - High side (dB)
+   * - trip placement at tt, matched
+     - 0.70
+     - 0.70
+   * - detector response over the corners
+     - -0.10
+     - 0.06
+   * - harmonics, reflection 0.6 at 0 and 30 degrees
+     - -0.47
+     - 0
+   * - quantization, one code at the lowest VPA
+     - -1.2
+     - 0
+   * - worst sum, limit -2 to 2
+     - -1.07
+     - 0.76

@@ -113,10 +113,7 @@ tran 5p 3.1u 0 20p
 * First code, at the trip expected from the supply
 let supply = v(VDD)[length(time) - 1]
 let half = supply / 2
-let code = floor(10 + (1.8 - supply) * 5.6 + 0.5)
-if supply lt 1.8
-  let code = floor(10 + (1.8 - supply) * 17 + 0.5)
-end
+let code = floor(11 + (1.8 - supply) * 11.1 + 0.5)
 let warming = 1
 let trip = -1
 let previous_cmp = -1

@@ -123,6 +123,7 @@ test: all
 
 signoff: all
 	signoff run signoff/igulo.toml
+	signoff run signoff/igulo_core.toml
 
 # ----------------------------------------------------------------------------
 # Each block's shortest testbench at the crossed corners (outside CI)

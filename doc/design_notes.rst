@@ -255,6 +255,114 @@ raises the third harmonic at the port to about -15.5 dBc.
 Fix: 180 ns at code 0, 240 ns at code 48 and 40 ns a code above, with the drift
 over the last 15 ns printed for every code (1.1 to 3.0 mV).
 
+**Dead time follows the supply.** The skewed inverters gave 60 ps and 35 ps
+of dead time at ss_cold but only 2.2 ps at ff_hot and 0.6 ps at fs, 1.98 V,
+70 C (``drv_current`` at the crossed corners). The skew is a share of each
+stage's delay, and the delays at 1.62 V are about three times those at
+1.98 V, so the spread is set mainly by the supply. Fix: the low-side chain was
+widened (PH_LO stage 21 um N and 42 um P, B_LO stage 4.3 um N and 9 um P) and
+the front stage rebalanced (A_HI 6 um N and 5.6 um P, A_LO 5.4 um N and 4 um
+P, pass gate 1.65 um), which gives at least 3.7 ps at every process corner at
+both supply and both temperature ends on the extracted driver (``drv_current``,
+``make crossed``), and 13 ps and 31 ps at ss_cold at the VPA of code 63. On the schematic, tune_high at ss_cold rose
+from 0.267 to 1.375 dBm into the 70 ohm match (``tuning``).
+
+**Low side stalled once drawn.** A first repair of the driver (PH_LO stage
+14 um N, front A_LO pull-up 2.8 um) gave 1.261 dBm at ss_cold on the
+schematic, but with the drawn driver and switches PH_LO never rose above
+0.22 V at ss_cold, and code 63 gave -5.57 dBm (``tuning``, extracted core).
+The wiring of the drawn cells adds about 16 fF on B_LO, 22 fF on B_HI and 5 fF
+on A_LO. With so little added load the weak A_LO pull-up no longer finished its
+edge in the half period, and the narrowed pulse was lost in the next stage.
+The first driver of the loop stalled the same way with slightly larger loads
+(25 fF on the B nodes, 8 fF on the A nodes). Fix: the
+search for the driver sizes was run again with the extracted loads on those
+nodes, and the A_LO pull-up went to 4 um. A candidate with that pull-up still
+switched with 1.5 times those loads.
+
+**Match impedance.** The match was moved back toward the specification's
+100 ohm once the drive was repaired. The table below gives tune_high at
+ss_cold for each attempt (``tuning``, ss_cold). The high switch cannot pull SW
+above about 0.85 V at ss_cold with 1.62 V of gate drive (``pa_switch``: 37 ohm
+at VPA = 0.9 V), so the power at code 63 falls with the impedance.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 40 40
+
+   * - Impedance at SW
+     - Netlist
+     - tune_high (dBm)
+   * - 100 ohm
+     - schematic, first driver repair
+     - 0.043
+   * - 90 ohm
+     - schematic, first driver repair
+     - 0.414
+   * - 85 ohm
+     - schematic, first driver repair
+     - 0.609
+   * - 85 ohm
+     - extracted core, final driver (PA chain at VPA = 1.006 V)
+     - 0.458
+   * - 80 ohm, kept
+     - extracted core, final driver
+     - 0.642
+   * - 70 ohm
+     - schematic, final driver
+     - 1.375
+
+80 ohm is the highest impedance that keeps tune_high 0.5 dB above its limit on
+the extracted core.
+
+
+1.5 Drawn core
+~~~~~~~~~~~~~~
+
+**Deep n-well diodes.** On a one-transistor piece, Magic extracted the p-well
+to deep n-well and deep n-well to substrate junctions of the high switch as
+plain capacitors (about 0.12 fF/um2, no sidewall) and no diode, so LVS failed
+on the schematic's pw2dn and ps2dn diodes. Fix: the diodes were removed from
+pa_nn's schematic, and VDD stays a port that biases the well. The extraction
+carries about 40 fF less on SW than the kit's diode model would give.
+
+**Layout rules met while drawing.** Via1 on the 0.23 um source and drain
+strips of the generated devices broke the via enclosure rules (via.5a, m2.5),
+which wider pads and via rows along the strips cleared. Other first cuts broke
+met1.3b, met2.3b, capm.11 and metal1 area rules, and one shorted VPA to VSS
+because the MIM generator puts a via3 and metal4 pad on each unit's lower plate
+whatever ``bconnect`` says. The decoupling strap is on metal5 for that reason.
+
+**Divider resistors.** Drawn in four segments, the upper divider resistor
+measured about 5.7 % more than the one-segment kit resistor that ``ldo_loop``
+uses to set its injection, and the loop gain came out with the wrong sign.
+Fix: every LDO resistor is one straight segment, so the two divider resistors
+sit side by side between dummies and are not finely interdigitated.
+
+**Run time of the extracted core.** Magic extracts each finger as its own
+device, so the LDO came out as 206 devices and the switches as 36, and
+``tuning`` at ss_cold did not finish in 30 minutes. Fix: ``make extracted``
+writes Magic's netlist with fingers that share every net and size merged into
+one device (mult and m set, every wiring capacitor kept), which brought the LDO
+to 23 devices and ``tuning`` back to about 7 CPU minutes.
+
+**Whole search over 15 CPU minutes.** With the extracted core, ``loop_full`` at
+tt took 1210 CPU seconds. The first loop's deck, built from its own commit,
+took 41 s here for its first 100 ns against 27 s when it was first measured,
+and the present deck took 49 s, so most of the rise is the host and the rest
+the design. It was not brought back under 15 minutes.
+
+**LDO tail at the strobe.** ``ldo_tail`` steps the code from 16 to 8 with the
+carrier on and reads the carrier-period mean of VPA. On the extracted LDO at tt
+VPA is 0.51 mV from its final value 150 ns after the step, 0.036 mV at the
+strobe 250 ns after it, and moves 0.028 mV in the last 20 ns, while VREF has
+settled to 0.4 uV. The slow part decays with about 50 ns, which fits the
+pole-zero pair of the nulling resistor and the Miller capacitor. The same step
+with VREF from an ideal source (run once on the schematic LDO, not kept) left
+0.07 mV at the strobe against 0.09 mV with the DAC, so the DAC does not cause
+it. At 0.002 LSB it costs no row, so nothing was changed.
+
+
 2. Calibration budget over loads
 --------------------------------
 

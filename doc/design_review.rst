@@ -135,3 +135,102 @@ state.
        trip amplitude and the amplitude one LSB below it.
      - ``det_target`` sets VTARGET at 0.7 dB; the report of ``model_loads`` is
        not built yet and stands on ``signoff/pending``
+
+3. Cases from the review of the first loop
+------------------------------------------
+
+The netlists and runs of the first complete loop were read again against the
+specification. The table below gives each case found, with its fix and the run
+that covers it. Figures from the extracted core come from Magic's extraction
+with parallel fingers merged (``make extracted``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - V1
+     - tune_high held by only 0.27 dB at ss_cold on the schematic (0.267 dBm).
+       PH_LO peaked near 0.95 V in the time left by 60 ps and 35 ps of dead
+       time, so SW came down only to 0.23 V. Drawn with wire loads, the same
+       driver stopped switching the low side at ss_cold (PH_LO at most
+       0.22 V, -5.6 dBm at code 63).
+     - blocks rows 3 and 4 once drawn
+     - Low-side chain widened (PH_LO stage 21 um N, 42 um P), weak edges of the
+       front stage eased so that the extracted PA gates reach full swing at
+       ss_cold, dead time rebalanced to 13 ps and 31 ps at ss_cold.
+     - ``tuning`` at ss_cold: 1.375 dBm into the 70 ohm match on the
+       schematic (+1.11 dB), 0.642 dBm into the 80 ohm match on the extracted
+       core
+   * - V2
+     - The match presented 70 ohm at SW against the specification's 100 ohm,
+       with a lower loaded Q and a code of 1.17 dB at the low side of
+       reflection 0.6.
+     - costs margin on row 1
+     - Match moved to 80 ohm (L = 2.86 nH, shunt MIM 6.85 um). At 100, 90 and
+       85 ohm tune_high kept less than 0.5 dB (0.043, 0.414 and 0.609 dBm on
+       the schematic, about 0.46 dBm at 85 ohm extracted). The high switch's
+       gate drive limits SW to about 0.85 V at ss_cold, so 80 ohm is the
+       highest impedance that keeps 0.5 dB on the extracted core.
+     - ``tuning`` at ss_cold, attempts in the design notes
+   * - V3
+     - Dead time of only +2.2 ps on the high-to-low edge at ff_hot, and
+       +0.6 ps at fs, 1.98 V, 70 C. A negative dead time shorts VPA to ground
+       through both switches.
+     - blocks rows 4 and 7
+     - Front-stage skew rebalanced. Extracted, both dead times are at least
+       3.7 ps at every process corner (tt, ss, ff, sf, fs) at both supply and
+       both temperature ends.
+     - ``drv_current`` at the crossed corners (``make crossed``); own rows
+       ``dead_time_lh`` and ``dead_time_hl`` at both supply and temperature
+       ends of every locked corner
+   * - V4
+     - ``ldo_start`` held by 33 ns at ss_cold (217 ns), before the drawn LDO
+       added capacitance at the pass gate.
+     - blocks ``ldo_start`` once drawn
+     - No change needed. The extracted LDO starts in 232.6 ns at ss_cold.
+     - ``ldo_start`` at every locked corner on the extracted LDO; own row
+       ``ldo_start_slow_hot``; crossed corners in the design notes
+   * - V5
+     - VPA moved 0.8 to 1.7 mV in the last 20 ns before a strobe at codes 8
+       to 10 in a whole search at typical.
+     - costs margin on model agreement
+     - ``ldo_tail`` steps the code from 16 to 8 with the carrier on. On the
+       extracted LDO at tt the carrier-period mean of VPA is 0.036 mV from
+       its final value at the strobe and moves 0.028 mV in its last 20 ns.
+       The slow part decays with about 50 ns, which fits the pole-zero pair of
+       the nulling resistor and the Miller capacitor, and VREF from an ideal
+       source leaves the same tail, so the DAC does not cause it. The
+       0.8 to 1.7 mV of the whole search was not seen and was not traced
+       further. Nothing was changed, as 0.002 LSB costs no row. The model
+       must still take VPA at the strobe from transients.
+     - ``ldo_tail`` (``make ldo_tail``), ``ldo_step``
+   * - V6
+     - pa_nn's schematic held pw2dn and ps2dn diodes for the high switch's deep
+       n-well, which Magic does not extract as devices.
+     - blocks LVS of pa_nn
+     - On a one-transistor piece, Magic extracted the p-well to deep n-well
+       and deep n-well to substrate junctions as plain capacitors (about
+       0.12 fF/um2, no sidewall), and no diode. The diodes were removed from
+       the schematic, VDD stays a port that biases the well, and netgen
+       matches. The extraction carries about 40 fF less on SW than the kit's
+       diode model would.
+     - ``igulo_core`` LVS of pa_nn
+   * - V7
+     - Whole searches into reflection 0.6 near zero phase ended at -2.1 dB at
+       ss_cold, -1.0 dB at tt and -0.8 dB at ff_hot. The series inductor of
+       such a load raises the port's third harmonic, and the peak detector
+       read 0.73 dB high at 0 degrees and 1.44 dB high at 30 degrees against
+       the matched waveform.
+     - blocks row 1
+     - A 257 ohm res_high_po resistor between the coupling capacitor and the
+       follower's gate makes a low-pass with the gate capacitance, and the
+       replica carries the same resistor. The detector reads the harmonics
+       3 to 4 times less (0.16 to 0.23 dB at 0 degrees, 0.36 to 0.47 dB at 30
+       degrees), and its trip spreads 0.16 dB over the corners. The change
+       stays inside envdet and replica, so no new review was held.
+     - ``det_loads``, ``make loads``, budget in the design notes

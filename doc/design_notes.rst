@@ -56,11 +56,12 @@ code 63 (code 0 at ff_hot 0.070 V, code 63 at ss_cold 1.006 V, ``dac_ldo``).
 Code 9 now gives 103.4 mV and code 10 about 112 mV (``loop_full``, ``loop_lsb``).
 
 **Trip on a code edge again.** With the 85 ohm match and the detector's
-low-pass, ``det_target`` at tt gives 107.5 mV at code 11 and 114.5 mV at
-code 12 on the extracted core, so the trip at 108.4 mV sits 0.9 mV above
-code 11. VTARGET is placed at 1.3307 V (target 30.66 mV) all the same. Not
-trimmed yet: the DAC string needs to move the low codes by about half an LSB
-again.
+low-pass, ``det_target`` at tt gave 107.5 mV at code 11 and 114.5 mV at
+code 12 on the extracted core, so the trip at 108.4 mV sat 0.9 mV above
+code 11. Fix: none in the DAC. With the 80 ohm match and the final driver,
+``det_target`` at tt gives 105.95 mV at code 10 and 113.16 mV at code 11, so
+the trip sits 2.5 mV above code 10, a third of a code from its edge, and
+VTARGET is placed at 1.33137 V (target 31.36 mV).
 
 **DET_EN stays low at tt when EN rises 20 ps before the capture edge.** The
 whole search into the matched port at tt ended at code 0 (32.4 mV, -9.78 dB),

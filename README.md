@@ -66,7 +66,7 @@ LDO's power.
 | EN | in | enables the LDO and the detector at once; a search starts at the next rising CLK edge |
 | FORCE, FORCE_CODE[5:0] | in | production test: the code follows FORCE_CODE while FORCE is high |
 | LSB_ONLY | in | a search started with this high keeps FORCE_CODE[5:1] and decides bit 0 only |
-| VTARGET, VCM | analog in | replica gate voltage and detector gate bias (1.3307 V and 1.3 V nominal) |
+| VTARGET, VCM | analog in | replica gate voltage and detector gate bias (1.33137 V and 1.3 V nominal) |
 | CMP_OUT | out | latched comparator decision |
 | DONE | out | search finished |
 | VPA | analog out | PA supply, for test |

@@ -396,3 +396,73 @@ keeps the code below it, so quantization is one-sided.
    * - worst sum, limit -2 to 2
      - -1.07
      - 0.76
+
+The table below gives the whole searches of ``make loads`` after the fix, with
+the drawn core simulated from its schematics (``LOAD_OPTIONS=--schematic``).
+Every run that finished its search is within 0.29 to 0.69 dB of 100 mV. The
+matched run at tt is lost to the DET_EN race of 1.1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 14 14 16 16 16
+
+   * - Load
+     - Corner
+     - Final code
+     - Port (mV)
+     - Error (dB)
+     - CPU (s)
+   * - matched
+     - tt
+     - 0
+     - 32.43
+     - -9.78
+     - 1444
+   * - matched
+     - ss_cold
+     - 13
+     - 104.11
+     - 0.35
+     - 1383
+   * - matched
+     - ff_hot
+     - 9
+     - 105.70
+     - 0.48
+     - 1747
+   * - 0.6 at 0 deg
+     - tt
+     - 6
+     - 103.38
+     - 0.29
+     - 1176
+   * - 0.6 at 0 deg
+     - ss_cold
+     - 8
+     - 107.42
+     - 0.62
+     - 1053
+   * - 0.6 at 0 deg
+     - ff_hot
+     - 5
+     - 105.40
+     - 0.46
+     - 1542
+   * - 0.6 at 30 deg
+     - tt
+     - 8
+     - 104.90
+     - 0.42
+     - 1309
+   * - 0.6 at 30 deg
+     - ss_cold
+     - 10
+     - 104.99
+     - 0.42
+     - 1314
+   * - 0.6 at 30 deg
+     - ff_hot
+     - 7
+     - 108.22
+     - 0.69
+     - 1771

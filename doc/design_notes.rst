@@ -399,6 +399,8 @@ keeps the code below it, so quantization is one-sided.
 
 The table below gives the whole searches of ``make loads`` after the fix, with
 the drawn core simulated from its schematics (``LOAD_OPTIONS=--schematic``).
+These runs used the 85 ohm match and VTARGET = 1.3307 V of the revision before
+the final driver, and were not repeated on the final design.
 Every run that finished its search is within 0.29 to 0.69 dB of 100 mV. The
 matched run at tt is lost to the DET_EN race of 1.1.
 
@@ -466,3 +468,38 @@ matched run at tt is lost to the DET_EN race of 1.1.
      - 108.22
      - 0.69
      - 1771
+3. Offsets under mismatch
+-------------------------
+
+``det_offset`` was run once with 40 fixed-seed mismatch samples at tt and
+1.62 V. It ramps VTARGET through the trip with the detector's gate at VCM and
+reads the offsets at the VTARGET scale. The table below refers them to the port
+with the slopes that ``det_target`` gives at tt (0.448 mV of VDET and 0.876 mV
+of VREP for each port and VTARGET mV), a factor of 1.96.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Offset
+     - Mean (mV, VTARGET)
+     - Sigma (mV, VTARGET)
+     - Sigma at the port (mV)
+   * - detector and replica followers
+     - 0.47
+     - 1.47
+     - 2.9
+   * - comparator
+     - -0.01
+     - 1.55
+     - 3.0
+   * - whole pair and comparator
+     - 0.48
+     - 2.18
+     - 4.3
+
+The whole offset is 4.3 mV sigma at the port against the plan's budget of
+4 mV, because
+the gate low-pass lowers the detector's slope from 0.57 to 0.45. At 100 mV two
+sigma is about 0.7 dB, inside the 1.5 dB of the specification's row 5 together
+with the quantization. The model of row 5 rests on this figure.

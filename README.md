@@ -3,7 +3,8 @@
 Igulo is the 2.4 GHz output stage of an ingestible sensor's BLE transmitter,
 built at transistor level in SKY130 with 1.8 V devices for a 1.62 to 1.98 V
 supply and 0 to 70 C. A class-D power amplifier of two nfet_01v8_lvt switches
-(N-over-N) drives the 50 ohm antenna port through an on-chip low-pass L-match.
+(N-over-N) drives the 50 ohm antenna port through an on-chip low-pass L-match
+that presents 80 ohm at the switch node.
 Its supply VPA comes from its own LDO, whose reference is a 6-bit resistor-string
 DAC. During the BLE preamble a successive-approximation search sets the DAC code
 so that the port holds 100 mV peak (-10 dBm) while gastric fluid detunes the
@@ -50,7 +51,33 @@ The last signoff run ended SIGNOFF OPEN: every row that failed stands on
 `signoff/pending`. The search takes 3.0 us from the capture edge to DONE
 (`loop_full`, `search_us = 3.0011`).
 
-## 2. Pins
+## 2. Drawn core
+
+The pre-driver's last stages (drv_last), the switches (pa_nn) and the LDO are
+drawn in Magic from the scripts in `layout/`, with the kit's device generators,
+and abut in that order. Each cell carries its share of the wiring between them.
+The LDO's input pair is a common-centroid row with dummies, its mirror loads
+are interdigitated with dummies, and the pass device sits in one row beside
+the VPA decoupling array. The high switch sits in deep n-well with its p-well
+on SW, and both switches have gate buses fed from both ends. The picture below
+is made by `make core_png`.
+
+![Drawn core: drv_last, pa_nn and ldo](doc/core_layout.png)
+
+The testbenches of `signoff/igulo.toml` simulate the three cells from Magic's
+extraction (capacitance only), with the fingers that share every net and size
+merged into one device by `make extracted`. `signoff/igulo_core.toml` judges
+the layouts themselves (DRC, LVS, extraction) and the drawn LDO's loop.
+
+The specification asks for about 100 ohm at the switch node. With the high
+switch's gate drive of 1.62 V at ss_cold, SW cannot rise above about 0.85 V,
+so at 100, 90 and 85 ohm the highest code gave less than 0.5 dB over the 0 dBm
+limit (0.043, 0.414 and 0.609 dBm on the schematic, 0.458 dBm at 85 ohm on the
+extracted core). The match therefore presents 80 ohm, the highest impedance
+that keeps tune_high 0.5 dB above its limit on the extracted core
+(`tuning` at ss_cold, 0.642 dBm). The attempts are in `doc/design_notes.rst`.
+
+## 3. Pins
 
 The top level, `spice/igulo.spice`, has the pins in the table below. VDD and
 VDD_LDO are both the main supply, kept apart so that testbenches can measure the
@@ -71,7 +98,7 @@ LDO's power.
 | DONE | out | search finished |
 | VPA | analog out | PA supply, for test |
 
-## 3. Operation
+## 4. Operation
 
 EN reaches the search logic through exactly one flop, and EN low clears the
 whole search at once. While the logic is idle the code is 100000, so the LDO
@@ -85,7 +112,7 @@ quantization). The detector reads the port through a low-pass into the
 follower's gate, so the harmonics that a detuned load raises at the port are
 read 3 to 4 times less than the fundamental.
 
-## 4. Use
+## 5. Use
 
 The commands below do all the set-up (Python packages, netlists from the
 xschem schematics, and the d_cosim library of the search logic).
@@ -95,25 +122,29 @@ xschem schematics, and the d_cosim library of the search logic).
 | `make loop` | Runs the whole transistor search at typical from EN and prints the calibrated port amplitude |
 | `make loads` | Runs the whole transistor search into the matched port and into reflection 0.6 at 0 and 30 degrees, at every corner, and prints the final code, port amplitude, calibration error and CPU time of each run |
 | `make test` | Runs the pytest suite of the measurement code |
+| `make crossed` | Runs each block's shortest testbench at the crossed corners of `benches/crossed.toml` |
+| `make ldo_tail` | Runs the LDO's settling tail after a code step with the carrier on |
 
-`make signoff` runs the whole sign-off, as CI does.
+`make signoff` runs the whole sign-off of both configurations, as CI does.
 
-## 5. Tools
+## 6. Tools
 
 The project needs these tools on the machine: ngspice 45 with d_cosim and
-vlnggen, Verilator, xschem, Icarus Verilog, Python 3 with NumPy and pytest, the
-sky130A PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command.
-Only a last line of `SIGNOFF PASS` from `signoff run signoff/igulo.toml` is
-signed off. Rows not yet met stand in `signoff/pending`, which CI prints.
+vlnggen, Verilator, xschem, Icarus Verilog, Magic and Netgen, Python 3 with
+NumPy and pytest (and the klayout module for the layout picture), the sky130A
+PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a
+last line of `SIGNOFF PASS` from `signoff run` of a configuration is signed
+off. Rows not yet met stand in `signoff/pending`, which CI prints.
 
-## 6. Repository
+## 7. Repository
 
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells, one schematic each |
 | `spice/` | top level and the netlist view of the search logic |
 | `rtl/` | search logic in SystemVerilog |
+| `layout/` | Magic scripts of the drawn core, the finger merge and the layout picture |
 | `benches/` | ngspice testbenches and their post scripts |
 | `meas/` | waveform measurements (NumPy), tested in `tests/` |
 | `signoff/` | sign-off configuration, locked limits and open items |
-| `doc/` | design review and design notes |
+| `doc/` | design review, design notes and the layout picture |

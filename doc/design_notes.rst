@@ -468,6 +468,8 @@ matched run at tt is lost to the DET_EN race of 1.1.
      - 108.22
      - 0.69
      - 1771
+
+
 3. Offsets under mismatch
 -------------------------
 

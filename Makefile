@@ -48,7 +48,7 @@ $(BUILD)/spice/%.spice: xschem/%.sch
 # ----------------------------------------------------------------------------
 layout: $(MAGS)
 
-$(BUILD)/mag/%.mag: layout/%.tcl
+$(BUILD)/mag/%.mag: layout/%.tcl layout/common/paint.tcl
 	@mkdir -p $(@D)
 	cd $(@D) && magic -dnull -noconsole -rcfile $(MAGICRC) $(abspath $<) < /dev/null > $*.log 2>&1 \
 	  || { cat $*.log; echo "magic failed on $*"; exit 1; }

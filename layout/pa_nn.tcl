@@ -23,24 +23,7 @@ set switch_gap    1.5
 # ----------------------------------------------------------------------------
 # Helpers
 # ----------------------------------------------------------------------------
-proc rect {layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    box ${x1}um ${y1}um ${x2}um ${y2}um
-    paint $layer
-    label $name c $layer
-    port make
-}
-
-# Square via1 with its metals grown 0.05 um each way, enough for either rule direction
-proc via1_at {x y} {
-    rect metal1 [expr {$x-0.18}] [expr {$y-0.18}] [expr {$x+0.18}] [expr {$y+0.18}]
-    rect metal2 [expr {$x-0.18}] [expr {$y-0.18}] [expr {$x+0.18}] [expr {$y+0.18}]
-    rect via1   [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
-}
+source [file join [file dirname [info script]] common paint.tcl]
 
 # The kit's generator interleaves the gate contacts (even fingers at the bottom,
 # odd ones at the top), so both gate buses are drawn and joined by metal2 spines

@@ -25,31 +25,42 @@ carries the target, and a StrongARM comparator decides each bit.
 
 ## 1. Results
 
-The figures below come from one `signoff run signoff/igulo.toml` (its
-`spec/table.md`), with every block as transistors from its schematic, the
-search logic cosimulated, and no layout yet. Each names the testbench and the
-corners of the run that made it.
+The figures below come from one `.ci/run` in a clean clone with an empty HOME
+(`signoff run` of `signoff/igulo.toml` and `signoff/igulo_core.toml`, their
+`spec/table.md`). In every testbench that holds them, drv_last, pa_nn and ldo
+are simulated from Magic's extraction (capacitance only) and every other block
+from its schematic, with the search logic cosimulated. The netlist column says
+which cells of a row's testbench are extracted.
 
-| Row | Limit | Figure | Run | Status |
-|---|---|---|---|---|
-| Whole search from EN, port amplitude against 100 mV (loop_typical) | -2 to 2 dB | 0.287 dB (103.4 mV, code 9) | `loop_full`, tt | met |
-| Supply current at -10 dBm (supply_current) | at most 7.2 mA | 4.611 mA | `loop_full`, tt | met |
-| Last-bit decisions from a forced code (loop_last_bit) | at most 0 | 0 at tt, ss_cold, ff_hot | `loop_lsb`, every corner | met |
-| Last-bit decisions, 5 mismatch samples at 1.62 V (loop_last_bit_mismatch) | at most 0 | 0 in every sample | `loop_lsb`, tt at 1.62 V | met |
-| Lowest output power, code 0 (tune_low) | at most -16 dBm | -19.51 dBm | `tuning`, ss_cold | met |
-| Highest output power, code 63 (tune_high) | at least 0 dBm | 0.267 dBm | `tuning`, ss_cold | met |
-| Drain efficiency at 0 dBm (drain_eff) | at least 25 % | 69.32 % (ff_hot) to 76.15 % (tt) | `efficiency`, every corner | met |
-| LDO step error over all codes (dac_steps) | -0.5 to 0.5 LSB | -0.046 to 0.005 LSB | `dac_ldo`, every corner | met |
-| LDO phase margin, lightest and heaviest load (ldo_phase_margin) | at least 45 deg | 64.68 deg (ff_hot, light) | `ldo_loop`, every corner | met |
-| LDO within half an LSB of mid-scale after EN (ldo_start) | at most 250 ns | 217.28 ns (ss_cold) | `ldo_start`, every corner | met |
-| Second packet after EN low (second_packet, own row) | 0 failures | 0 | `logic_packet`, Icarus | met |
-| Drain efficiency at 0 dBm, stretch | at least 35 % | 76.15 % | `efficiency`, tt | met |
-| Calibration over loads, search time, mismatch yield, model agreement | see limits file | none | model not built | pending |
-| Logic bench, reset test, flow slack and violations | see limits file | none | not built | pending |
+| Row | Limit | Figure | Netlist | Run | Status |
+|---|---|---|---|---|---|
+| Whole search from EN, port amplitude against 100 mV (loop_typical) | -2 to 2 dB | 0.598 dB (107.1 mV, code 10) | extracted core | `loop_full`, tt | met |
+| Supply current at -10 dBm (supply_current) | at most 7.2 mA | 5.384 mA | extracted core | `loop_full`, tt | met |
+| Last-bit decisions from a forced code (loop_last_bit) | at most 0 | 0 at tt, ss_cold, ff_hot | extracted core | `loop_lsb`, every corner | met |
+| Last-bit decisions, 5 mismatch samples at 1.62 V (loop_last_bit_mismatch) | at most 0 | 0 in every sample | extracted core | `loop_lsb`, tt at 1.62 V | met |
+| Lowest output power, code 0 (tune_low) | at most -16 dBm | -24.51 dBm | extracted core | `tuning`, ss_cold | met |
+| Highest output power, code 63 (tune_high) | at least 0 dBm | 0.642 dBm | extracted core | `tuning`, ss_cold | met |
+| Drain efficiency at 0 dBm (drain_eff) | at least 25 % | 73.98 % (ss_cold) to 82.01 % (tt) | extracted core | `efficiency`, every corner | met |
+| LDO step error over all codes (dac_steps) | -0.5 to 0.5 LSB | -0.046 to 0.005 LSB | extracted LDO | `dac_ldo`, every corner | met |
+| LDO phase margin, lightest and heaviest load (ldo_phase_margin) | at least 45 deg | 60.44 deg (ff_hot, light) | extracted LDO | `ldo_loop`, every corner, both configurations | met |
+| LDO within half an LSB of mid-scale after EN (ldo_start) | at most 250 ns | 230.5 ns (ss_cold) | extracted core | `ldo_start`, every corner | met |
+| Second packet after EN low (second_packet, own row) | 0 failures | 0 | RTL | `logic_packet`, Icarus | met |
+| Dead time PH_LO to PH_HI, supply and temperature ends (dead_time_lh, own row) | at least 0 ps | 13.76 ps (ff_hot, 0 C, 1.62 V) | extracted driver | `drv_current`, every corner | met |
+| Dead time PH_HI to PH_LO, supply and temperature ends (dead_time_hl, own row) | at least 0 ps | 7.45 ps (ff_hot) | extracted driver | `drv_current`, every corner | met |
+| LDO phase margin, supply and temperature ends (own row) | at least 45 deg | 59.52 deg (ff_hot, 70 C, 1.62 V) | extracted LDO | `ldo_loop`, every corner | met |
+| LDO start, slow devices at 70 C (own row) | at most 250 ns | 228.6 ns | extracted core | `ldo_start`, ss_cold at 70 C | met |
+| Drain efficiency at 0 dBm, stretch | at least 35 % | 82.01 % | extracted core | `efficiency`, tt | met |
+| Calibration over loads, search time, mismatch yield, model agreement | see limits file | none | model not built | | pending |
+| Logic bench, reset test, flow slack and violations | see limits file | none | not built | | pending |
 
-The last signoff run ended SIGNOFF OPEN: every row that failed stands on
-`signoff/pending`. The search takes 3.0 us from the capture edge to DONE
-(`loop_full`, `search_us = 3.0011`).
+The drawn core (`signoff/igulo_core.toml`) signed off with SIGNOFF PASS: no
+DRC error in either deck, an LVS match for drv_last, pa_nn and ldo, and the
+planted layout fault (the high switch's p-well tied to VSS) caught by LVS. The
+cells take 898, 667 and 51,166 um2. `signoff/igulo.toml` ended SIGNOFF OPEN,
+with every failing row on `signoff/pending`, and the planted LDO compensation
+fault caught. The search takes 3.0 us from the capture edge to DONE
+(`loop_full`, `search_us = 3.0011`). The whole search took 1357 CPU seconds and
+the whole sign-off 36 minutes on 8 cores, against aims of 15 and 30 minutes.
 
 ## 2. Drawn core
 

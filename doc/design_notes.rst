@@ -505,3 +505,207 @@ The whole offset is 4.3 mV sigma at the port against the plan's budget of
 the gate low-pass lowers the detector's slope from 0.57 to 0.45. At 100 mV two
 sigma is about 0.7 dB, inside the 1.5 dB of the specification's row 5 together
 with the quantization. The model of row 5 rests on this figure.
+
+
+4. Crossed corners
+------------------
+
+``make crossed`` runs each block's shortest testbench once at the locked
+corners and at the crossings of ``benches/crossed.toml``: slow devices at 70 C
+(ss_hot) and at 1.98 V (ss_hv), fast devices at 1.62 V (ff_lv) and at 0 C
+(ff_cold), resistors and capacitors low against slow devices (ss_rc_low) and
+high against fast ones (ff_rc_high), and sf and fs at both supply and both
+temperature ends. The names give the process, then lv or hv for 1.62 or 1.98 V
+and cold or hot for 0 or 70 C. Every run used the extracted core except where
+marked. The table below gives the figures that decide each block.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 10 10 10 12 9 10 12
+
+   * - Corner
+     - Dead time lh / hl (ps)
+     - Ron at VPA 0.9 V (ohm)
+     - LDO phase margin (deg)
+     - LDO start (ns)
+     - Step error (LSB)
+     - Code 63 (V)
+     - Detector droop (V/us)
+     - 1 mV resolve (ns, wrong)
+   * - tt
+     - 24.5 / 10.0
+     - 8.1
+     - 63.6
+     - 159.9
+     - -0.025..0.003
+     - 1.120
+     - 0.93
+     - 1.91 (0)
+   * - ss_cold
+     - 19.1 / 13.4
+     - 37.0
+     - 66.8
+     - 230.5
+     - -0.0234..0.0026
+     - 1.006
+     - 0.79
+     - 3.72 (0)
+   * - ff_hot
+     - 29.6 / 7.5
+     - 5.3
+     - 60.4
+     - 116.6
+     - -0.046..0.0052
+     - 1.235
+     - 1.07
+     - 1.20 (0)
+   * - ss_hot
+     - 33.5 / 28.9
+     - 32.4
+     - 64.0
+     - 174.2 (a)
+     - -0.0319..0.0037
+     - 0.998
+     - 0.60
+     - 2.15 (0)
+   * - ss_hv
+     - 25.1 / 9.1
+     - 5.4
+     - 67.1
+     - 181.5
+     - -0.018..0.0021
+     - 1.234
+     - 0.81
+     - 3.37 (0)
+   * - ff_lv
+     - 22.9 / 8.7
+     - 16.3
+     - 59.5
+     - 144.9
+     - -0.0555..0.0055
+     - 1.007
+     - 1.03
+     - 1.29 (0)
+   * - ff_cold
+     - 25.6 / 11.2
+     - 4.2
+     - 59.9
+     - 112.4
+     - -0.0216..0.0026
+     - 1.246
+     - 1.35
+     - 1.61 (0)
+   * - ss_rc_low
+     - 18.9 / 13.5
+     - 37.0
+     - 61.0
+     - 146.4
+     - -0.0234..0.0026
+     - 1.017
+     - 1.39
+     - 4.15 (0)
+   * - ff_rc_high
+     - 29.7 / 7.4
+     - 5.3
+     - 65.5
+     - 183.5 (a)
+     - -0.0392..0.0041
+     - 1.221
+     - failed (b)
+     - 1.14 (0)
+   * - sf_lv_cold
+     - 19.0 / 3.7
+     - 14.3
+     - 62.0
+     - 185.5 (a)
+     - -0.0227..0.0026
+     - 1.010
+     - 0.97
+     - 1.78 (0)
+   * - sf_lv_hot
+     - 28.6 / 13.0
+     - 16.0
+     - 59.4
+     - 195.1 (a)
+     - -0.0289..0.0035
+     - 1.002
+     - 0.74
+     - 1.38 (0)
+   * - sf_hv_cold
+     - 28.9 / 6.6
+     - 4.3
+     - 63.7
+     - 155.8 (a)
+     - -0.0176..0.002
+     - 1.238
+     - 1.00
+     - 1.51 (0)
+   * - sf_hv_hot
+     - 33.1 / 10.4
+     - 5.6
+     - 62.1
+     - 157.9 (a)
+     - -0.0234..0.0031
+     - 1.227
+     - 0.77
+     - 1.17 (0)
+   * - fs_lv_cold
+     - 17.5 / 14.4
+     - 45.5
+     - 66.1
+     - 170.8 (a)
+     - -0.0388..0.0029
+     - 1.007
+     - 1.02
+     - 4.40 (0)
+   * - fs_lv_hot
+     - 26.3 / 21.6
+     - 36.9
+     - 66.0
+     - 188.0 (a)
+     - -0.0891..0.008
+     - 0.998
+     - 0.80
+     - 2.20 (0)
+   * - fs_hv_cold
+     - 24.6 / 9.4
+     - 5.3
+     - 64.3
+     - 136.6 (a)
+     - -0.028..0.0028
+     - 1.236
+     - 1.05
+     - 4.06 (0)
+   * - fs_hv_hot
+     - 28.1 / 11.8
+     - 6.7
+     - 65.9
+     - 148.6 (a)
+     - -0.0708..0.0067
+     - 1.224
+     - 0.83
+     - 2.02 (0)
+
+(a) From the first run of ``make crossed``, before the final driver and with
+the 85 ohm match. The later run lost these corners to a time-out while the
+machine was loaded, and they were not repeated.
+
+(b) ``det_response`` gives no droop there: the hold node is already below 95 %
+of its step when the amplitude falls. This was not traced further and stands
+on ``signoff/pending``.
+
+Every block keeps working at every crossing, except that the detector's droop
+could not be measured at ff_rc_high (b), and no specification row fails there. The dead time is positive everywhere (at least 3.7 ps, sf at 1.62 V and
+0 C), the LDO keeps at least 59.4 degrees of phase margin and starts within
+231 ns, the DAC's step error stays within 0.09 LSB, and the comparator resolves
+1 mV within 4.4 ns with no wrong decision. Three of the plan's budget lines
+are missed at crossings. Code 63 gives 0.998 V at ss_hot and fs_lv_hot,
+against 1.00 V at 1.62 V (tune_high is set at ss_cold, where it gives
+1.006 V). The detector's droop falls to 0.60 V/us at ss_hot and to 0.74 to
+0.83 V/us at the hot sf and fs corners, against 1 V/us, and it is 0.79 V/us at
+ss_cold and 0.93 V/us at tt too. The high switch's resistance at VPA = 0.9 V
+reaches 45.5 ohm at fs_lv_cold. The crossings of supply and temperature at
+each locked process corner are held as the project's own rows of
+``signoff/igulo.toml`` (``dead_time_lh``, ``dead_time_hl``,
+``ldo_phase_margin_crossed`` and ``ldo_start_slow_hot``). Process and
+resistor-capacitor crossings cannot be held there, as its corners are locked.

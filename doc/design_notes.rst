@@ -506,6 +506,12 @@ the gate low-pass lowers the detector's slope from 0.57 to 0.45. At 100 mV two
 sigma is about 0.7 dB, inside the 1.5 dB of the specification's row 5 together
 with the quantization. The model of row 5 rests on this figure.
 
+``loop_lsb`` was run once outside CI under its 5 mismatch samples at ss_cold
+and 1.62 V on the extracted core. Every sample decided bit 0 as its static
+comparison did (0 wrong decisions). The trip code was 13 or 14, and the port
+at the final code lay between 106.5 and 114.5 mV (3.2 mV sigma), against
+107.25 mV without mismatch.
+
 
 4. Crossed corners
 ------------------

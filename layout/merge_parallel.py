@@ -48,23 +48,25 @@ def merge(text):
         else:
             key = (model, tuple(nets), params.get("w"), params.get("l"))
         group = groups.setdefault(key, {"name": name, "nets": nets, "model": model,
-                                        "params": params, "count": 0, "area": {}, "perim": {}})
+                                        "params": params, "count": 0, "sides": [0.0] * 4})
         group["count"] += 1
         if "fet" in model:
-            for net, area, perim in ((nets[0], "ad", "pd"), (nets[2], "as", "ps")):
-                group["area"][net] = group["area"].get(net, 0.0) + float(params.get(area, 0))
-                group["perim"][net] = group["perim"].get(net, 0.0) + float(params.get(perim, 0))
+            # Sum each junction on the side of the first finger's drain, so a
+            # finger drawn the other way round, or with drain and source on one
+            # net, adds its areas once to the right side.
+            sides = ("ad", "pd", "as", "ps")
+            if nets[0] != group["nets"][0]:
+                sides = ("as", "ps", "ad", "pd")
+            for index, side in enumerate(sides):
+                group["sides"][index] += float(params.get(side, 0))
 
     devices = []
     for group in groups.values():
         count = group["count"]
         params = OrderedDict(group["params"])
         if "fet" in group["model"]:
-            drain, source = group["nets"][0], group["nets"][2]
-            params["ad"] = f"{group['area'][drain] / count:.6g}"
-            params["pd"] = f"{group['perim'][drain] / count:.6g}"
-            params["as"] = f"{group['area'][source] / count:.6g}"
-            params["ps"] = f"{group['perim'][source] / count:.6g}"
+            for side, total in zip(("ad", "pd", "as", "ps"), group["sides"]):
+                params[side] = f"{total / count:.6g}"
         if count > 1:
             params["mult"] = str(count)
             params["m"] = str(count)

@@ -28,13 +28,15 @@ def main():
     if t[-1] < step + max(AFTER_NS) * 1e-9 + 50e-9:
         raise MeasurementError("the run ends too soon after the code step")
 
+    means = {}
     for name in ("VPA", "vref"):
-        t_mean, mean = running_mean(t, column(columns, f"v({name})"), CARRIER)
+        t_mean, mean = means[name] = running_mean(t, column(columns, f"v({name})"), CARRIER)
         final = np.mean(mean[t_mean > t[-1] - 50e-9])
         for after in AFTER_NS:
             left = np.interp(step + after * 1e-9, t_mean, mean) - final
             print(f"{name.lower()}_left_{after}ns_mv = {left * 1e3:.4f}")
-    t_mean, mean = running_mean(t, column(columns, "v(VPA)"), CARRIER)
+
+    t_mean, mean = means["VPA"]
     before = np.interp(step + (STROBE_NS - 20) * 1e-9, t_mean, mean)
     at = np.interp(step + STROBE_NS * 1e-9, t_mean, mean)
     print(f"vpa_move_last20ns_mv = {(at - before) * 1e3:.4f}")

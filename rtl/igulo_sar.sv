@@ -69,7 +69,10 @@ module igulo_sar (
     // Outputs
     assign code   = force_code_en ? force_code : code_q;
     assign done   = done_q;
-    assign det_en = en && (force_code_en || !done_q);
+    // DET_EN follows the captured EN, not the pin, so that an EN edge just
+    // ahead of CLK changes no output until that edge. The first strobe still
+    // comes a whole period after the detector starts.
+    assign det_en = en_q && (force_code_en || !done_q);
     assign cmp_en = det_en;
 
 endmodule

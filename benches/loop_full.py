@@ -1,12 +1,18 @@
 #!/usr/bin/env python3
 # ============================================================================
-# loop_full.py       Port amplitude and supply current after the search
+# loop_full.py       Whole transistor search, and the model against it
 # ============================================================================
+import concurrent.futures
 import os
+import re
+import subprocess
 import sys
+from pathlib import Path
 
 import numpy as np
 
+from benches.model_params import CPU_SECONDS, ROOT, Load, SimulationError, extract, header_files
+from benches.model_search import compile_model, cpu_seconds, search
 from meas.spectrum import cycle_mean, error_db, fundamental
 from meas.steps import code_at
 from meas.waveform import MeasurementError, column, read_columns
@@ -15,12 +21,49 @@ CARRIER = 2.44e9
 CAPTURE_EDGE = 10e-9
 TARGET = 0.1
 SETTLE_AFTER_DONE = 20e-9
+DECK = ROOT / "benches" / "loop_full.spice"
+ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
+                   r"Timestep too small|no such command|Unable to open|^Undefined parameter|"
+                   r"Too (few|many) parameters", re.M)
 
 
-def main():
-    run = os.environ.get("SIGNOFF_DIR", ".")
+# ----------------------------------------------------------------------------
+# Transistor search
+# ----------------------------------------------------------------------------
+def loop_deck(header, netlist):
+    """The deck on the bench's header and cells. A parameter that the header sets
+    (vdd, or a load from --at) is taken out of the deck, so the header's value holds."""
+    header_text = Path(header).read_text()
+    given = set(re.findall(r"(?im)^\.param\s+(\w+)\s*=", header_text))
+    lines = [f"* loop_full at {os.environ.get('SIGNOFF_CORNER', 'unknown')}",
+             f'.include "{header}"',
+             f'.include "{netlist}"']
+    for line in DECK.read_text().split("\n")[1:]:
+        defined = re.match(r"(?i)^\.param\s+(\w+)\s*=", line)
+        if defined and defined[1] in given:
+            continue
+        lines.append(line.replace("$ROOT", str(ROOT)))
+    return "\n".join(lines) + "\n"
+
+
+def run_loop(folder):
+    header, netlist = header_files()
+    deck = folder / "loop_full.spice"
+    deck.write_text(loop_deck(header, netlist))
+    log = folder / "loop_full.log"
+    with open(log, "w") as handle:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    text = log.read_text(errors="replace")
+    found = ERROR.search(text)
+    if os.waitstatus_to_exitcode(status) != 0 or found:
+        raise SimulationError(f"ngspice failed on {deck}: {found.group(0).strip() if found else 'exit code'}")
+    return usage.ru_utime + usage.ru_stime
+
+
+def transistor_figures(folder):
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
-    columns = read_columns(os.path.join(run, "loop_full.txt"))
+    columns = read_columns(folder / "loop_full.txt")
     t = column(columns, "time")
 
     done = column(columns, "v(DONE)") > vdd / 2
@@ -33,14 +76,40 @@ def main():
     amplitude = fundamental(t, column(columns, "v(RFOUT)"), CARRIER, start, stop)
     idd_vdd = -cycle_mean(t, column(columns, "i(vdd)"), CARRIER, start, stop)
     idd_ldo = -cycle_mean(t, column(columns, "i(vddldo)"), CARRIER, start, stop)
-    vpa = cycle_mean(t, column(columns, "v(VPA)"), CARRIER, start, stop)
-
-    print(f"search_us = {(t_done - CAPTURE_EDGE) * 1e6:.4f}")
     bits = [column(columns, f"v(xdut.code{bit})") for bit in range(5, -1, -1)]
-    print(f"final_code = {code_at(t, bits, vdd / 2, t[-1])}")
-    print(f"vpa_v = {vpa:.4f}")
-    print(f"port_mv = {amplitude * 1e3:.3f}")
-    print(f"cal_error_db = {error_db(amplitude, TARGET):.3f}")
+    return {
+        "search_us": (t_done - CAPTURE_EDGE) * 1e6,
+        "final_code": code_at(t, bits, vdd / 2, t[-1]),
+        "vpa_v": cycle_mean(t, column(columns, "v(VPA)"), CARRIER, start, stop),
+        "port_mv": amplitude * 1e3,
+        "cal_error_db": error_db(amplitude, TARGET),
+        "idd_vdd": idd_vdd,
+        "idd_ldo": idd_ldo}
+
+
+# ----------------------------------------------------------------------------
+# Model at the same corner and load, from this run's block runs
+# ----------------------------------------------------------------------------
+def run_model(folder):
+    load = Load(float(os.environ.get("SIGNOFF_GAMMA", "0")), float(os.environ.get("SIGNOFF_PHASE", "0")))
+    params = extract(folder / "blocks", [load])
+    return search(compile_model(folder), params[load.name])
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    with concurrent.futures.ThreadPoolExecutor(2) as pool:
+        loop = pool.submit(run_loop, folder)
+        model = pool.submit(run_model, folder)
+        loop_cpu, model = loop.result(), model.result()
+    loop = transistor_figures(folder)
+
+    print(f"search_us = {loop['search_us']:.4f}")
+    print(f"final_code = {loop['final_code']}")
+    print(f"vpa_v = {loop['vpa_v']:.4f}")
+    print(f"port_mv = {loop['port_mv']:.3f}")
+    print(f"cal_error_db = {loop['cal_error_db']:.3f}")
+    idd_vdd, idd_ldo = loop["idd_vdd"], loop["idd_ldo"]
     print(f"idd_ma = {(idd_vdd + idd_ldo) * 1e3:.4f}")
     print(f"idd_vdd_ma = {idd_vdd * 1e3:.4f}")
     print(f"idd_ldo_ma = {idd_ldo * 1e3:.4f}")
@@ -48,10 +117,18 @@ def main():
     # which are off after DONE
     print(f"vdd_pin_share_pct = {100 * idd_vdd / (idd_vdd + idd_ldo):.1f}")
 
+    print(f"model_code = {model['final_code']:.0f}")
+    print(f"model_port_mv = {model['port_mv']:.3f}")
+    print(f"model_trip_mv = {model['trip_mv']:.3f}")
+    print(f"model_error_db = {error_db(model['port_mv'], loop['port_mv']):.3f}")
+    print(f"cpu_loop_s = {loop_cpu:.0f}")
+    print(f"cpu_model_s = {sum(CPU_SECONDS.values()):.0f}")
+    print(f"cpu_s = {cpu_seconds():.0f}")
+
 
 if __name__ == "__main__":
     try:
         main()
-    except MeasurementError as error:
+    except (MeasurementError, SimulationError) as error:
         print(f"loop_full: {error}", file=sys.stderr)
         sys.exit(1)

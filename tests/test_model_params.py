@@ -1,0 +1,95 @@
+# ============================================================================
+# test_model_params.py   Loads, detector levels and model search figures
+# ============================================================================
+import numpy as np
+import pytest
+
+from benches.model_params import LOAD_OHMS, Load, law_levels, row_loads, vpa_for_load
+from benches.model_search import read_search
+from meas.waveform import MeasurementError
+
+
+# Port loads
+def test_row_loads():
+    loads = row_loads()
+    assert len(loads) == 33
+    assert len({load.name for load in loads}) == 33
+    assert loads[0].name == "matched"
+
+
+@pytest.mark.parametrize("phase", [0.0, 45.0, 135.0, 180.0, 225.0, 315.0])
+def test_load_reflection(phase):
+    z = Load(0.6, phase).impedance()
+    reflection = (z - 50) / (z + 50)
+    assert abs(reflection) == pytest.approx(0.6, abs=1e-9)
+    assert np.degrees(np.angle(reflection)) % 360 == pytest.approx(phase, abs=1e-6)
+
+
+def test_load_networks():
+    assert Load(0.0, 0.0).lines() == ["rport RFOUT 0 50"]
+    assert Load(0.6, 0.0).lines() == ["rport RFOUT 0 200"]
+    inductive = Load(0.6, 90.0).lines()
+    capacitive = Load(0.6, 270.0).lines()
+    assert inductive[0].startswith("lport") and capacitive[0].startswith("cport")
+    # 0.6 at 90 degrees is 23.5 + j44.1 ohm, which is 2.88 nH at 2.44 GHz
+    assert float(inductive[0].split()[-1]) == pytest.approx(44.1176 / (2 * np.pi * 2.44e9), rel=1e-3)
+    assert float(inductive[1].split()[-1]) == pytest.approx(23.5294, rel=1e-3)
+    assert float(capacitive[0].split()[-1]) == pytest.approx(1 / (2 * np.pi * 2.44e9 * 44.1176), rel=1e-3)
+
+
+# Detector levels
+def levels_of(ports_mv):
+    return [{"port": port / 1e3} for port in ports_mv]
+
+
+def test_law_levels_bracket_the_trip_and_add_a_far_one():
+    ports = 40 * 1.3 ** np.arange(13)
+    chosen = law_levels(levels_of(ports))
+    assert ports[chosen[0]] <= 0.93 * 108.4 and ports[chosen[-2]] >= 1.07 * 108.4
+    assert ports[chosen[-1]] == pytest.approx(330, rel=0.15)
+
+
+def test_law_levels_need_a_bracket():
+    with pytest.raises(MeasurementError):
+        law_levels(levels_of([120, 150, 200]))
+    with pytest.raises(MeasurementError):
+        law_levels(levels_of([20, 40, 80]))
+
+
+# Load regulation
+def test_vpa_between_the_two_load_copies():
+    light = {"vpa": np.array([0.2, 0.4])}
+    heavy = {"vpa": np.array([0.19, 0.38])}
+    middle = 0.5 * (1 / LOAD_OHMS[0] + 1 / LOAD_OHMS[1])
+    assert vpa_for_load([light, heavy], middle) == pytest.approx([0.195, 0.39])
+    assert vpa_for_load([light, heavy], 1 / LOAD_OHMS[0]) == pytest.approx([0.2, 0.4])
+    assert vpa_for_load([light, heavy], 1 / LOAD_OHMS[1]) == pytest.approx([0.19, 0.38])
+
+
+# Model search figures
+SEARCH = """search_us = 3.5000
+final_code = 10
+port_mv = 103.1267
+trip_mv = 108.9885
+below_mv = 95.7473
+above_mv = 110.2651
+"""
+
+
+def test_read_search():
+    figures = read_search(SEARCH)
+    assert figures["final_code"] == 10
+    assert figures["cal_error_db"] == pytest.approx(0.2674, abs=1e-3)
+    low = read_search(SEARCH.replace("port_mv = 103.1267", "port_mv = 50.0"))
+    assert low["cal_error_db"] == pytest.approx(-6.0206, abs=1e-3)
+
+
+def test_read_search_refuses_missing_or_garbled_figures():
+    with pytest.raises(MeasurementError):
+        read_search(SEARCH.replace("trip_mv = 108.9885\n", ""))
+    with pytest.raises(MeasurementError):
+        read_search(SEARCH.replace("port_mv = 103.1267", "port_mv = nan.x"))
+    with pytest.raises(MeasurementError):
+        read_search(SEARCH.replace("port_mv = 103.1267", "port_mv = 0"))
+    with pytest.raises(MeasurementError):
+        read_search("")

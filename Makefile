@@ -91,7 +91,7 @@ $(COSIM): rtl/igulo_sar.sv rtl/igulo_sar_cosim.sv
 # ----------------------------------------------------------------------------
 loop: all
 	signoff sim signoff/igulo.toml loop_full --corner tt | tee $(BUILD)/loop_full.log
-	@grep -E '^loop_full tt:' $(BUILD)/loop_full.log | tr ',' '\n' | grep -E 'port_mv|cal_error_db|final_code'
+	@grep -E '^loop_full tt:' $(BUILD)/loop_full.log | tr ',' '\n' | grep -E 'port_mv|cal_error_db|final_code|model_code|model_error_db'
 
 # ----------------------------------------------------------------------------
 # Whole searches over row-1 loads, outside CI
@@ -100,14 +100,14 @@ loop: all
 # runs side by side. LOAD_OPTIONS=--schematic simulates the drawn core from its
 # schematics, which is about three times quicker than its extracted netlists.
 MISMATCHED   := --at gamma=0.6 --at phase=0,30
-LOAD_FIGURES := final_code|port_mv|cal_error_db|cpu_s
+LOAD_FIGURES := final_code|port_mv|cal_error_db|model_code|model_error_db|cpu_s
 LOAD_OPTIONS ?=
 
 define load_run
 	-signoff sim signoff/igulo.toml loop_full --corner tt,ss_cold,ff_hot -j 3 $(LOAD_OPTIONS) \
 	  --out $(BUILD)/loads/$(1) $(2) > $(BUILD)/loads/$(1).log 2>&1
 	@grep -h '^loop_full ' $(BUILD)/loads/$(1).log | while read -r line; do \
-	  figures=$$(echo "$$line" | grep -oE '($(LOAD_FIGURES))=[^, ]*' | tr '\n' ' '); \
+	  figures=$$(echo "$$line" | grep -oE '\b($(LOAD_FIGURES))=[^, ]*' | tr '\n' ' '); \
 	  echo "$${line%%:*}: $${figures:-$${line#*: }}"; \
 	done | tee -a $(BUILD)/loads/summary.txt
 endef

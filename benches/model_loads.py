@@ -23,6 +23,9 @@ def main():
         print(f"{name}_port_mv = {figures['port_mv']:.3f}")
         print(f"{name}_trip_mv = {figures['trip_mv']:.3f}")
         print(f"{name}_below_mv = {figures['below_mv']:.3f}")
+        # One step below the trip, the lowest amplitude that quantization alone can leave
+        if figures["above_mv"] > 0:
+            print(f"{name}_trip_less_lsb_mv = {figures['trip_mv'] * figures['port_mv'] / figures['above_mv']:.3f}")
         print(f"{name}_cal_error_db = {figures['cal_error_db']:.3f}")
 
     # Every load's figure under the row's own name, so each one is judged

@@ -22,7 +22,8 @@ ROOT = Path(__file__).resolve().parent.parent
 CARRIER = 2.44e9
 PERIOD = 1 / CARRIER
 HARMONICS = 9
-PARALLEL = 2
+# Simulations run side by side, two unless MODEL_JOBS says otherwise
+PARALLEL = int(os.environ.get("MODEL_JOBS", "2"))
 
 # PA chain: VPA levels a factor of 1.3 apart, each held 3 ns
 VPA_LEVELS = tuple(round(0.06 * 1.3 ** k, 4) for k in range(13))
@@ -30,14 +31,18 @@ PA_START = 3e-9
 PA_DWELL = 3e-9
 PA_WINDOW = 3 * PERIOD
 
-# Detector law: the levels around the trip and one near code 32
+# Detector law: the levels around the trip and one near code 32. VDET is read
+# against VREP of a replica in the same run, because both followers settle
+# from their start-up with about 30 ns at ss_cold.
 TRIP_GUESS_MV = 108.4
 LAW_LOW_MV = 0.93 * TRIP_GUESS_MV
 LAW_HIGH_MV = 1.07 * TRIP_GUESS_MV
 LAW_FAR_MV = 330.0
-DETECTOR_STOP = 250e-9
+DETECTOR_STOP = 300e-9
 DETECTOR_WINDOW = 20e-9
 DETECTOR_DRIFT = 0.2e-3
+DIFFERENCE_DRIFT = 0.1e-3
+FAR_DRIFT = 1e-3
 
 # DAC and LDO: start-up at code 32, two 16-LSB steps, then every code for one
 # strobe interval. Each of the two copies carries its own load resistor.
@@ -253,7 +258,7 @@ REPLICA = [
 
 
 def law_levels(levels):
-    """Indices of the PA levels that bracket the trip, and of the one nearest code 32."""
+    """Indices of the PA levels that bracket the trip, and of the one nearest code 32 (or None)."""
     ports = np.array([level["port"] * 1e3 for level in levels])
     low = np.nonzero(ports <= LAW_LOW_MV)[0]
     high = np.nonzero(ports >= LAW_HIGH_MV)[0]
@@ -261,29 +266,26 @@ def law_levels(levels):
         raise MeasurementError(f"the PA levels ({ports[0]:.1f} to {ports[-1]:.1f} mV) do not bracket the trip")
     chosen = list(range(low[-1], high[0] + 1))
     far = int(np.argmin(np.abs(np.log(ports / LAW_FAR_MV))))
-    if far > chosen[-1]:
-        chosen.append(far)
-    return chosen
+    return chosen, (far if far > chosen[-1] else None)
 
 
-def detector_law(folder, load, levels, replica=False):
-    chosen = law_levels(levels)
-    body = list(DETECTOR_ENABLE)
+def detector_law(folder, load, levels):
+    """Settled VDET less VREP at each chosen level, and the settled VREP."""
+    near, far = law_levels(levels)
+    chosen = near + ([far] if far is not None else [])
+    body = DETECTOR_ENABLE + REPLICA
     for k in chosen:
         body += detector_instance(f"d{k}", levels[k]["dc"], levels[k]["phasors"])
-    vectors = [f"v(d{k}_vdet)" for k in chosen]
-    if replica:
-        body += REPLICA
-        vectors.append("v(VREP)")
+    vectors = ["v(VREP)"] + [f"v(d{k}_vdet)" for k in chosen]
     columns = simulate(folder, f"det_{load.name}", "\n".join(body), DETECTOR_STOP, vectors)
     t = column(columns, "time")
-    law = [(levels[k]["port"], settled_level(t, column(columns, f"v(d{k}_vdet)"), DETECTOR_STOP,
-                                             DETECTOR_WINDOW, DETECTOR_DRIFT)) for k in chosen]
+    vrep = column(columns, "v(VREP)")
+    law = [(levels[k]["port"], settled_level(t, column(columns, f"v(d{k}_vdet)") - vrep, DETECTOR_STOP,
+                                             DETECTOR_WINDOW, FAR_DRIFT if k == far else DIFFERENCE_DRIFT))
+           for k in chosen]
     if any(b[1] <= a[1] for a, b in zip(law, law[1:])):
         raise MeasurementError(f"VDET into {load.name} does not rise with the port amplitude")
-    vrep = settled_level(t, column(columns, "v(VREP)"), DETECTOR_STOP, DETECTOR_WINDOW,
-                         DETECTOR_DRIFT) if replica else None
-    return law, vrep
+    return law, settled_level(t, vrep, DETECTOR_STOP, DETECTOR_WINDOW, DETECTOR_DRIFT)
 
 
 def detector_step(folder, level):
@@ -342,26 +344,28 @@ def dac_ldo(folder):
         vpa = column(columns, f"v(vpa{copy})")
         at_strobe = np.interp(strobes, t, vpa)
         fast, slow, share, final = two_time_constants(t, vpa, STEP_UP + 0.5e-9, STEP_UP + STROBE)
-        start_tau = start_time_constant(t, vpa, EN_RISE + 0.5e-9, STEP_UP, fast, slow, share)
+        start_delay, start_tau = start_terms(t, vpa, EN_RISE + 0.5e-9, STEP_UP, fast, slow, share)
         result.append({"vpa": at_strobe, "tau_fast": fast, "tau_tail": slow, "tail_share": share,
-                       "tau_start": start_tau})
+                       "tau_start": start_tau, "start_delay": start_delay})
     return result
 
 
-def start_time_constant(t, vpa, t_enable, t_stop, fast, slow, share):
-    """Start-up time constant that, with the step's own terms, best fits VPA from EN."""
+def start_terms(t, vpa, t_enable, t_stop, fast, slow, share):
+    """Dead time and time constant of the start-up term that, with the step's own terms, best fit VPA from EN."""
     grid = np.linspace(t_enable, t_stop, 2001)
     samples = np.interp(grid, t, vpa)
     since = grid - t_enable
     final = samples[-1]
     settle = (1 - share) * (1 - np.exp(-since / fast)) + share * (1 - np.exp(-since / slow))
     best = None
-    for tau in np.geomspace(1e-9, 500e-9, 400):
-        model = final * (1 - np.exp(-since / tau)) * settle
-        error = float(np.sum((model - samples) ** 2))
-        if best is None or error < best[0]:
-            best = (error, tau)
-    return float(best[1])
+    for delay in np.arange(0, 100e-9, 1e-9):
+        running = np.clip(since - delay, 0, None)
+        for tau in np.geomspace(1e-9, 500e-9, 200):
+            model = final * (1 - np.exp(-running / tau)) * settle
+            error = float(np.sum((model - samples) ** 2))
+            if best is None or error < best[0]:
+                best = (error, delay, tau)
+    return float(best[1]), float(best[2])
 
 
 # ----------------------------------------------------------------------------
@@ -396,6 +400,7 @@ def write_params(path, load, levels, law, ldo, attack, droop, vrep, offset=0.0):
               f"tau_tail_ns    {terms['tau_tail'] * 1e9:.4f}",
               f"tail_share     {terms['tail_share']:.5f}",
               f"tau_start_ns   {terms['tau_start'] * 1e9:.4f}",
+              f"start_delay_ns {terms['start_delay'] * 1e9:.4f}",
               "",
               "# PA chain"]
     for k, level in enumerate(levels):
@@ -413,8 +418,9 @@ def write_params(path, load, levels, law, ldo, attack, droop, vrep, offset=0.0):
     Path(path).write_text("\n".join(lines))
 
 
-def extract(folder, loads):
-    """Run every block and write one parameter file per load; returns {load name: path}."""
+def extract(folder, loads, offset=0.0):
+    """Run every block and write one parameter file per load; returns {load name: path}.
+    offset is the comparator's input-referred offset in volts, positive raising VDET."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     matched = next((load for load in loads if load.gamma == 0), loads[0])
@@ -424,16 +430,17 @@ def extract(folder, loads):
     ldo, *chains = in_parallel(jobs)
     levels = dict(zip(loads, chains))
 
-    jobs = [(detector_law, (folder, load, levels[load], load == matched)) for load in loads]
+    jobs = [(detector_law, (folder, load, levels[load])) for load in loads]
     near = min(levels[matched], key=lambda level: abs(level["port"] * 1e3 - TRIP_GUESS_MV))
     jobs.append((detector_step, (folder, near)))
     *laws, (attack, droop) = in_parallel(jobs)
     laws = dict(zip(loads, laws))
     vrep = laws[matched][1]
+    laws = {load: [(port, vrep + difference) for port, difference in law] for load, (law, _) in laws.items()}
 
     paths = {}
     for load in loads:
         path = folder / f"params_{load.name}.txt"
-        write_params(path, load, levels[load], laws[load][0], ldo, attack, droop, vrep)
+        write_params(path, load, levels[load], laws[load], ldo, attack, droop, vrep, offset)
         paths[load.name] = path
     return paths

@@ -363,6 +363,34 @@ with VREF from an ideal source (run once on the schematic LDO, not kept) left
 0.07 mV at the strobe against 0.09 mV with the DAC, so the DAC does not cause
 it. At 0.002 LSB it costs no row, so nothing was changed.
 
+1.6 Loop model
+~~~~~~~~~~~~~~
+
+**Port too low behind a stiff VPA.** The first PA-chain runs of
+``benches/model_params.py`` fed VPA through 1 ohm from the bench source. At tt
+into 50 ohm they gave 458 mV of port fundamental per volt of VPA, against
+467 mV per volt behind the extracted LDO at code 10 (106.5 mV at 0.2279 V,
+300 ns after start), and the model ended 0.23 dB below ``det_target`` at the
+same code. The detector's start-up was ruled out, because the same run with
+DET_EN low gave the same port. Fix: VPA comes through 10 ohm onto a copy of
+the LDO's decoupling capacitor (19 MIM units of 30 by 30 um), so the capacitor
+carries the carrier current as it does behind the pass device. 10, 20 and
+50 ohm gave 468, 467 and 467 mV per volt.
+
+**Block runs of a deck bench.** ``loop_full`` was a deck with a post script.
+signoff sets $SIGNOFF_HEADER for a post script but writes the header file only
+for a command bench, so the post script could not simulate blocks at the run's
+corner. Fix: ``loop_full`` is a command bench. ``benches/loop_full.py`` runs
+``benches/loop_full.spice`` on the bench's header and cells, with any parameter
+that the header sets (vdd, or a load given by ``--at``) taken out of the deck,
+and runs the model's block runs beside it.
+
+**DAC and LDO run time.** The staircase of all 64 codes on two loaded copies
+of the DAC and LDO took 142 s with a largest step of 1 ns (one thread), which
+with the 33 detector runs put ``model_loads`` near its 10-minute aim. A largest
+step of 2 ns gave 54 CPU seconds and the same VPA at every code read within
+0.01 mV.
+
 
 2. Calibration budget over loads
 --------------------------------
@@ -715,3 +743,92 @@ each locked process corner are held as the project's own rows of
 ``signoff/igulo.toml`` (``dead_time_lh``, ``dead_time_hl``,
 ``ldo_phase_margin_crossed`` and ``ldo_start_slow_hot``). Process and
 resistor-capacitor crossings cannot be held there, as its corners are locked.
+
+
+5. Loop model
+-------------
+
+``model/igulo_loop.sv`` is a real-number model of the search. It contains the
+search logic ``rtl/igulo_sar.sv`` itself, steps the analog blocks every 1 ns,
+and reads its parameters from the file given as ``+params=FILE``.
+``benches/model_params.py`` writes one such file for each port load from block
+runs at the run's corner, through the bench's $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST, so drv_last, pa_nn and ldo are simulated from their
+extracted netlists. ``benches/model_search.sv`` runs one search in Icarus with
+EN rising 10 ps after a rising CLK edge, the latest phase for the capture.
+
+5.1 Equations
+~~~~~~~~~~~~~
+
+VPA approaches the settled value of the code, V(code), as the sum of a fast
+and a slow first-order term, and the sum is scaled by a first-order start-up
+term w that begins when EN rises:
+
+.. math::
+
+   \mathrm{VPA} = w \left[(1 - s)\, v_f + s\, v_t\right], \quad
+   \tau_f \dot v_f = V(\mathrm{code}) - v_f, \quad
+   \tau_t \dot v_t = V(\mathrm{code}) - v_t, \quad
+   \tau_w \dot w = 1 - w
+
+The port fundamental is a piecewise-linear function of VPA at the load, and
+the settled VDET a piecewise-linear function of the port fundamental at that
+load. VDET rises toward its settled value with the attack time constant and
+falls at the droop rate until it reaches it. VREP approaches its settled value
+with the attack time constant. Both hold nodes are at ground while DET_EN is
+low. On each falling CLK edge with CMP_EN high the comparator decides
+VDET + offset > VREP. The trip amplitude is the port fundamental at which the
+settled VDET plus the offset equals VREP.
+
+5.2 Parameters
+~~~~~~~~~~~~~~
+
+The table below gives the block run and the reading behind each parameter. The
+loads are the physical networks of ``benches/loop_full.spice``, a resistor with
+a series inductor, or with a series capacitor past 180 degrees.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 42 36
+
+   * - Parameter
+     - Block run
+     - Reading
+   * - ``vpa_final``
+     - dac6 and ldo in a transient, every code held 250 ns in rising order,
+       two copies loaded by 400 and 100 ohm
+     - VPA 250 ns after each code change, interpolated in load conductance to
+       the PA's current over VPA at the load, taken near 108 mV of port
+   * - ``tau_fast_ns``, ``tau_tail_ns``, ``tail_share``
+     - the same run, code 32 to 48
+     - least-squares fit of two exponentials over the 250 ns after the step
+   * - ``tau_start_ns``
+     - the same run, EN rising at code 32
+     - the start-up constant that, with the step's terms, best fits VPA
+   * - ``port_vpa``, ``port_mv``
+     - drv_front, drv_last, pa_nn and match into the load with envdet on the
+       port, VPA from 13 levels a factor of 1.3 apart from 0.06 V, 3 ns
+       each, through 10 ohm onto a copy of the LDO's decoupling
+     - carrier means of VPA and the port fundamental over the last three
+       cycles of each level
+   * - ``det_port_mv``, ``det_v``
+     - envdet alone with VCM through 10 kohm, driven through 1 ohm by the port
+       waveform of a level rebuilt from its mean and 9 harmonics, for 250 ns
+     - VDET over the last 20 ns, which must move less than 0.2 mV against the
+       20 ns before; levels from the last below 0.93 to the first above 1.07
+       times 108.4 mV, and the one nearest 330 mV
+   * - ``tau_attack_ns``, ``droop_v_per_us``
+     - envdet alone on the matched waveform nearest 108.4 mV, scaled from 0.6
+       to 1.4 at 300 ns and back at 600 ns
+     - 63 % time of the rise, and the slope from 95 to 75 % of the fall
+   * - ``vrep_v``
+     - replica with VTARGET through 10 kohm from
+       ``benches/detector_levels.spice``, in the matched detector run
+     - VREP over the last 20 ns
+   * - ``offset_v``
+     - none
+     - zero at the nominal corner
+
+The follower pair's systematic offset is carried by reading VDET and VREP
+from their own cells. The comparator's nominal offset is taken as zero, as
+``det_offset`` gives a mean of -0.01 mV at the VTARGET scale under mismatch.

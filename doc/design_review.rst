@@ -48,7 +48,8 @@ The table below lists the findings of the first review (R1 to R9).
        the follower's gate, matched in the replica.
      - ``match`` cell, ``loop_full`` on the PA waveform, ``det_loads`` and
        ``make loads`` (whole searches into reflection 0.6 at 0 and 30 degrees
-       at every corner); the load sweep of ``model_loads`` is not built yet
+       at every corner), and ``model_loads`` with the detector law from the
+       PA's own waveform at 33 loads at every corner
    * - R4
      - A 5 MHz loop at 45 degrees overshoots 23 % and misses the 180 ns step and
        250 ns start budgets; at 0.1 mA the output pole falls to 1 MHz.
@@ -62,7 +63,8 @@ The table below lists the findings of the first review (R1 to R9).
      - blocks row 1 or 2
      - EN reaches the logic through exactly one flop; the code idles at
        100000.
-     - ``loop_full`` with EN 20 ps before the capture edge; the EN sweep of the
+     - ``loop_full`` with EN 20 ps before the capture edge; ``model_loads``
+       times the search from EN 10 ps after a rising edge; the EN sweep of the
        logic testbench is not built yet
    * - R6
      - Hold nodes charged by the last packet need 270 to 320 ns to fall, past
@@ -94,8 +96,9 @@ The table below lists the findings of the first review (R1 to R9).
        half an LSB from a code edge; both final codes printed.
      - ``dac6`` bottom resistor trimmed so the typical target falls between
        code 9 (103.4 mV, ``loop_full``) and code 10 (112.0 mV, ``loop_lsb``
-       at tt); ``loop_full`` prints the transistor code; the model is not
-       built yet
+       at tt); ``loop_full`` prints the transistor code, the model's code
+       (``model_code``) and ``model_error_db`` from block runs at its own
+       corner
 
 2. Cases from the second review
 -------------------------------
@@ -133,8 +136,10 @@ state.
      - The target is placed 0.7 dB above 100 mV instead of 0.4 dB, which
        centres the one-sided residue. The model must report, at each load, the
        trip amplitude and the amplitude one LSB below it.
-     - ``det_target`` sets VTARGET at 0.7 dB; the report of ``model_loads`` is
-       not built yet and stands on ``signoff/pending``
+     - ``det_target`` sets VTARGET at 0.7 dB; ``model_loads`` prints at
+       each load the trip amplitude (``trip_mv``), the amplitude one code
+       below the final code (``below_mv``) and one step below the trip
+       (``trip_less_lsb_mv``)
 
 3. Cases from the review of the first loop
 ------------------------------------------
@@ -207,7 +212,8 @@ with parallel fingers merged (``make extracted``).
        source leaves the same tail, so the DAC does not cause it. The
        0.8 to 1.7 mV of the whole search was not seen and was not traced
        further. Nothing was changed, as 0.002 LSB costs no row. The model
-       must still take VPA at the strobe from transients.
+       takes VPA 250 ns after each code change from a transient of the DAC
+       and LDO, with the step's fast and slow terms fitted.
      - ``ldo_tail`` (``make ldo_tail``), ``ldo_step``
    * - V6
      - pa_nn's schematic held pw2dn and ps2dn diodes for the high switch's deep

@@ -29,6 +29,7 @@ module igulo_loop (
     real tau_tail_ns;             // slow tail time constant
     real tail_share;              // share of a step that settles with the tail
     real tau_start_ns;            // start-up time constant from EN
+    real start_delay_ns;          // dead time before the start-up term moves
 
     // PA chain into the port load
     int  port_points;
@@ -140,6 +141,7 @@ module igulo_loop (
                 else if (name == "tau_tail_ns")    tau_tail_ns    = value;
                 else if (name == "tail_share")     tail_share     = value;
                 else if (name == "tau_start_ns")   tau_start_ns   = value;
+                else if (name == "start_delay_ns") start_delay_ns = value;
                 else if (name == "tau_attack_ns")  tau_attack_ns  = value;
                 else if (name == "droop_v_per_us") droop_v_per_us = value;
                 else if (name == "vrep_v")         vrep_v         = value;
@@ -157,13 +159,14 @@ module igulo_loop (
         tau_tail_ns    = -1;
         tail_share     = -1;
         tau_start_ns   = -1;
+        start_delay_ns = 0;
         tau_attack_ns  = -1;
         droop_v_per_us = -1;
         vrep_v         = -1;
         offset_v       = 0;
         if (!$value$plusargs("params=%s", path)) $fatal(1, "igulo_loop: no +params=FILE");
         read_params(path);
-        if (tau_fast_ns <= 0 || tau_tail_ns <= 0 || tail_share < 0 || tau_start_ns <= 0 ||
+        if (tau_fast_ns <= 0 || tau_tail_ns <= 0 || tail_share < 0 || tau_start_ns <= 0 || start_delay_ns < 0 ||
             tau_attack_ns <= 0 || droop_v_per_us <= 0 || vrep_v <= 0)
             $fatal(1, "igulo_loop: a parameter is missing from %s", path);
         vpa_fast_v = 0.0;
@@ -195,8 +198,9 @@ module igulo_loop (
     // ------------------------------------------------------------------------
     // VPA = (1 - tail_share) * fast part + tail_share * tail part, each a
     // first-order approach to the code's settled value. From EN the LDO starts
-    // with its own time constant.
+    // with its own dead time and time constant.
     real start_weight;
+    real enabled_ns;
     real settled;
     always begin
         #(STEP_NS);
@@ -204,8 +208,11 @@ module igulo_loop (
             vpa_fast_v   = 0.0;
             vpa_tail_v   = 0.0;
             start_weight = 0.0;
+            enabled_ns   = 0.0;
         end else begin
-            start_weight = start_weight + (1.0 - start_weight) * STEP_NS / tau_start_ns;
+            enabled_ns = enabled_ns + STEP_NS;
+            if (enabled_ns > start_delay_ns)
+                start_weight = start_weight + (1.0 - start_weight) * STEP_NS / tau_start_ns;
             vpa_fast_v   = vpa_fast_v + (vpa_final[code] - vpa_fast_v) * STEP_NS / tau_fast_ns;
             vpa_tail_v   = vpa_tail_v + (vpa_final[code] - vpa_tail_v) * STEP_NS / tau_tail_ns;
         end

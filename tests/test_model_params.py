@@ -44,9 +44,11 @@ def levels_of(ports_mv):
 
 def test_law_levels_bracket_the_trip_and_add_a_far_one():
     ports = 40 * 1.3 ** np.arange(13)
-    chosen = law_levels(levels_of(ports))
-    assert ports[chosen[0]] <= 0.93 * 108.4 and ports[chosen[-2]] >= 1.07 * 108.4
-    assert ports[chosen[-1]] == pytest.approx(330, rel=0.15)
+    near, far = law_levels(levels_of(ports))
+    assert ports[near[0]] <= 0.93 * 108.4 and ports[near[-1]] >= 1.07 * 108.4
+    assert ports[near[1]] > 0.93 * 108.4 or len(near) == 2
+    assert ports[far] == pytest.approx(330, rel=0.15)
+    assert law_levels(levels_of(ports[:6]))[1] is None
 
 
 def test_law_levels_need_a_bracket():

@@ -1,4 +1,3 @@
-#!/usr/bin/env python3
 # ============================================================================
 # model_params.py    Block runs that set the loop model's parameters
 # ============================================================================
@@ -15,7 +14,7 @@ from pathlib import Path
 import numpy as np
 
 from meas.response import fall_rate, harmonic_phasors, settled_level, time_constant, two_time_constants
-from meas.spectrum import cycle_mean, fundamental
+from meas.spectrum import cycle_mean
 from meas.waveform import MeasurementError, column, read_columns
 
 ROOT = Path(__file__).resolve().parent.parent

@@ -385,6 +385,14 @@ corner. Fix: ``loop_full`` is a command bench. ``benches/loop_full.py`` runs
 that the header sets (vdd, or a load given by ``--at``) taken out of the deck,
 and runs the model's block runs beside it.
 
+**Detector law unsettled at ss_cold.** The first ``model_loads`` run at
+ss_cold stopped because a detector level moved 0.28 mV between the last two
+20 ns windows of its 250 ns run. Both followers overshoot out of their
+start-up and settle with about 30 ns at ss_cold, VREP too (0.10 mV in the last
+20 ns). Fix: every detector run carries a replica and the law is read as VDET
+less VREP, which moved 0.02 to 0.07 mV in the last 20 ns of 250 ns at the
+levels near the trip, and the runs last 300 ns.
+
 **DAC and LDO run time.** The staircase of all 64 codes on two loaded copies
 of the DAC and LDO took 142 s with a largest step of 1 ns (one thread), which
 with the 33 detector runs put ``model_loads`` near its 10-minute aim. A largest
@@ -762,7 +770,7 @@ EN rising 10 ps after a rising CLK edge, the latest phase for the capture.
 
 VPA approaches the settled value of the code, V(code), as the sum of a fast
 and a slow first-order term, and the sum is scaled by a first-order start-up
-term w that begins when EN rises:
+term w that begins a dead time after EN rises:
 
 .. math::
 
@@ -802,9 +810,10 @@ a series inductor, or with a series capacitor past 180 degrees.
    * - ``tau_fast_ns``, ``tau_tail_ns``, ``tail_share``
      - the same run, code 32 to 48
      - least-squares fit of two exponentials over the 250 ns after the step
-   * - ``tau_start_ns``
+   * - ``tau_start_ns``, ``start_delay_ns``
      - the same run, EN rising at code 32
-     - the start-up constant that, with the step's terms, best fits VPA
+     - the start-up dead time and constant that, with the step's terms, best
+       fit VPA over the 490 ns after EN
    * - ``port_vpa``, ``port_mv``
      - drv_front, drv_last, pa_nn and match into the load with envdet on the
        port, VPA from 13 levels a factor of 1.3 apart from 0.06 V, 3 ns
@@ -813,10 +822,12 @@ a series inductor, or with a series capacitor past 180 degrees.
        cycles of each level
    * - ``det_port_mv``, ``det_v``
      - envdet alone with VCM through 10 kohm, driven through 1 ohm by the port
-       waveform of a level rebuilt from its mean and 9 harmonics, for 250 ns
-     - VDET over the last 20 ns, which must move less than 0.2 mV against the
-       20 ns before; levels from the last below 0.93 to the first above 1.07
-       times 108.4 mV, and the one nearest 330 mV
+       waveform of a level rebuilt from its mean and 9 harmonics, beside a
+       replica, for 300 ns from DET_EN
+     - VDET less VREP over the last 20 ns, added to ``vrep_v``; it must move
+       less than 0.1 mV against the 20 ns before (1 mV at the far level).
+       Levels from the last below 0.93 to the first above 1.07 times 108.4 mV,
+       and the one nearest 330 mV
    * - ``tau_attack_ns``, ``droop_v_per_us``
      - envdet alone on the matched waveform nearest 108.4 mV, scaled from 0.6
        to 1.4 at 300 ns and back at 600 ns
@@ -824,7 +835,7 @@ a series inductor, or with a series capacitor past 180 degrees.
    * - ``vrep_v``
      - replica with VTARGET through 10 kohm from
        ``benches/detector_levels.spice``, in the matched detector run
-     - VREP over the last 20 ns
+     - VREP over the last 20 ns, which must move less than 0.2 mV
    * - ``offset_v``
      - none
      - zero at the nominal corner

@@ -37,14 +37,15 @@ TRIP_GUESS_MV = 108.4
 LAW_LOW_MV = 0.93 * TRIP_GUESS_MV
 LAW_HIGH_MV = 1.07 * TRIP_GUESS_MV
 LAW_FAR_MV = 330.0
-DETECTOR_STOP = 300e-9
+DETECTOR_STOP = 260e-9
 DETECTOR_WINDOW = 20e-9
 DETECTOR_DRIFT = 0.2e-3
 DIFFERENCE_DRIFT = 0.1e-3
 FAR_DRIFT = 1e-3
 
-# DAC and LDO: start-up at code 32, two 16-LSB steps, then every code for one
-# strobe interval. Each of the two copies carries its own load resistor.
+# DAC and LDO: start-up at code 32, a 16-LSB step up and back, then every code
+# for one strobe interval. One DAC feeds two LDOs, whose inputs are gates, and
+# each LDO carries its own load resistor.
 LOAD_OHMS = (400.0, 100.0)
 STROBE = 250e-9
 EN_RISE = 10e-9
@@ -330,10 +331,10 @@ def dac_ldo(folder):
             elif not points:
                 points.append((0, level))
         body += [f"vb{bit}     b{bit}_src   0  {pwl(points)}", f"rb{bit}     b{bit}_src   d{bit}  1k"]
+    body.append("xdac    d5 d4 d3 d2 d1 d0 vref VDD 0   dac6")
     for copy, ohms in enumerate(LOAD_OHMS):
-        body += [f"xdac{copy}  d5 d4 d3 d2 d1 d0 vref{copy} VDD 0   dac6",
-                 f"xldo{copy}  EN vref{copy} vpa{copy} VDD_LDO 0       ldo",
-                 f"rload{copy} vpa{copy} 0 {ohms:g}"]
+        body += [f"xldo{copy}   EN vref vpa{copy} VDD_LDO 0       ldo",
+                 f"rload{copy}  vpa{copy} 0 {ohms:g}"]
     stop = strobes[-1] + 1e-9
     vectors = [f"v(vpa{copy})" for copy in range(len(LOAD_OHMS))]
     columns = simulate(folder, "dac_ldo", "\n".join(body), stop, vectors, step="1n", largest="2n")

@@ -390,8 +390,9 @@ ss_cold stopped because a detector level moved 0.28 mV between the last two
 20 ns windows of its 250 ns run. Both followers overshoot out of their
 start-up and settle with about 30 ns at ss_cold, VREP too (0.10 mV in the last
 20 ns). Fix: every detector run carries a replica and the law is read as VDET
-less VREP, which moved 0.02 to 0.07 mV in the last 20 ns of 250 ns at the
-levels near the trip, and the runs last 300 ns.
+less VREP, which moved at most 0.06 mV in the last 20 ns of 260 ns at the
+levels near the trip (0.21 mV at the far level, which only sets how far VDET
+has to droop after the first trials).
 
 **DAC and LDO run time.** The staircase of all 64 codes on two loaded copies
 of the DAC and LDO took 142 s with a largest step of 1 ns (one thread), which
@@ -804,7 +805,7 @@ a series inductor, or with a series capacitor past 180 degrees.
      - Reading
    * - ``vpa_final``
      - dac6 and ldo in a transient, every code held 250 ns in rising order,
-       two copies loaded by 400 and 100 ohm
+       one DAC feeding two LDOs loaded by 400 and 100 ohm
      - VPA 250 ns after each code change, interpolated in load conductance to
        the PA's current over VPA at the load, taken near 108 mV of port
    * - ``tau_fast_ns``, ``tau_tail_ns``, ``tail_share``
@@ -823,7 +824,7 @@ a series inductor, or with a series capacitor past 180 degrees.
    * - ``det_port_mv``, ``det_v``
      - envdet alone with VCM through 10 kohm, driven through 1 ohm by the port
        waveform of a level rebuilt from its mean and 9 harmonics, beside a
-       replica, for 300 ns from DET_EN
+       replica, for 260 ns from DET_EN
      - VDET less VREP over the last 20 ns, added to ``vrep_v``; it must move
        less than 0.1 mV against the 20 ns before (1 mV at the far level).
        Levels from the last below 0.93 to the first above 1.07 times 108.4 mV,

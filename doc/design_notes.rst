@@ -844,3 +844,66 @@ a series inductor, or with a series capacitor past 180 degrees.
 The follower pair's systematic offset is carried by reading VDET and VREP
 from their own cells. The comparator's nominal offset is taken as zero, as
 ``det_offset`` gives a mean of -0.01 mV at the VTARGET scale under mismatch.
+
+5.3 Figures
+~~~~~~~~~~~
+
+The table below gives the figures of ``model_loads`` at each corner, each from
+one run of ``signoff sim signoff/igulo.toml model_loads --corner CORNER`` with
+``MODEL_JOBS=1``, beside other runs on a host with a load average of 8 to 9
+on 8 cores. The loads are the matched port, reflection 0.3 every 45 degrees and
+reflection 0.6 every 15 degrees. The column "one step below the trip" is the
+lowest amplitude that the quantization alone can leave at a load, which is the
+trip scaled by the ratio of the final code's amplitude to the next code's, at
+the worst load.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 18 18 12 10 16 8 8
+
+   * - Corner
+     - Lowest error (dB)
+     - Highest error (dB)
+     - Trip (mV)
+     - Final codes
+     - One step below the trip (dB)
+     - Search (us)
+     - CPU (s)
+   * - tt
+     - -0.113 (0.6 at 330 deg)
+     - 0.737 (0.3 at 270 deg)
+     - 107.3 to 109.1
+     - 3 to 31
+     - -0.39 (0.6 at 285 deg)
+     - 3.5
+     - 483
+   * - ss_cold
+     - -0.142 (0.6 at 300 deg)
+     - 0.560 (0.3 at 315 deg)
+     - 105.3 to 107.8
+     - 4 to 34
+     - -0.40 (0.6 at 300 deg)
+     - 3.5
+     - 527
+   * - ff_hot
+     - 0.043 (0.6 at 15 deg)
+     - 0.925 (0.6 at 255 deg)
+     - 109.4 to 111.6
+     - 2 to 28
+     - -0.30 (0.6 at 300 deg)
+     - 3.5
+     - 448
+
+Every load meets the specification's 2 dB and the stretch row's 1 dB at every
+corner. The search ends 3.5 us after EN at every load, because EN rises just
+after a rising edge and the capture waits a whole period. Most of the CPU time
+is the detector runs (368, 425 and 329 s), and the rest the PA chain (67 to
+77 s) and the DAC and LDO (22 to 40 s).
+
+``signoff sim signoff/igulo.toml loop_full --corner tt`` runs the whole
+transistor search into the matched port and the model from its own block runs
+beside it. The transistors ended at code 10 with 106.97 mV, and the model at
+code 10 with 105.67 mV, so ``model_error_db`` is -0.106 dB. The model's trip at
+tt into the matched port is 108.79 mV, 0.4 mV above the 108.4 mV at which
+VTARGET was placed (``det_target``). The block runs took 52 CPU seconds of
+ngspice beside 1378 s for the whole search.

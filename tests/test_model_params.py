@@ -4,7 +4,7 @@
 import numpy as np
 import pytest
 
-from benches.model_params import LOAD_OHMS, Load, law_levels, row_loads, vpa_for_load
+from benches.model_params import LOAD_OHMS, Load, law_levels, row_loads, start_terms, vpa_for_load
 from benches.model_search import read_search
 from meas.waveform import MeasurementError
 
@@ -95,3 +95,19 @@ def test_read_search_refuses_missing_or_garbled_figures():
         read_search(SEARCH.replace("port_mv = 103.1267", "port_mv = 0"))
     with pytest.raises(MeasurementError):
         read_search("")
+
+
+# Start-up terms
+def start_up(delay, tau, fast=10e-9, slow=40e-9, share=0.3):
+    t = np.linspace(0, 500e-9, 5001)
+    since = t
+    settle = (1 - share) * (1 - np.exp(-since / fast)) + share * (1 - np.exp(-since / slow))
+    return t, 0.6 * (1 - np.exp(-np.clip(since - delay, 0, None) / tau)) * settle
+
+
+@pytest.mark.parametrize("delay, tau", [(38e-9, 20e-9), (10e-9, 40e-9)])
+def test_start_terms_recovered(delay, tau):
+    t, vpa = start_up(delay, tau)
+    found_delay, found_tau = start_terms(t, vpa, 0.0, 490e-9, 10e-9, 40e-9, 0.3)
+    assert found_delay == pytest.approx(delay, abs=1.5e-9)
+    assert found_tau == pytest.approx(tau, rel=0.05)

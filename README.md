@@ -50,7 +50,11 @@ which cells of a row's testbench are extracted.
 | LDO phase margin, supply and temperature ends (own row) | at least 45 deg | 59.52 deg (ff_hot, 70 C, 1.62 V) | extracted LDO | `ldo_loop`, every corner | met |
 | LDO start, slow devices at 70 C (own row) | at most 250 ns | 228.6 ns | extracted core | `ldo_start`, ss_cold at 70 C | met |
 | Drain efficiency at 0 dBm, stretch | at least 35 % | 82.01 % | extracted core | `efficiency`, tt | met |
-| Calibration over loads, search time, mismatch yield, model agreement | see limits file | none | model not built | | pending |
+| Calibrated port amplitude, 33 loads up to reflection 0.6 (cal_loads) | -2 to 2 dB | -0.142 to 0.925 dB | model, extracted-core parameters | `model_loads`, every corner | met |
+| Calibrated port amplitude over loads, stretch | -1 to 1 dB | -0.142 to 0.925 dB | model, extracted-core parameters | `model_loads`, every corner | met |
+| Search time from EN, latest EN phase (search_time) | at most 4 us | 3.5 us | model | `model_loads`, every corner | met |
+| Model against transistors, matched port (model_agreement) | -0.5 to 0.5 dB | -0.106 dB (codes 10 and 10) | model and extracted core | `loop_full`, tt | met |
+| Mismatch yield | see limits file | none | model_mismatch not built | | pending |
 | Logic bench, reset test, flow slack and violations | see limits file | none | not built | | pending |
 
 The drawn core (`signoff/igulo_core.toml`) signed off with SIGNOFF PASS: no
@@ -61,6 +65,9 @@ with every failing row on `signoff/pending`, and the planted LDO compensation
 fault caught. The search takes 3.0 us from the capture edge to DONE
 (`loop_full`, `search_us = 3.0011`). The whole search took 1357 CPU seconds and
 the whole sign-off 36 minutes on 8 cores, against aims of 15 and 30 minutes.
+The rows of the model and of model agreement come from `signoff sim` runs of
+`model_loads` at each corner and of `loop_full` at tt, made after that
+sign-off run.
 
 ## 2. Drawn core
 
@@ -130,7 +137,7 @@ xschem schematics, and the d_cosim library of the search logic).
 
 | Command | What it does |
 |---|---|
-| `make loop` | Runs the whole transistor search at typical from EN and prints the calibrated port amplitude |
+| `make loop` | Runs the whole transistor search at typical from EN and prints the calibrated port amplitude, with the model's code and its error against the transistors |
 | `make loads` | Runs the whole transistor search into the matched port and into reflection 0.6 at 0 and 30 degrees, at every corner, and prints the final code, port amplitude, calibration error and CPU time of each run |
 | `make test` | Runs the pytest suite of the measurement code |
 | `make crossed` | Runs each block's shortest testbench at the crossed corners of `benches/crossed.toml` |
@@ -154,6 +161,7 @@ off. Rows not yet met stand in `signoff/pending`, which CI prints.
 | `xschem/` | leaf cells, one schematic each |
 | `spice/` | top level and the netlist view of the search logic |
 | `rtl/` | search logic in SystemVerilog |
+| `model/` | real-number model of the loop in SystemVerilog |
 | `layout/` | Magic scripts of the drawn core, the finger merge and the layout picture |
 | `benches/` | ngspice testbenches and their post scripts |
 | `meas/` | waveform measurements (NumPy), tested in `tests/` |

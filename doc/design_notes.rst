@@ -398,7 +398,7 @@ has to droop after the first trials).
 of the DAC and LDO took 142 s with a largest step of 1 ns (one thread), which
 with the 33 detector runs put ``model_loads`` near its 10-minute aim. A largest
 step of 2 ns gave 54 CPU seconds and the same VPA at every code read within
-0.01 mV.
+0.01 mV, and one DAC feeding both LDOs brought it to 22 to 40 s.
 
 
 2. Calibration budget over loads

@@ -163,7 +163,7 @@ def simulate(folder, name, body, stop, vectors, step="5p", largest="20p"):
 
 
 def in_parallel(jobs):
-    """Run (function, arguments) pairs two at a time, in order of their results."""
+    """Run (function, arguments) pairs PARALLEL at a time and return their results in order."""
     with concurrent.futures.ThreadPoolExecutor(PARALLEL) as pool:
         futures = [pool.submit(function, *arguments) for function, arguments in jobs]
         return [future.result() for future in futures]

@@ -23,6 +23,7 @@ DET_EN_RISE = 21e-9
 FIRST_STROBE = 250e-9
 SETTLE_BAND = 1e-3
 
+AMPLITUDE_FALL = 1300e-9
 DROOP_STEP = 1301e-9
 KICK_STROBE = 750e-9
 KICK_WINDOW = 10e-9
@@ -117,7 +118,11 @@ def main():
         print(f"note: target {1e3 * target:.1f} mV lies outside the replica bracket, "
               "so it is extrapolated", file=sys.stderr)
 
-    figures["droop_v_per_us"] = 1e-6 * droop_rate(t, vdet, DROOP_STEP, levels[140], levels[70])
+    # The fall is timed from the level that the hold node has when the
+    # amplitude falls, because at fast corners with resistors high the strobe's
+    # kickback is not fully recovered 50 ns later.
+    at_fall = cycle_mean(t, vdet, FREQ, AMPLITUDE_FALL - 4 * PERIOD, AMPLITUDE_FALL)
+    figures["droop_v_per_us"] = 1e-6 * droop_rate(t, vdet, DROOP_STEP, at_fall, levels[70])
     grid, mean = carrier_average(t, vdet)
     after = grid > DROOP_STEP
     fallen = np.nonzero(mean[after] < levels[70] + np.exp(-1) * (levels[140] - levels[70]))[0]

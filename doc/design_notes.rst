@@ -69,9 +69,13 @@ while ss_cold and ff_hot ended at codes 13 and 9. DET_EN stayed low for the
 whole run, so neither follower was biased, both hold nodes sat at 73 mV and
 CMP_OUT read high at every strobe. The same deck with the detector of the
 previous revision and a plain 50 ohm port failed the same way, and with EN
-200 ps ahead of the edge DET_EN rose at 10.5 ns. DET_EN is combinational on
-the EN input, so the output update is lost when the EN and CLK events reach
-the cosimulated logic together. Not fixed yet.
+200 ps ahead of the edge DET_EN rose at 10.5 ns. DET_EN was combinational on
+the EN input, so the output update was lost when the EN and CLK events reached
+the cosimulated logic together. Fix: DET_EN is taken from the captured EN
+(``en_q``), so an EN edge ahead of CLK changes no output until that edge. The
+detector then starts at the capture edge, which is where the slowest case
+(EN just ahead of the edge) started it before, so the first strobe still comes
+250 ns after the detector starts.
 
 **Run time of the drawn core.** With drv_last, pa_nn and ldo simulated from
 their extracted netlists, ``det_target`` took 1304 CPU seconds against 533 on

@@ -101,7 +101,7 @@ LDO's power.
 | RFOUT | analog | antenna port, 50 ohm |
 | CLK | in | 2 MHz search clock |
 | RST_N | in | asynchronous reset, active low |
-| EN | in | enables the LDO and the detector at once; a search starts at the next rising CLK edge |
+| EN | in | enables the LDO at once; the detector and the search start at the next rising CLK edge |
 | FORCE, FORCE_CODE[5:0] | in | production test: the code follows FORCE_CODE while FORCE is high |
 | LSB_ONLY | in | a search started with this high keeps FORCE_CODE[5:1] and decides bit 0 only |
 | VTARGET, VCM | analog in | replica gate voltage and detector gate bias (1.33137 V and 1.3 V nominal) |

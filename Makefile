@@ -140,5 +140,16 @@ crossed: all
 	  grep -E "^$$bench " $(BUILD)/crossed/$$bench.log; \
 	done
 
+# ----------------------------------------------------------------------------
+# Search logic: testbench around the model, reset test, OpenROAD flow
+# ----------------------------------------------------------------------------
+.PHONY: logic logic_flow
+
+logic:
+	signoff sim signoff/igulo.toml logic_bench logic_reset --corner tt --out $(BUILD)/signoff_logic
+
+logic_flow:
+	signoff sim signoff/igulo.toml logic_flow --corner tt --out $(BUILD)/signoff_logic_flow
+
 clean:
 	rm -rf $(BUILD)

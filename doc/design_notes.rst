@@ -69,9 +69,11 @@ while ss_cold and ff_hot ended at codes 13 and 9. DET_EN stayed low for the
 whole run, so neither follower was biased, both hold nodes sat at 73 mV and
 CMP_OUT read high at every strobe. The same deck with the detector of the
 previous revision and a plain 50 ohm port failed the same way, and with EN
-200 ps ahead of the edge DET_EN rose at 10.5 ns. DET_EN is combinational on
-the EN input, so the output update is lost when the EN and CLK events reach
-the cosimulated logic together. Not fixed yet.
+200 ps ahead of the edge DET_EN rose at 10.5 ns. DET_EN was combinational on
+the EN input, so the output update was lost when the EN and CLK events
+reached the cosimulated logic together. Fix: DET_EN is taken from the captured EN
+(en_q), and the EN sweep of 5.2 shows it rising only at the capture edge. The
+whole search with EN 20 ps ahead of the edge was not repeated.
 
 **Run time of the drawn core.** With drv_last, pa_nn and ldo simulated from
 their extracted netlists, ``det_target`` took 1304 CPU seconds against 533 on
@@ -715,3 +717,161 @@ each locked process corner are held as the project's own rows of
 ``signoff/igulo.toml`` (``dead_time_lh``, ``dead_time_hl``,
 ``ldo_phase_margin_crossed`` and ``ldo_start_slow_hot``). Process and
 resistor-capacitor crossings cannot be held there, as its corners are locked.
+
+5. Search logic
+---------------
+
+The search logic (``rtl/igulo_sar.sv``) is checked in Icarus by a
+self-checking testbench around the real-number model and by a reset test, and
+it is placed and routed by the kit's stock OpenROAD flow. Each figure below was
+printed by ``signoff sim signoff/igulo.toml BENCH --corner tt``, where BENCH is
+``logic_bench``, ``logic_reset`` or ``logic_flow`` (``make logic`` and
+``make logic_flow`` run the same). These benches have no process corner.
+
+5.1 Testbench around the model
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``benches/logic_bench.sv`` drives ``model/igulo_loop.sv``, which holds the RTL
+itself, with a 2 MHz clock. It runs once on each of two plants in
+``tests/cases/``, written by ``tests/cases/logic_params.py``. In the linear
+plant one code is 12.8 mV at VDET. The bent plant has a comparator offset of
+-4 mV and steps of 1.8 mV at the lowest codes. Both settle well inside the
+250 ns before a strobe, so the result of a search depends on the logic alone.
+The trip is placed on a code by setting the model's ``vrep_v`` halfway between
+the settled VDET of that code and of the next one. Every search is followed
+edge by edge against the ideal successive-approximation sequence. DONE must
+rise exactly six edges after the edge that loads the start state (3.0 us after
+the capture edge), and DET_EN must change exactly twice in a packet.
+
+The cases are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Case
+     - Checked
+   * - every code
+     - 64 searches from EN, one ending on each code
+   * - forced code
+     - CODE follows FORCE_CODE over a rising staircase and 64 scattered codes,
+       CMP_OUT at every strobe equals the comparison at that code, and the
+       search restarts from code 32 when FORCE falls with EN high (trips at
+       codes 0, 37 and 63)
+   * - LSB_ONLY
+     - bit 0 alone is decided on FORCE_CODE[5:1], kept and cleared, with DONE
+       one edge after the start, both from FORCE falling and from EN
+   * - interrupted search
+     - RST_N low or EN low after three decisions clears CODE, DONE and DET_EN
+       at once, and the next search ends on its code
+   * - second packet
+     - with CLK stopped while EN is low, no output moves until CLK returns,
+       and the search then starts at its first edge
+   * - EN against CLK
+     - EN rises from 50 ps before to 50 ps after a rising edge in 1 ps steps,
+       and over the whole period in 5 ns steps
+
+``logic_bench`` printed ``failures = 0`` (none on either plant). The planted
+fault ``tests/faults/logic_keep_clear.patch`` exchanges keep and clear for
+bit 0, so every search ends one code off. Applied to a copy of the project and
+run with ``bash benches/logic_bench.sh``, it gave 1686 failures (843 on each
+plant).
+
+5.2 EN against CLK
+~~~~~~~~~~~~~~~~~~
+
+In each of the 202 EN positions of the sweep the capture edge was the first
+rising edge after EN, DET_EN rose at that edge and fell with DONE, and the
+search ended on its code. With EN exactly on the edge Icarus captured it at
+that edge, and either edge is accepted there. RTL has no setup window, so the
+sweep shows the order of events in the logic and not the capture flop's
+metastability on silicon. The revision before DET_EN was taken from en_q, with
+DET_EN combinational on EN, gave 2811 failures on the linear plant, among them
+DET_EN rising with EN between edges.
+
+A search started from EN with LSB_ONLY high loads a start code from FORCE_CODE
+at the capture edge, and that code differs from the reset value that the
+other flops hold until then. If the clear were released at en_q before that
+edge and at a code flop after it, that flop would keep its reset value and a
+whole search would follow in place of the last-bit decision. In the routed
+netlist the window is a fraction of a nanosecond (the clear arrives within
+10 ps at every flop at the slow corner, and recovery times differ by 0.17 ns).
+The last-bit test of the transistor loop starts from FORCE falling, which this
+does not touch. The case was not simulated.
+
+5.3 Reset test
+~~~~~~~~~~~~~~
+
+``benches/logic_reset.sv`` holds two copies of igulo_sar, one with FORCE_CODE,
+LSB_ONLY and CMP at their reset levels (low) and one with them unknown. RST_N,
+EN, FORCE and CLK start unknown and are driven low with the clock stopped, so
+the asynchronous clear alone must set the outputs. The outputs are read then,
+after every clock edge for four periods in reset, and for four more periods
+with RST_N released and EN low, 18 times in all. ``logic_reset`` printed
+``unknown_outputs = 0``. Two altered copies of the RTL were run against it by
+hand: one with a synchronous clear and one whose DONE depended on CMP each
+gave 18 unknown outputs.
+
+5.4 Place and route
+~~~~~~~~~~~~~~~~~~~
+
+``flow/run.sh`` runs the stock OpenROAD-flow-scripts in ``$FLOW_HOME`` on the
+sky130hd platform with ``flow/config.mk`` and ``flow/igulo_sar.sdc``, in a work
+folder under ``build/`` (or ``$SIGNOFF_DIR``). It then runs the flow's KLayout
+DRC target with a copy of the kit's deck set to one thread. Synthesis reads the
+RTL through read_slang. Timing is repaired at the slow and fast corners
+together, after clock tree synthesis, once the SDC has been read again with
+the tree built (``flow/post_cts.tcl``). After the final report,
+``flow/corner_slack.tcl`` writes the worst setup and hold slack at each corner
+with the extracted parasitics loaded. ``meas/flow_report.py`` reads the
+figures from the reports, and a missing report fails the run.
+
+The constraints are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Item
+     - Value
+   * - CLK period
+     - 500 ns
+   * - clock uncertainty
+     - 0.5 ns setup, 0.1 ns hold
+   * - derate, cells and nets
+     - 0.95 early, 1.05 late
+   * - slow corner
+     - sky130_fd_sc_hd ss, -40 C, 1.60 V
+   * - fast corner
+     - sky130_fd_sc_hd ff, -40 C, 1.95 V
+   * - FORCE, FORCE_CODE, LSB_ONLY, and every output
+     - 0 to 100 ns from the rising edge
+   * - CMP
+     - 0 to 20 ns after the falling edge
+   * - EN and RST_N to the flops' clear pins
+     - at most 10 ns, no removal check
+   * - hold repair margin
+     - 0.2 ns
+
+The results are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure
+     - Slow
+     - Fast
+   * - worst setup slack (ns)
+     - 8.573
+     - 9.531
+   * - worst hold slack (ns)
+     - 0.845
+     - 0.201
+
+The worst setup slack is that of the 10 ns bound on the clear from EN. The
+worst path of the clock itself (CMP to bit 4 of the code) has 227.3 ns. The
+flow reported no violation of any kind (``violations = 0``), counting routing
+DRC, antennas, KLayout DRC, slew, capacitance and fanout. The routed block
+holds 160 standard cells (54 taps, 15 flops and 29 buffers added for timing)
+with 1135 um2 of cell area, in a core of 69 by 69 um.

@@ -1,0 +1,6 @@
+# ============================================================================
+# padding.tcl        Placement padding around the tie cell
+# ============================================================================
+# conb_1 placed against some cells breaks the kit's npc.2 rule, so it gets one
+# site each side before every legalisation.
+set_placement_padding -masters sky130_fd_sc_hd__conb_1 -left 1 -right 1

@@ -135,6 +135,8 @@ xschem schematics, and the d_cosim library of the search logic).
 | `make test` | Runs the pytest suite of the measurement code |
 | `make crossed` | Runs each block's shortest testbench at the crossed corners of `benches/crossed.toml` |
 | `make ldo_tail` | Runs the LDO's settling tail after a code step with the carrier on |
+| `make logic` | Runs the search logic's testbench around the model and its reset test in Icarus |
+| `make logic_flow` | Runs the stock OpenROAD flow on the search logic and prints its slack and violations |
 
 `make signoff` runs the whole sign-off of both configurations, as CI does.
 
@@ -143,7 +145,8 @@ xschem schematics, and the d_cosim library of the search logic).
 The project needs these tools on the machine: ngspice 45 with d_cosim and
 vlnggen, Verilator, xschem, Icarus Verilog, Magic and Netgen, Python 3 with
 NumPy and pytest (and the klayout module for the layout picture), the sky130A
-PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a
+PDK under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME` with Yosys,
+OpenROAD and KLayout, and `signoff`, the project's sign-off command. Only a
 last line of `SIGNOFF PASS` from `signoff run` of a configuration is signed
 off. Rows not yet met stand in `signoff/pending`, which CI prints.
 
@@ -154,6 +157,7 @@ off. Rows not yet met stand in `signoff/pending`, which CI prints.
 | `xschem/` | leaf cells, one schematic each |
 | `spice/` | top level and the netlist view of the search logic |
 | `rtl/` | search logic in SystemVerilog |
+| `flow/` | OpenROAD flow settings, constraints and script of the search logic |
 | `layout/` | Magic scripts of the drawn core, the finger merge and the layout picture |
 | `benches/` | ngspice testbenches and their post scripts |
 | `meas/` | waveform measurements (NumPy), tested in `tests/` |

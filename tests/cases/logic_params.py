@@ -2,12 +2,6 @@
 # ============================================================================
 # logic_params.py    Writes the plant files of the logic testbench
 # ============================================================================
-"""Writes logic_linear.params and logic_offset.params beside this script.
-
-Both plants settle well inside the 250 ns before each strobe, so that the
-search result depends on the logic alone. The testbench places the trip on
-any code through vrep_v.
-"""
 from pathlib import Path
 
 HERE = Path(__file__).resolve().parent
@@ -30,6 +24,9 @@ def write(name, title, vpa, port, detector, scalars):
 
 
 def main():
+    # Both plants settle well inside the 250 ns before a strobe, so that a
+    # search result depends on the logic alone. The testbench moves vrep_v.
+
     # Linear plant, one code is 12.8 mV at VDET
     write(
         "logic_linear.params",

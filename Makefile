@@ -98,7 +98,7 @@ loop: all
 # ----------------------------------------------------------------------------
 # Matched port and reflection 0.6 at 0 and 30 degrees, at every corner, three
 # runs side by side. LOAD_OPTIONS=--schematic simulates the drawn core from its
-# schematics, which is about three times quicker than its extracted netlists.
+# schematics.
 MISMATCHED   := --at gamma=0.6 --at phase=0,30
 LOAD_FIGURES := final_code|port_mv|cal_error_db|cpu_s
 LOAD_OPTIONS ?=

@@ -84,7 +84,13 @@ their extracted netlists, ``det_target`` took 1304 CPU seconds against 533 on
 the schematics, and 20 ns of the same deck took 21.7 s against 7.3 s. A whole
 search on the extracted core will therefore take well over 15 CPU minutes. On
 the schematics the whole search took 1383 to 1747 CPU seconds over the
-corners.
+corners. Fix: ``make extracted`` merges the parallel fingers of Magic's
+netlist. The first 400 ns of ``loop_full`` at tt then took 122 CPU seconds on
+the extracted core against 129 on the schematics, and the whole searches of
+``make loads`` took 973 to 1576 CPU seconds, six at a time on 8 cores. The
+whole search stays above 15 CPU minutes. A maximum step of 40 ps instead of
+20 ps saved 7 % and a relative tolerance of 2e-3 saved 9 % over the same
+400 ns, and Gear integration took 61 % longer, so none was taken.
 
 1.2 LDO and DAC
 ~~~~~~~~~~~~~~~
@@ -403,12 +409,14 @@ keeps the code below it, so quantization is one-sided.
      - -1.07
      - 0.76
 
-The table below gives the whole searches of ``make loads`` after the fix, with
-the drawn core simulated from its schematics (``LOAD_OPTIONS=--schematic``).
-These runs used the 85 ohm match and VTARGET = 1.3307 V of the revision before
-the final driver, and were not repeated on the final design.
-Every run that finished its search is within 0.29 to 0.69 dB of 100 mV. The
-matched run at tt is lost to the DET_EN race of 1.1.
+The table below gives the nine whole searches of ``make loads`` on the final
+design (80 ohm match, VTARGET = 1.33137 V, DET_EN from the captured EN), with
+drv_last, pa_nn and ldo simulated from their extracted netlists and EN 20 ps
+ahead of the capture edge. Every search ends within -0.19 to +0.76 dB of
+100 mV, so all nine meet the 2 dB of row 1 and the 1 dB of its stretch row.
+The first run of the same target, on the 85 ohm revision with the core from
+its schematics and VTARGET = 1.3307 V, ended within 0.29 to 0.69 dB except the
+matched run at tt, which the DET_EN race of 1.1 left at code 0 (-9.78 dB).
 
 .. list-table::
    :header-rows: 1
@@ -422,59 +430,58 @@ matched run at tt is lost to the DET_EN race of 1.1.
      - CPU (s)
    * - matched
      - tt
-     - 0
-     - 32.43
-     - -9.78
-     - 1444
+     - 10
+     - 106.97
+     - 0.585
+     - 1105
    * - matched
      - ss_cold
-     - 13
-     - 104.11
-     - 0.35
-     - 1383
+     - 12
+     - 106.63
+     - 0.557
+     - 1028
    * - matched
      - ff_hot
-     - 9
-     - 105.70
-     - 0.48
-     - 1747
+     - 8
+     - 105.00
+     - 0.424
+     - 1333
    * - 0.6 at 0 deg
      - tt
      - 6
-     - 103.38
-     - 0.29
-     - 1176
+     - 105.41
+     - 0.457
+     - 1099
    * - 0.6 at 0 deg
      - ss_cold
-     - 8
-     - 107.42
-     - 0.62
-     - 1053
+     - 7
+     - 99.85
+     - -0.013
+     - 973
    * - 0.6 at 0 deg
      - ff_hot
      - 5
-     - 105.40
-     - 0.46
-     - 1542
+     - 109.17
+     - 0.762
+     - 1435
    * - 0.6 at 30 deg
      - tt
-     - 8
-     - 104.90
-     - 0.42
-     - 1309
+     - 7
+     - 97.89
+     - -0.186
+     - 1256
    * - 0.6 at 30 deg
      - ss_cold
-     - 10
-     - 104.99
-     - 0.42
-     - 1314
+     - 9
+     - 101.25
+     - 0.108
+     - 1212
    * - 0.6 at 30 deg
      - ff_hot
-     - 7
-     - 108.22
-     - 0.69
-     - 1771
-
+     - 6
+     - 103.46
+     - 0.295
+     - 1576
 
 3. Offsets under mismatch
 -------------------------

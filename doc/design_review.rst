@@ -233,4 +233,6 @@ with parallel fingers merged (``make extracted``).
        3 to 4 times less (0.16 to 0.23 dB at 0 degrees, 0.36 to 0.47 dB at 30
        degrees), and its trip spreads 0.16 dB over the corners. The change
        stays inside envdet and replica, so no new review was held.
-     - ``det_loads``, ``make loads``, budget in the design notes
+     - ``det_loads``, budget in the design notes. ``make loads`` on the
+       final design: matched and reflection 0.6 at 0 and 30 degrees end
+       within -0.19 to +0.76 dB at tt, ss_cold and ff_hot

@@ -558,7 +558,7 @@ marked. The table below gives the figures that decide each block.
      - 159.9
      - -0.025..0.003
      - 1.120
-     - 0.93
+     - 0.96
      - 1.91 (0)
    * - ss_cold
      - 19.1 / 13.4
@@ -567,7 +567,7 @@ marked. The table below gives the figures that decide each block.
      - 230.5
      - -0.0234..0.0026
      - 1.006
-     - 0.79
+     - 0.82
      - 3.72 (0)
    * - ff_hot
      - 29.6 / 7.5
@@ -576,7 +576,7 @@ marked. The table below gives the figures that decide each block.
      - 116.6
      - -0.046..0.0052
      - 1.235
-     - 1.07
+     - 1.10
      - 1.20 (0)
    * - ss_hot
      - 33.5 / 28.9
@@ -585,7 +585,7 @@ marked. The table below gives the figures that decide each block.
      - 174.2 (a)
      - -0.0319..0.0037
      - 0.998
-     - 0.60
+     - 0.65
      - 2.15 (0)
    * - ss_hv
      - 25.1 / 9.1
@@ -594,7 +594,7 @@ marked. The table below gives the figures that decide each block.
      - 181.5
      - -0.018..0.0021
      - 1.234
-     - 0.81
+     - 0.84
      - 3.37 (0)
    * - ff_lv
      - 22.9 / 8.7
@@ -603,7 +603,7 @@ marked. The table below gives the figures that decide each block.
      - 144.9
      - -0.0555..0.0055
      - 1.007
-     - 1.03
+     - 1.06
      - 1.29 (0)
    * - ff_cold
      - 25.6 / 11.2
@@ -612,7 +612,7 @@ marked. The table below gives the figures that decide each block.
      - 112.4
      - -0.0216..0.0026
      - 1.246
-     - 1.35
+     - 1.36
      - 1.61 (0)
    * - ss_rc_low
      - 18.9 / 13.5
@@ -621,7 +621,7 @@ marked. The table below gives the figures that decide each block.
      - 146.4
      - -0.0234..0.0026
      - 1.017
-     - 1.39
+     - 1.40
      - 4.15 (0)
    * - ff_rc_high
      - 29.7 / 7.4
@@ -630,7 +630,7 @@ marked. The table below gives the figures that decide each block.
      - 183.5 (a)
      - -0.0392..0.0041
      - 1.221
-     - failed (b)
+     - 0.62
      - 1.14 (0)
    * - sf_lv_cold
      - 19.0 / 3.7
@@ -639,7 +639,7 @@ marked. The table below gives the figures that decide each block.
      - 185.5 (a)
      - -0.0227..0.0026
      - 1.010
-     - 0.97
+     - 1.00
      - 1.78 (0)
    * - sf_lv_hot
      - 28.6 / 13.0
@@ -648,7 +648,7 @@ marked. The table below gives the figures that decide each block.
      - 195.1 (a)
      - -0.0289..0.0035
      - 1.002
-     - 0.74
+     - 0.80
      - 1.38 (0)
    * - sf_hv_cold
      - 28.9 / 6.6
@@ -657,7 +657,7 @@ marked. The table below gives the figures that decide each block.
      - 155.8 (a)
      - -0.0176..0.002
      - 1.238
-     - 1.00
+     - 1.03
      - 1.51 (0)
    * - sf_hv_hot
      - 33.1 / 10.4
@@ -666,7 +666,7 @@ marked. The table below gives the figures that decide each block.
      - 157.9 (a)
      - -0.0234..0.0031
      - 1.227
-     - 0.77
+     - 0.83
      - 1.17 (0)
    * - fs_lv_cold
      - 17.5 / 14.4
@@ -675,7 +675,7 @@ marked. The table below gives the figures that decide each block.
      - 170.8 (a)
      - -0.0388..0.0029
      - 1.007
-     - 1.02
+     - 1.04
      - 4.40 (0)
    * - fs_lv_hot
      - 26.3 / 21.6
@@ -684,7 +684,7 @@ marked. The table below gives the figures that decide each block.
      - 188.0 (a)
      - -0.0891..0.008
      - 0.998
-     - 0.80
+     - 0.84
      - 2.20 (0)
    * - fs_hv_cold
      - 24.6 / 9.4
@@ -693,7 +693,7 @@ marked. The table below gives the figures that decide each block.
      - 136.6 (a)
      - -0.028..0.0028
      - 1.236
-     - 1.05
+     - 1.07
      - 4.06 (0)
    * - fs_hv_hot
      - 28.1 / 11.8
@@ -702,27 +702,36 @@ marked. The table below gives the figures that decide each block.
      - 148.6 (a)
      - -0.0708..0.0067
      - 1.224
-     - 0.83
+     - 0.87
      - 2.02 (0)
 
 (a) From the first run of ``make crossed``, before the final driver and with
 the 85 ohm match. The later run lost these corners to a time-out while the
 machine was loaded, and they were not repeated.
 
-(b) ``det_response`` gives no droop there: the hold node is already below 95 %
-of its step when the amplitude falls. This was not traced further and stands
-on ``signoff/pending``.
+(b) The first run gave no droop at ff_rc_high, because the strobe's kickback
+(9.8 mV) had not recovered to within 5 % of the step by the time the amplitude
+fell, 50 ns after the strobe, and the droop was timed from the level settled
+before the strobe. Fix: the droop is timed from the level that the hold node
+has when the amplitude falls. The droop column comes from that run at every
+corner (``det_response`` through ``benches/crossed.toml``, extracted core not
+involved).
 
-Every block keeps working at every crossing, except that the detector's droop
-could not be measured at ff_rc_high (b), and no specification row fails there. The dead time is positive everywhere (at least 3.7 ps, sf at 1.62 V and
+Every block keeps working at every crossing, and no specification row fails
+there. The dead time is positive everywhere (at least 3.7 ps, sf at 1.62 V and
 0 C), the LDO keeps at least 59.4 degrees of phase margin and starts within
 231 ns, the DAC's step error stays within 0.09 LSB, and the comparator resolves
 1 mV within 4.4 ns with no wrong decision. Three of the plan's budget lines
 are missed at crossings. Code 63 gives 0.998 V at ss_hot and fs_lv_hot,
 against 1.00 V at 1.62 V (tune_high is set at ss_cold, where it gives
-1.006 V). The detector's droop falls to 0.60 V/us at ss_hot and to 0.74 to
-0.83 V/us at the hot sf and fs corners, against 1 V/us, and it is 0.79 V/us at
-ss_cold and 0.93 V/us at tt too. The high switch's resistance at VPA = 0.9 V
+1.006 V). The detector's droop falls to 0.62 V/us at ff_rc_high, 0.65 V/us at
+ss_hot and 0.80 to 0.87 V/us at the hot sf and fs corners, against 1 V/us, and
+it is 0.82 V/us at ss_cold and 0.96 V/us at tt too. It was not raised, because
+no decision suffers from it: ``loop_lsb`` makes no wrong last-bit decision at
+any locked corner or mismatch sample, and every whole search of ``make loads``
+ends within 0.8 dB. Hold capacitors shrunk from 35 to 30 um gave 1.07, 1.27
+and 1.45 V/us at ss_cold, tt and ff_hot in a side run, but would have needed
+VTARGET and every whole search again. The high switch's resistance at VPA = 0.9 V
 reaches 45.5 ohm at fs_lv_cold. The crossings of supply and temperature at
 each locked process corner are held as the project's own rows of
 ``signoff/igulo.toml`` (``dead_time_lh``, ``dead_time_hl``,

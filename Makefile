@@ -98,7 +98,7 @@ loop: all
 # ----------------------------------------------------------------------------
 # Matched port and reflection 0.6 at 0 and 30 degrees, at every corner, three
 # runs side by side. LOAD_OPTIONS=--schematic simulates the drawn core from its
-# schematics, which is about three times quicker than its extracted netlists.
+# schematics.
 MISMATCHED   := --at gamma=0.6 --at phase=0,30
 LOAD_FIGURES := final_code|port_mv|cal_error_db|model_code|model_error_db|cpu_s
 LOAD_OPTIONS ?=
@@ -139,6 +139,17 @@ crossed: all
 	  signoff sim benches/crossed.toml $$bench > $(BUILD)/crossed/$$bench.log 2>&1; \
 	  grep -E "^$$bench " $(BUILD)/crossed/$$bench.log; \
 	done
+
+# ----------------------------------------------------------------------------
+# Search logic: testbench around the model, reset test, OpenROAD flow
+# ----------------------------------------------------------------------------
+.PHONY: logic logic_flow
+
+logic:
+	signoff sim signoff/igulo.toml logic_bench logic_reset --corner tt --out $(BUILD)/signoff_logic
+
+logic_flow:
+	signoff sim signoff/igulo.toml logic_flow --corner tt --out $(BUILD)/signoff_logic_flow
 
 clean:
 	rm -rf $(BUILD)

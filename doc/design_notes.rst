@@ -69,16 +69,28 @@ while ss_cold and ff_hot ended at codes 13 and 9. DET_EN stayed low for the
 whole run, so neither follower was biased, both hold nodes sat at 73 mV and
 CMP_OUT read high at every strobe. The same deck with the detector of the
 previous revision and a plain 50 ohm port failed the same way, and with EN
-200 ps ahead of the edge DET_EN rose at 10.5 ns. DET_EN is combinational on
-the EN input, so the output update is lost when the EN and CLK events reach
-the cosimulated logic together. Not fixed yet.
+200 ps ahead of the edge DET_EN rose at 10.5 ns. DET_EN was combinational on
+the EN input, so the output update was lost when the EN and CLK events reached
+the cosimulated logic together. Fix: DET_EN is taken from the captured EN
+(``en_q``), so an EN edge ahead of CLK changes no output until that edge, and
+the EN sweep of 5.2 shows it rising only at the capture edge. The detector
+then starts at the capture edge, which is where the slowest case (EN just
+ahead of the edge) started it before, so the first strobe still comes 250 ns
+after the detector starts. The whole searches of ``make loads`` were run again
+with EN 20 ps ahead of the edge (section 2), and DET_EN rose in every run.
 
 **Run time of the drawn core.** With drv_last, pa_nn and ldo simulated from
 their extracted netlists, ``det_target`` took 1304 CPU seconds against 533 on
 the schematics, and 20 ns of the same deck took 21.7 s against 7.3 s. A whole
 search on the extracted core will therefore take well over 15 CPU minutes. On
 the schematics the whole search took 1383 to 1747 CPU seconds over the
-corners.
+corners. Fix: ``make extracted`` merges the parallel fingers of Magic's
+netlist. The first 400 ns of ``loop_full`` at tt then took 122 CPU seconds on
+the extracted core against 129 on the schematics, and the whole searches of
+``make loads`` took 973 to 1576 CPU seconds, six at a time on 8 cores. The
+whole search stays above 15 CPU minutes. A maximum step of 40 ps instead of
+20 ps saved 7 % and a relative tolerance of 2e-3 saved 9 % over the same
+400 ns, and Gear integration took 61 % longer, so none was taken.
 
 1.2 LDO and DAC
 ~~~~~~~~~~~~~~~
@@ -434,12 +446,14 @@ keeps the code below it, so quantization is one-sided.
      - -1.07
      - 0.76
 
-The table below gives the whole searches of ``make loads`` after the fix, with
-the drawn core simulated from its schematics (``LOAD_OPTIONS=--schematic``).
-These runs used the 85 ohm match and VTARGET = 1.3307 V of the revision before
-the final driver, and were not repeated on the final design.
-Every run that finished its search is within 0.29 to 0.69 dB of 100 mV. The
-matched run at tt is lost to the DET_EN race of 1.1.
+The table below gives the nine whole searches of ``make loads`` on the final
+design (80 ohm match, VTARGET = 1.33137 V, DET_EN from the captured EN), with
+drv_last, pa_nn and ldo simulated from their extracted netlists and EN 20 ps
+ahead of the capture edge. Every search ends within -0.19 to +0.76 dB of
+100 mV, so all nine meet the 2 dB of row 1 and the 1 dB of its stretch row.
+The first run of the same target, on the 85 ohm revision with the core from
+its schematics and VTARGET = 1.3307 V, ended within 0.29 to 0.69 dB except the
+matched run at tt, which the DET_EN race of 1.1 left at code 0 (-9.78 dB).
 
 .. list-table::
    :header-rows: 1
@@ -453,59 +467,58 @@ matched run at tt is lost to the DET_EN race of 1.1.
      - CPU (s)
    * - matched
      - tt
-     - 0
-     - 32.43
-     - -9.78
-     - 1444
+     - 10
+     - 106.97
+     - 0.585
+     - 1105
    * - matched
      - ss_cold
-     - 13
-     - 104.11
-     - 0.35
-     - 1383
+     - 12
+     - 106.63
+     - 0.557
+     - 1028
    * - matched
      - ff_hot
-     - 9
-     - 105.70
-     - 0.48
-     - 1747
+     - 8
+     - 105.00
+     - 0.424
+     - 1333
    * - 0.6 at 0 deg
      - tt
      - 6
-     - 103.38
-     - 0.29
-     - 1176
+     - 105.41
+     - 0.457
+     - 1099
    * - 0.6 at 0 deg
      - ss_cold
-     - 8
-     - 107.42
-     - 0.62
-     - 1053
+     - 7
+     - 99.85
+     - -0.013
+     - 973
    * - 0.6 at 0 deg
      - ff_hot
      - 5
-     - 105.40
-     - 0.46
-     - 1542
+     - 109.17
+     - 0.762
+     - 1435
    * - 0.6 at 30 deg
      - tt
-     - 8
-     - 104.90
-     - 0.42
-     - 1309
+     - 7
+     - 97.89
+     - -0.186
+     - 1256
    * - 0.6 at 30 deg
      - ss_cold
-     - 10
-     - 104.99
-     - 0.42
-     - 1314
+     - 9
+     - 101.25
+     - 0.108
+     - 1212
    * - 0.6 at 30 deg
      - ff_hot
-     - 7
-     - 108.22
-     - 0.69
-     - 1771
-
+     - 6
+     - 103.46
+     - 0.295
+     - 1576
 
 3. Offsets under mismatch
 -------------------------
@@ -582,7 +595,7 @@ marked. The table below gives the figures that decide each block.
      - 159.9
      - -0.025..0.003
      - 1.120
-     - 0.93
+     - 0.96
      - 1.91 (0)
    * - ss_cold
      - 19.1 / 13.4
@@ -591,7 +604,7 @@ marked. The table below gives the figures that decide each block.
      - 230.5
      - -0.0234..0.0026
      - 1.006
-     - 0.79
+     - 0.82
      - 3.72 (0)
    * - ff_hot
      - 29.6 / 7.5
@@ -600,7 +613,7 @@ marked. The table below gives the figures that decide each block.
      - 116.6
      - -0.046..0.0052
      - 1.235
-     - 1.07
+     - 1.10
      - 1.20 (0)
    * - ss_hot
      - 33.5 / 28.9
@@ -609,7 +622,7 @@ marked. The table below gives the figures that decide each block.
      - 174.2 (a)
      - -0.0319..0.0037
      - 0.998
-     - 0.60
+     - 0.65
      - 2.15 (0)
    * - ss_hv
      - 25.1 / 9.1
@@ -618,7 +631,7 @@ marked. The table below gives the figures that decide each block.
      - 181.5
      - -0.018..0.0021
      - 1.234
-     - 0.81
+     - 0.84
      - 3.37 (0)
    * - ff_lv
      - 22.9 / 8.7
@@ -627,7 +640,7 @@ marked. The table below gives the figures that decide each block.
      - 144.9
      - -0.0555..0.0055
      - 1.007
-     - 1.03
+     - 1.06
      - 1.29 (0)
    * - ff_cold
      - 25.6 / 11.2
@@ -636,7 +649,7 @@ marked. The table below gives the figures that decide each block.
      - 112.4
      - -0.0216..0.0026
      - 1.246
-     - 1.35
+     - 1.36
      - 1.61 (0)
    * - ss_rc_low
      - 18.9 / 13.5
@@ -645,7 +658,7 @@ marked. The table below gives the figures that decide each block.
      - 146.4
      - -0.0234..0.0026
      - 1.017
-     - 1.39
+     - 1.40
      - 4.15 (0)
    * - ff_rc_high
      - 29.7 / 7.4
@@ -654,7 +667,7 @@ marked. The table below gives the figures that decide each block.
      - 183.5 (a)
      - -0.0392..0.0041
      - 1.221
-     - failed (b)
+     - 0.62
      - 1.14 (0)
    * - sf_lv_cold
      - 19.0 / 3.7
@@ -663,7 +676,7 @@ marked. The table below gives the figures that decide each block.
      - 185.5 (a)
      - -0.0227..0.0026
      - 1.010
-     - 0.97
+     - 1.00
      - 1.78 (0)
    * - sf_lv_hot
      - 28.6 / 13.0
@@ -672,7 +685,7 @@ marked. The table below gives the figures that decide each block.
      - 195.1 (a)
      - -0.0289..0.0035
      - 1.002
-     - 0.74
+     - 0.80
      - 1.38 (0)
    * - sf_hv_cold
      - 28.9 / 6.6
@@ -681,7 +694,7 @@ marked. The table below gives the figures that decide each block.
      - 155.8 (a)
      - -0.0176..0.002
      - 1.238
-     - 1.00
+     - 1.03
      - 1.51 (0)
    * - sf_hv_hot
      - 33.1 / 10.4
@@ -690,7 +703,7 @@ marked. The table below gives the figures that decide each block.
      - 157.9 (a)
      - -0.0234..0.0031
      - 1.227
-     - 0.77
+     - 0.83
      - 1.17 (0)
    * - fs_lv_cold
      - 17.5 / 14.4
@@ -699,7 +712,7 @@ marked. The table below gives the figures that decide each block.
      - 170.8 (a)
      - -0.0388..0.0029
      - 1.007
-     - 1.02
+     - 1.04
      - 4.40 (0)
    * - fs_lv_hot
      - 26.3 / 21.6
@@ -708,7 +721,7 @@ marked. The table below gives the figures that decide each block.
      - 188.0 (a)
      - -0.0891..0.008
      - 0.998
-     - 0.80
+     - 0.84
      - 2.20 (0)
    * - fs_hv_cold
      - 24.6 / 9.4
@@ -717,7 +730,7 @@ marked. The table below gives the figures that decide each block.
      - 136.6 (a)
      - -0.028..0.0028
      - 1.236
-     - 1.05
+     - 1.07
      - 4.06 (0)
    * - fs_hv_hot
      - 28.1 / 11.8
@@ -726,35 +739,202 @@ marked. The table below gives the figures that decide each block.
      - 148.6 (a)
      - -0.0708..0.0067
      - 1.224
-     - 0.83
+     - 0.87
      - 2.02 (0)
 
 (a) From the first run of ``make crossed``, before the final driver and with
 the 85 ohm match. The later run lost these corners to a time-out while the
 machine was loaded, and they were not repeated.
 
-(b) ``det_response`` gives no droop there: the hold node is already below 95 %
-of its step when the amplitude falls. This was not traced further and stands
-on ``signoff/pending``.
+(b) The first run gave no droop at ff_rc_high, because the strobe's kickback
+(9.8 mV) had not recovered to within 5 % of the step by the time the amplitude
+fell, 50 ns after the strobe, and the droop was timed from the level settled
+before the strobe. Fix: the droop is timed from the level that the hold node
+has when the amplitude falls. The droop column comes from that run at every
+corner (``det_response`` through ``benches/crossed.toml``, extracted core not
+involved).
 
-Every block keeps working at every crossing, except that the detector's droop
-could not be measured at ff_rc_high (b), and no specification row fails there. The dead time is positive everywhere (at least 3.7 ps, sf at 1.62 V and
+Every block keeps working at every crossing, and no specification row fails
+there. The dead time is positive everywhere (at least 3.7 ps, sf at 1.62 V and
 0 C), the LDO keeps at least 59.4 degrees of phase margin and starts within
 231 ns, the DAC's step error stays within 0.09 LSB, and the comparator resolves
 1 mV within 4.4 ns with no wrong decision. Three of the plan's budget lines
 are missed at crossings. Code 63 gives 0.998 V at ss_hot and fs_lv_hot,
 against 1.00 V at 1.62 V (tune_high is set at ss_cold, where it gives
-1.006 V). The detector's droop falls to 0.60 V/us at ss_hot and to 0.74 to
-0.83 V/us at the hot sf and fs corners, against 1 V/us, and it is 0.79 V/us at
-ss_cold and 0.93 V/us at tt too. The high switch's resistance at VPA = 0.9 V
+1.006 V). The detector's droop falls to 0.62 V/us at ff_rc_high, 0.65 V/us at
+ss_hot and 0.80 to 0.87 V/us at the hot sf and fs corners, against 1 V/us, and
+it is 0.82 V/us at ss_cold and 0.96 V/us at tt too. It was not raised, because
+no decision suffers from it: ``loop_lsb`` makes no wrong last-bit decision at
+any locked corner or mismatch sample, and every whole search of ``make loads``
+ends within 0.8 dB. Hold capacitors shrunk from 35 to 30 um gave 1.07, 1.27
+and 1.45 V/us at ss_cold, tt and ff_hot in a side run, but would have needed
+VTARGET and every whole search again. The high switch's resistance at VPA = 0.9 V
 reaches 45.5 ohm at fs_lv_cold. The crossings of supply and temperature at
 each locked process corner are held as the project's own rows of
 ``signoff/igulo.toml`` (``dead_time_lh``, ``dead_time_hl``,
 ``ldo_phase_margin_crossed`` and ``ldo_start_slow_hot``). Process and
 resistor-capacitor crossings cannot be held there, as its corners are locked.
 
+5. Search logic
+---------------
 
-5. Loop model
+The search logic (``rtl/igulo_sar.sv``) is checked in Icarus by a
+self-checking testbench around the real-number model and by a reset test, and
+it is placed and routed by the kit's stock OpenROAD flow. Each figure below was
+printed by ``signoff sim signoff/igulo.toml BENCH --corner tt``, where BENCH is
+``logic_bench``, ``logic_reset`` or ``logic_flow`` (``make logic`` and
+``make logic_flow`` run the same). These benches have no process corner.
+
+5.1 Testbench around the model
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``benches/logic_bench.sv`` drives ``model/igulo_loop.sv``, which holds the RTL
+itself, with a 2 MHz clock. It runs once on each of two plants in
+``tests/cases/``, written by ``tests/cases/logic_params.py``. In the linear
+plant one code is 12.8 mV at VDET. The bent plant has a comparator offset of
+-4 mV and steps of 1.8 mV at the lowest codes. Both settle well inside the
+250 ns before a strobe, so the result of a search depends on the logic alone.
+The trip is placed on a code by setting the model's ``vrep_v`` halfway between
+the settled VDET of that code and of the next one. Every search is followed
+edge by edge against the ideal successive-approximation sequence. DONE must
+rise exactly six edges after the edge that loads the start state (3.0 us after
+the capture edge), and DET_EN must change exactly twice in a packet.
+
+The cases are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Case
+     - Checked
+   * - every code
+     - 64 searches from EN, one ending on each code
+   * - forced code
+     - CODE follows FORCE_CODE over a rising staircase and 64 scattered codes,
+       CMP_OUT at every strobe equals the comparison at that code, and the
+       search restarts from code 32 when FORCE falls with EN high (trips at
+       codes 0, 37 and 63)
+   * - LSB_ONLY
+     - bit 0 alone is decided on FORCE_CODE[5:1], kept and cleared, with DONE
+       one edge after the start, both from FORCE falling and from EN
+   * - interrupted search
+     - RST_N low or EN low after three decisions clears CODE, DONE and DET_EN
+       at once, and the next search ends on its code
+   * - second packet
+     - with CLK stopped while EN is low, no output moves until CLK returns,
+       and the search then starts at its first edge
+   * - EN against CLK
+     - EN rises from 50 ps before to 50 ps after a rising edge in 1 ps steps,
+       and over the whole period in 5 ns steps
+
+``logic_bench`` printed ``failures = 0`` (none on either plant). The planted
+fault ``tests/faults/logic_keep_clear.patch`` exchanges keep and clear for
+bit 0, so every search ends one code off. Applied to a copy of the project and
+run with ``bash benches/logic_bench.sh``, it gave 1686 failures (843 on each
+plant).
+
+5.2 EN against CLK
+~~~~~~~~~~~~~~~~~~
+
+In each of the 202 EN positions of the sweep the capture edge was the first
+rising edge after EN, DET_EN rose at that edge and fell with DONE, and the
+search ended on its code. With EN exactly on the edge Icarus captured it at
+that edge, and either edge is accepted there. RTL has no setup window, so the
+sweep shows the order of events in the logic and not the capture flop's
+metastability on silicon. The revision before DET_EN was taken from en_q, with
+DET_EN combinational on EN, gave 2811 failures on the linear plant, among them
+DET_EN rising with EN between edges.
+
+A search started from EN with LSB_ONLY high loads a start code from FORCE_CODE
+at the capture edge, and that code differs from the reset value that the
+other flops hold until then. If the clear were released at en_q before that
+edge and at a code flop after it, that flop would keep its reset value and a
+whole search would follow in place of the last-bit decision. In the routed
+netlist the window is a fraction of a nanosecond (the clear arrives within
+10 ps at every flop at the slow corner, and recovery times differ by 0.17 ns).
+The last-bit test of the transistor loop starts from FORCE falling, which this
+does not touch. The case was not simulated.
+
+5.3 Reset test
+~~~~~~~~~~~~~~
+
+``benches/logic_reset.sv`` holds two copies of igulo_sar, one with FORCE_CODE,
+LSB_ONLY and CMP at their reset levels (low) and one with them unknown. RST_N,
+EN, FORCE and CLK start unknown and are driven low with the clock stopped, so
+the asynchronous clear alone must set the outputs. The outputs are read then,
+after every clock edge for four periods in reset, and for four more periods
+with RST_N released and EN low, 18 times in all. ``logic_reset`` printed
+``unknown_outputs = 0``. Two altered copies of the RTL were run against it by
+hand: one with a synchronous clear and one whose DONE depended on CMP each
+gave 18 unknown outputs.
+
+5.4 Place and route
+~~~~~~~~~~~~~~~~~~~
+
+``flow/run.sh`` runs the stock OpenROAD-flow-scripts in ``$FLOW_HOME`` on the
+sky130hd platform with ``flow/config.mk`` and ``flow/igulo_sar.sdc``, in a work
+folder under ``build/`` (or ``$SIGNOFF_DIR``). It then runs the flow's KLayout
+DRC target with a copy of the kit's deck set to one thread. Synthesis reads the
+RTL through read_slang. Timing is repaired at the slow and fast corners
+together, after clock tree synthesis, once the SDC has been read again with
+the tree built (``flow/post_cts.tcl``). After the final report,
+``flow/corner_slack.tcl`` writes the worst setup and hold slack at each corner
+with the extracted parasitics loaded. ``meas/flow_report.py`` reads the
+figures from the reports, and a missing report fails the run.
+
+The constraints are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 55
+
+   * - Item
+     - Value
+   * - CLK period
+     - 500 ns
+   * - clock uncertainty
+     - 0.5 ns setup, 0.1 ns hold
+   * - derate, cells and nets
+     - 0.95 early, 1.05 late
+   * - slow corner
+     - sky130_fd_sc_hd ss, -40 C, 1.60 V
+   * - fast corner
+     - sky130_fd_sc_hd ff, -40 C, 1.95 V
+   * - FORCE, FORCE_CODE, LSB_ONLY, and every output
+     - 0 to 100 ns from the rising edge
+   * - CMP
+     - 0 to 20 ns after the falling edge
+   * - EN and RST_N to the flops' clear pins
+     - at most 10 ns, no removal check
+   * - hold repair margin
+     - 0.2 ns
+
+The results are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Figure
+     - Slow
+     - Fast
+   * - worst setup slack (ns)
+     - 8.573
+     - 9.531
+   * - worst hold slack (ns)
+     - 0.845
+     - 0.201
+
+The worst setup slack is that of the 10 ns bound on the clear from EN. The
+worst path of the clock itself (CMP to bit 4 of the code) has 227.3 ns. The
+flow reported no violation of any kind (``violations = 0``), counting routing
+DRC, antennas, KLayout DRC, slew, capacitance and fanout. The routed block
+holds 160 standard cells (54 taps, 15 flops and 29 buffers added for timing)
+with 1135 um2 of cell area, in a core of 69 by 69 um.
+
+
+6. Loop model
 -------------
 
 ``model/igulo_loop.sv`` is a real-number model of the search. It contains the
@@ -766,7 +946,7 @@ $SIGNOFF_NETLIST, so drv_last, pa_nn and ldo are simulated from their
 extracted netlists. ``benches/model_search.sv`` runs one search in Icarus with
 EN rising 10 ps after a rising CLK edge, the latest phase for the capture.
 
-5.1 Equations
+6.1 Equations
 ~~~~~~~~~~~~~
 
 VPA approaches the settled value of the code, V(code), as the sum of a fast
@@ -789,7 +969,7 @@ low. On each falling CLK edge with CMP_EN high the comparator decides
 VDET + offset > VREP. The trip amplitude is the port fundamental at which the
 settled VDET plus the offset equals VREP.
 
-5.2 Parameters
+6.2 Parameters
 ~~~~~~~~~~~~~~
 
 The table below gives the block run and the reading behind each parameter. The
@@ -845,7 +1025,7 @@ The follower pair's systematic offset is carried by reading VDET and VREP
 from their own cells. The comparator's nominal offset is taken as zero, as
 ``det_offset`` gives a mean of -0.01 mV at the VTARGET scale under mismatch.
 
-5.3 Figures
+6.3 Figures
 ~~~~~~~~~~~
 
 The table below gives the figures of ``model_loads`` at each corner, each from

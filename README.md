@@ -108,7 +108,7 @@ LDO's power.
 | RFOUT | analog | antenna port, 50 ohm |
 | CLK | in | 2 MHz search clock |
 | RST_N | in | asynchronous reset, active low |
-| EN | in | enables the LDO and the detector at once; a search starts at the next rising CLK edge |
+| EN | in | enables the LDO at once; the detector and the search start at the next rising CLK edge |
 | FORCE, FORCE_CODE[5:0] | in | production test: the code follows FORCE_CODE while FORCE is high |
 | LSB_ONLY | in | a search started with this high keeps FORCE_CODE[5:1] and decides bit 0 only |
 | VTARGET, VCM | analog in | replica gate voltage and detector gate bias (1.33137 V and 1.3 V nominal) |
@@ -142,6 +142,8 @@ xschem schematics, and the d_cosim library of the search logic).
 | `make test` | Runs the pytest suite of the measurement code |
 | `make crossed` | Runs each block's shortest testbench at the crossed corners of `benches/crossed.toml` |
 | `make ldo_tail` | Runs the LDO's settling tail after a code step with the carrier on |
+| `make logic` | Runs the search logic's testbench around the model and its reset test in Icarus |
+| `make logic_flow` | Runs the stock OpenROAD flow on the search logic and prints its slack and violations |
 
 `make signoff` runs the whole sign-off of both configurations, as CI does.
 
@@ -150,7 +152,8 @@ xschem schematics, and the d_cosim library of the search logic).
 The project needs these tools on the machine: ngspice 45 with d_cosim and
 vlnggen, Verilator, xschem, Icarus Verilog, Magic and Netgen, Python 3 with
 NumPy and pytest (and the klayout module for the layout picture), the sky130A
-PDK under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a
+PDK under `$PDK_ROOT`, OpenROAD-flow-scripts under `$FLOW_HOME` with Yosys,
+OpenROAD and KLayout, and `signoff`, the project's sign-off command. Only a
 last line of `SIGNOFF PASS` from `signoff run` of a configuration is signed
 off. Rows not yet met stand in `signoff/pending`, which CI prints.
 
@@ -162,6 +165,7 @@ off. Rows not yet met stand in `signoff/pending`, which CI prints.
 | `spice/` | top level and the netlist view of the search logic |
 | `rtl/` | search logic in SystemVerilog |
 | `model/` | real-number model of the loop in SystemVerilog |
+| `flow/` | OpenROAD flow settings, constraints and script of the search logic |
 | `layout/` | Magic scripts of the drawn core, the finger merge and the layout picture |
 | `benches/` | ngspice testbenches and their post scripts |
 | `meas/` | waveform measurements (NumPy), tested in `tests/` |

@@ -1087,3 +1087,67 @@ code 10 with 105.67 mV, so ``model_error_db`` is -0.106 dB. The model's trip at
 tt into the matched port is 108.79 mV, 0.4 mV above the 108.4 mV at which
 VTARGET was placed (``det_target``). The block runs took 52 CPU seconds of
 ngspice beside 1378 s for the whole search.
+
+The table below sets the model of these ``model_loads`` runs beside the nine
+whole transistor searches of ``make loads`` in section 2, at the same loads
+and corners. The transistor searches start with EN 20 ps ahead of the capture
+edge and the model with EN just after a rising edge, which changes no
+decision once the LDO has started. Eight of the nine end at the same code,
+within 0.16 dB of the transistors. At reflection 0.6 and 30 degrees at tt the
+model keeps code 8, whose 106.53 mV lies 1.0 mV below its trip there, while
+the transistors rejected it and ended at code 7. This was not traced further.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 24 14 20 20 22
+
+   * - Load
+     - Corner
+     - Transistor code (mV)
+     - Model code (mV)
+     - Model trip (mV)
+   * - matched
+     - tt
+     - 10 (106.97)
+     - 10 (105.67)
+     - 108.79
+   * - matched
+     - ss_cold
+     - 12 (106.63)
+     - 12 (104.76)
+     - 107.17
+   * - matched
+     - ff_hot
+     - 8 (105.00)
+     - 8 (104.46)
+     - 111.64
+   * - 0.6 at 0 deg
+     - tt
+     - 6 (105.41)
+     - 6 (103.98)
+     - 108.60
+   * - 0.6 at 0 deg
+     - ss_cold
+     - 7 (99.85)
+     - 7 (100.18)
+     - 107.60
+   * - 0.6 at 0 deg
+     - ff_hot
+     - 5 (109.17)
+     - 5 (108.58)
+     - 110.34
+   * - 0.6 at 30 deg
+     - tt
+     - 7 (97.89)
+     - 8 (106.53)
+     - 107.54
+   * - 0.6 at 30 deg
+     - ss_cold
+     - 9 (101.25)
+     - 9 (100.71)
+     - 106.33
+   * - 0.6 at 30 deg
+     - ff_hot
+     - 6 (103.46)
+     - 6 (102.84)
+     - 109.38

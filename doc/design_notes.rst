@@ -1088,11 +1088,12 @@ tt into the matched port is 108.79 mV, 0.4 mV above the 108.4 mV at which
 VTARGET was placed (``det_target``). The block runs took 52 CPU seconds of
 ngspice beside 1378 s for the whole search.
 
-The table below sets the model of these ``model_loads`` runs beside the nine
-whole transistor searches of ``make loads`` in section 2, at the same loads
-and corners. The transistor searches start with EN 20 ps ahead of the capture
-edge and the model with EN just after a rising edge, which changes no
-decision once the LDO has started. Eight of the nine end at the same code,
+The table below sets the model figures of these ``model_loads`` runs beside
+the nine whole transistor searches of ``make loads`` in section 2, at the same
+loads and corners. The transistor searches start with EN 20 ps ahead of the
+capture edge and the model with EN just after a rising edge. The phase matters
+only for the first decision, at code 32, which is far from the trip at these
+loads. Eight of the nine end at the same code,
 within 0.16 dB of the transistors. At reflection 0.6 and 30 degrees at tt the
 model keeps code 8, whose 106.53 mV lies 1.0 mV below its trip there, while
 the transistors rejected it and ended at code 7. This was not traced further.

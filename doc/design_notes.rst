@@ -1096,7 +1096,15 @@ only for the first decision, at code 32, which is far from the trip at these
 loads. Eight of the nine end at the same code,
 within 0.16 dB of the transistors. At reflection 0.6 and 30 degrees at tt the
 model keeps code 8, whose 106.53 mV lies 1.0 mV below its trip there, while
-the transistors rejected it and ended at code 7. This was not traced further.
+the transistors rejected it and ended at code 7. The model's code 7 gives
+97.96 mV against the transistors' 97.89 mV, so the difference lies in the
+detector's reading. The envdet on the port in the PA-chain run is still in
+its start-up there, and its input current changes the port's harmonics at
+this load. One run of the same blocks at tt with DET_EN held low in the
+PA-chain run (outside the bench) gave a third harmonic of 0.34 of the
+fundamental instead of 0.30 and a fifth of 0.20 instead of 0.14, and moved the
+trip there from 107.54 to 106.79 mV, which would still keep code 8. The
+loading of a settled detector was not modelled further.
 
 .. list-table::
    :header-rows: 1

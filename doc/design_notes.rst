@@ -962,7 +962,7 @@ term w that begins a dead time after EN rises:
 
 The port fundamental is a piecewise-linear function of VPA at the load, and
 the settled VDET a piecewise-linear function of the port fundamental at that
-load. VDET rises toward its settled value with the attack time constant and
+load. Beyond either end of its table each function holds its end value. VDET rises toward its settled value with the attack time constant and
 falls at the droop rate until it reaches it. VREP approaches its settled value
 with the attack time constant. Both hold nodes are at ground while DET_EN is
 low. On each falling CLK edge with CMP_EN high the comparator decides

@@ -64,23 +64,23 @@ def run_loop(folder):
 def transistor_figures(folder):
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
     columns = read_columns(folder / "loop_full.txt")
-    t = column(columns, "time")
+    t = column(columns, "time_s")
 
-    done = column(columns, "v(DONE)") > vdd / 2
+    done = column(columns, "done") > vdd / 2
     if not done.any():
         raise MeasurementError("DONE never rose, so the search did not finish")
     t_done = t[np.argmax(done)]
     start = t_done + SETTLE_AFTER_DONE
     stop = t[-1]
 
-    amplitude = fundamental(t, column(columns, "v(RFOUT)"), CARRIER, start, stop)
-    idd_vdd = -cycle_mean(t, column(columns, "i(vdd)"), CARRIER, start, stop)
-    idd_ldo = -cycle_mean(t, column(columns, "i(vddldo)"), CARRIER, start, stop)
-    bits = [column(columns, f"v(xdut.code{bit})") for bit in range(5, -1, -1)]
+    amplitude = fundamental(t, column(columns, "rfout"), CARRIER, start, stop)
+    idd_vdd = -cycle_mean(t, column(columns, "idd"), CARRIER, start, stop)
+    idd_ldo = -cycle_mean(t, column(columns, "idd_ldo"), CARRIER, start, stop)
+    bits = [column(columns, f"code{bit}") for bit in range(5, -1, -1)]
     return {
         "search_us": (t_done - CAPTURE_EDGE) * 1e6,
         "final_code": code_at(t, bits, vdd / 2, t[-1]),
-        "vpa_v": cycle_mean(t, column(columns, "v(VPA)"), CARRIER, start, stop),
+        "vpa_v": cycle_mean(t, column(columns, "vpa"), CARRIER, start, stop),
         "port_mv": amplitude * 1e3,
         "cal_error_db": error_db(amplitude, TARGET),
         "idd_vdd": idd_vdd,

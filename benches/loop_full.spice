@@ -75,7 +75,7 @@ rport   port_l 0     {rload}
 * Hold nodes left charged by a previous packet
 .ic v(xdut.vdet)=0.42 v(xdut.vrep)=0.42
 
-.save v(RFOUT) v(VPA) v(DONE) i(vdd) i(vddldo)
+.save v(RFOUT) v(VPA) v(DONE) i(vdd) i(vddldo) v(xdut.vdet) v(xdut.vrep)
 + v(xdut.code5) v(xdut.code4) v(xdut.code3) v(xdut.code2) v(xdut.code1) v(xdut.code0)
 
 .control
@@ -86,9 +86,43 @@ option noinit
 * XSPICE bridges make ngspice drop trtol to 1, which doubles the run time
 * with no gain in accuracy on the analog nodes, so the usual 7 is restored.
 option xtrtol=7
-* Only the last 170 ns are kept, which hold DONE, the final code and the port
-tran 5p 3.12u 2.95u 20p
+tran 5p 3.12u 0 20p
 shell bash $ROOT/benches/cpu_time.sh cpu
-wrdata loop_full.txt v(RFOUT) v(VPA) v(DONE) i(vdd) i(vddldo) v(xdut.code5) v(xdut.code4) v(xdut.code3) v(xdut.code2) v(xdut.code1) v(xdut.code0)
+
+* Last 170 ns at full resolution, which hold DONE, the final code and the port
+let early = time lt 2.95u
+let first = floor(mean(early) * length(time) + 0.5)
+let last = length(time) - 1
+setplot new
+let time_s = tran1.time[tran1.first,tran1.last]
+let rfout = tran1.v(RFOUT)[tran1.first,tran1.last]
+let vpa = tran1.v(VPA)[tran1.first,tran1.last]
+let done = tran1.v(DONE)[tran1.first,tran1.last]
+let idd = tran1.i(vdd)[tran1.first,tran1.last]
+let idd_ldo = tran1.i(vddldo)[tran1.first,tran1.last]
+let code5 = tran1.v(xdut.code5)[tran1.first,tran1.last]
+let code4 = tran1.v(xdut.code4)[tran1.first,tran1.last]
+let code3 = tran1.v(xdut.code3)[tran1.first,tran1.last]
+let code2 = tran1.v(xdut.code2)[tran1.first,tran1.last]
+let code1 = tran1.v(xdut.code1)[tran1.first,tran1.last]
+let code0 = tran1.v(xdut.code0)[tran1.first,tran1.last]
+setscale time_s
+wrdata loop_full.txt rfout vpa done idd idd_ldo code5 code4 code3 code2 code1 code0
+
+* Whole search on a 2 ns grid, for the datasheet's plot
+setplot new
+compose trace_time start=0 stop=3.12u step=2n
+setscale trace_time
+let vpa = interpolate(tran1.v(VPA))
+let vdet = interpolate(tran1.v(xdut.vdet))
+let vrep = interpolate(tran1.v(xdut.vrep))
+let done = interpolate(tran1.v(DONE))
+let code5 = interpolate(tran1.v(xdut.code5))
+let code4 = interpolate(tran1.v(xdut.code4))
+let code3 = interpolate(tran1.v(xdut.code3))
+let code2 = interpolate(tran1.v(xdut.code2))
+let code1 = interpolate(tran1.v(xdut.code1))
+let code0 = interpolate(tran1.v(xdut.code0))
+wrdata loop_full_trace.txt vpa vdet vrep done code5 code4 code3 code2 code1 code0
 .endc
 .end

@@ -151,5 +151,13 @@ logic:
 logic_flow:
 	signoff sim signoff/igulo.toml logic_flow --corner tt --out $(BUILD)/signoff_logic_flow
 
+# ----------------------------------------------------------------------------
+# Noise estimates of the detector pair and the comparator (outside CI)
+# ----------------------------------------------------------------------------
+.PHONY: noise
+
+noise: all
+	set -o pipefail; signoff sim benches/design.toml noise --corner tt,ss_cold,ff_hot -j 2 --out $(BUILD)/noise | tee $(BUILD)/noise.log
+
 clean:
 	rm -rf $(BUILD)

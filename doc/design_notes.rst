@@ -895,3 +895,111 @@ flow reported no violation of any kind (``violations = 0``), counting routing
 DRC, antennas, KLayout DRC, slew, capacitance and fanout. The routed block
 holds 160 standard cells (54 taps, 15 flops and 29 buffers added for timing)
 with 1135 um2 of cell area, in a core of 69 by 69 um.
+
+
+6. Noise estimates
+------------------
+
+ngspice has no periodic noise analysis, and its devices make no noise in a
+transient. The figures in this section are therefore estimates from .noise at
+an operating point of each block, and not a periodic noise analysis of the
+clocked circuit. ``make noise`` runs ``benches/noise.spice`` at tt, ss_cold and
+ff_hot on the schematics of envdet, replica and comparator.
+
+6.1 Detector pair
+~~~~~~~~~~~~~~~~~
+
+The detector and the replica are biased as the top level biases them, with VCM
+at 1.3 V, VTARGET at 1.33137 V and a comparator held in reset as their load.
+The carrier is off at the operating point. The follower conducts in weak
+inversion, where gm and shot noise follow the mean current, and the sink sets
+the same mean current with the carrier on, so the carrier-off point stands in
+for the trip. The source resistors of VCM and VTARGET make no noise in the
+testbench, because those pins are driven and filtered by the host.
+
+The output noise of VDET minus VREP is integrated from 1 kHz to 10 GHz. The
+hold node and the ripple filter bound this band (the replica's corner from
+VTARGET to VREP lies between 7 and 10 MHz), and noise slower than 1 kHz is
+taken as a drift of the offset. Moving the lower end to 10 kHz changes the
+figure by less than 0.1 %. The same run steps the port from 100 to 117 mV and
+takes the detector's slope (VDET mV per port mV) from the two settled levels.
+The noise is referred to the port with this slope.
+
+6.2 Comparator
+~~~~~~~~~~~~~~
+
+The StrongARM has no operating point while it regenerates. Its noise is
+estimated from copies of its tail and input pair (M7, M8 and M9), with the
+tail gate at VDD as in evaluation and both drains held at VDD, their precharge
+level. The input common mode is the replica's level at the trip. The
+input-referred density of the differential drain current is integrated from
+1 kHz to 1/(2T), the noise bandwidth of an integrator of time T. T is the
+decision time of the real comparator in the same run, from E at half supply to
+SN and SP half a supply apart, with 1 mV between two replicas at its inputs.
+The shorter of two strobes is taken. The latch and precharge devices are left
+out.
+
+Note that T includes the regeneration, during which the pair no longer
+integrates alone. If the true window were half of T, the comparator's figure
+would be higher by the square root of 2.
+
+6.3 Results
+~~~~~~~~~~~
+
+The figures of ``make noise`` are given in the table below. One code step at
+the trip is taken as 0.5 dB of 100 mV, which is 5.93 mV at the port.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - detector slope (mV per port mV)
+     - 0.444
+     - 0.449
+     - 0.430
+   * - replica corner, VTARGET to VREP (MHz)
+     - 8.2
+     - 7.0
+     - 9.7
+   * - VDET minus VREP, 1 kHz to 10 GHz (uV rms)
+     - 65.5
+     - 58.9
+     - 74.7
+   * - detector pair at the port (uV rms)
+     - 147
+     - 131
+     - 174
+   * - comparator decision at 1 mV, T (ns)
+     - 1.57
+     - 3.28
+     - 0.94
+   * - noise bandwidth 1/(2T) (MHz)
+     - 318
+     - 153
+     - 530
+   * - comparator at its input, 1 kHz to 1/(2T) (uV rms)
+     - 397
+     - 312
+     - 496
+   * - comparator at the port (uV rms)
+     - 894
+     - 695
+     - 1155
+   * - total at the port (uV rms)
+     - 906
+     - 708
+     - 1168
+   * - total per code step
+     - 0.15
+     - 0.12
+     - 0.20
+
+The comparator dominates, and its figure follows the bandwidth that T sets.
+The total is at most 1.17 mV rms at the port, a fifth of a code step, and
+1.64 mV with the comparator's figure raised by the square root of 2 (0.28 of a
+step). Both are well below the offset of 4.3 mV sigma at the port in section
+3.

@@ -159,5 +159,15 @@ logic_flow:
 noise: all
 	set -o pipefail; signoff sim benches/design.toml noise --corner tt,ss_cold,ff_hot -j 2 --out $(BUILD)/noise | tee $(BUILD)/noise.log
 
+# ----------------------------------------------------------------------------
+# Datasheet curves from the last sign-off's run folders and make loads
+# ----------------------------------------------------------------------------
+.PHONY: plots
+PLOT_RUN   ?= $(BUILD)/signoff/igulo
+PLOT_LOADS ?= $(BUILD)/loads
+
+plots: setup
+	$(PYTHON) doc/make_plots.py $(PLOT_RUN) doc --loads $(PLOT_LOADS)
+
 clean:
 	rm -rf $(BUILD)

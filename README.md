@@ -144,6 +144,8 @@ xschem schematics, and the d_cosim library of the search logic).
 | `make ldo_tail` | Runs the LDO's settling tail after a code step with the carrier on |
 | `make logic` | Runs the search logic's testbench around the model and its reset test in Icarus |
 | `make logic_flow` | Runs the stock OpenROAD flow on the search logic and prints its slack and violations |
+| `make noise` | Runs the .noise estimates of the detector pair and the comparator at the three corners |
+| `make plots` | Remakes the datasheet's curves in `doc/` from the last sign-off's run folders and `make loads` |
 
 `make signoff` runs the whole sign-off of both configurations, as CI does.
 
@@ -170,4 +172,4 @@ off. Rows not yet met stand in `signoff/pending`, which CI prints.
 | `benches/` | ngspice testbenches and their post scripts |
 | `meas/` | waveform measurements (NumPy), tested in `tests/` |
 | `signoff/` | sign-off configuration, locked limits and open items |
-| `doc/` | design review, design notes and the layout picture |
+| `doc/` | datasheet, design review, design notes, the curves and their generator, and the layout picture |

@@ -21,7 +21,7 @@ XSCHEM_HOME := $(abspath $(BUILD)/xschem_home)
 XSCHEM      := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
                --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all setup netlists cosim layout extracted core_png test loop loads signoff crossed ldo_tail clean
+.PHONY: all setup netlists cosim layout extracted core_png test loop loads signoff crossed ldo_tail slow_ldo clean
 
 all: setup netlists cosim layout extracted
 
@@ -139,6 +139,24 @@ crossed: all
 	  signoff sim benches/crossed.toml $$bench > $(BUILD)/crossed/$$bench.log 2>&1; \
 	  grep -E "^$$bench " $(BUILD)/crossed/$$bench.log; \
 	done
+
+# ----------------------------------------------------------------------------
+# Last-bit bench against the planted slow LDO (review case R7, outside CI)
+# ----------------------------------------------------------------------------
+# The patch is applied to a copy of the project. It changes the LDO's
+# schematic only, so the copy simulates every cell from its schematic.
+SLOW_LDO       := $(BUILD)/slow_ldo
+SLOW_LDO_PATCH := tests/faults/ldo_slow_tail.patch
+
+slow_ldo: all
+	rm -rf $(SLOW_LDO)
+	mkdir -p $(SLOW_LDO)
+	rsync -a --exclude /build --exclude .git ./ $(SLOW_LDO)/
+	patch -d $(SLOW_LDO) -p1 --quiet < $(SLOW_LDO_PATCH)
+	$(MAKE) -C $(SLOW_LDO) netlists cosim
+	set -o pipefail; cd $(SLOW_LDO) && signoff sim signoff/igulo.toml loop_lsb --corner tt --samples 0 -j 1 --schematic \
+	  | tee $(abspath $(BUILD))/slow_ldo.log
+	@grep -E '^loop_lsb ' $(BUILD)/slow_ldo.log | tr ',' '\n' | grep -E 'wrong_decisions|trip|final'
 
 clean:
 	rm -rf $(BUILD)

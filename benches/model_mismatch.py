@@ -9,6 +9,7 @@ import sys
 from pathlib import Path
 
 from benches.model_offsets import measure, nominal_header
+from meas.offsets import port_offset
 from meas.waveform import MeasurementError
 
 TARGET_MV = 100.0
@@ -87,16 +88,25 @@ def main():
     params = extract(folder / "blocks", [Load(0.0, 0.0)])["matched"]
 
     # Offsets of this sample from its own block runs
-    offsets = measure(folder, header, netlist, vdd, detector_table(params), sample)
+    offsets = measure(folder, header, netlist, vdd, sample=sample)
     sample_params = with_offset(params, folder / "params_sample.txt", offsets["offset_v"])
 
     figures = search(compile_model(folder), sample_params)
     error, ok = calibration(figures["port_mv"])
 
+    # A trip outside the detector table still gives a search, but no port figure
+    try:
+        port = port_offset(*detector_table(params), offsets["offset_v"])
+    except MeasurementError as problem:
+        port = None
+        print(f"note: {problem}, so the offset is not referred to the port", file=sys.stderr)
+
     print(f"pair_offset_mv = {offsets['pair_v'] * 1e3:.4f}")
+    print(f"pair_nominal_mv = {offsets['pair_nominal_v'] * 1e3:.4f}")
     print(f"comparator_offset_mv = {offsets['comparator_v'] * 1e3:.4f}")
     print(f"offset_mv = {offsets['offset_v'] * 1e3:.4f}")
-    print(f"port_offset_mv = {offsets['port_v'] * 1e3:.4f}")
+    if port is not None:
+        print(f"port_offset_mv = {port * 1e3:.4f}")
     print(f"final_code = {figures['final_code']:.0f}")
     print(f"port_mv = {figures['port_mv']:.3f}")
     print(f"error_db = {error:.4f}")

@@ -73,6 +73,22 @@ previous revision and a plain 50 ohm port failed the same way, and with EN
 the EN input, so the output update is lost when the EN and CLK events reach
 the cosimulated logic together. Not fixed yet.
 
+**The planted slow LDO stops the staircase instead of the last bit.**
+``make slow_ldo`` applies ``tests/faults/ldo_slow_tail.patch`` to a copy, which
+draws the error amplifier's tail as one finger of L = 8 um, and runs
+``loop_lsb`` at tt on the schematics. The run took 1258 CPU seconds and ended
+without a trip code, because CMP_OUT never flipped within the 3.1 us run, so
+the row ``loop_last_bit`` gets no figure and fails. It did not fail through a
+wrong last-bit decision. In this LDO the slew of the pass gate and the loop's
+crossover both scale with the tail current, so a loop slow enough to leave a
+one-LSB step short of the trip 250 ns later also delays the start-up past the
+first strobes. Milder slips were tried on the LDO alone at tt, with VREF
+stepped by 8 mV through 5 kohm and a 100 ohm load (a deck that was not kept).
+The Miller capacitor ten and thirty times larger, the VPA capacitor ten times
+larger and a tenth of the reference current still covered 56 to 100 % of the
+step in 260 ns, against about 34 % that the trip at tt needs, so none of them
+was run in the loop. The planted tail covered 25 %.
+
 **Run time of the drawn core.** With drv_last, pa_nn and ldo simulated from
 their extracted netlists, ``det_target`` took 1304 CPU seconds against 533 on
 the schematics, and 20 ns of the same deck took 21.7 s against 7.3 s. A whole
@@ -715,3 +731,61 @@ each locked process corner are held as the project's own rows of
 ``signoff/igulo.toml`` (``dead_time_lh``, ``dead_time_hl``,
 ``ldo_phase_margin_crossed`` and ``ldo_start_slow_hot``). Process and
 resistor-capacitor crossings cannot be held there, as its corners are locked.
+
+
+5. Mismatch calibration in the model
+------------------------------------
+
+The specification's row 5 is judged by ``model_mismatch``, which runs once for
+each of 40 fixed-seed samples at tt and 1.62 V. A sample runs its own block
+testbenches of the followers and the comparator (``benches/model_offsets.py``)
+and the model's parameter runs for the matched load with mismatch switched
+off. The sample's offset enters the model as ``offset_v``, and the model's
+search from EN gives the calibrated port amplitude.
+
+The followers are compared at their operating point with both gates at
+VTARGET from one source. The pair's offset is VDET minus VREP, less the same
+difference with mismatch switched off, which belongs to the model's own
+detector and replica tables. The comparator is fed through a res_high_po
+resistor and a MIM capacitor on each input, like the hold stage at VDET, at
+the followers' common level. It is strobed every 40 ns on a staircase of its
+differential input, first in 1 mV steps over 8 mV each way and then in
+0.125 mV steps around the trip. A sample takes about 11 CPU seconds.
+
+The table below gives the offsets at the comparator input over the 40 samples
+(``signoff sim signoff/igulo.toml model_offsets --corner tt --at vdd=1.62
+--samples 40``). A positive offset makes VDET read high.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 17 17
+
+   * - Offset
+     - Mean (mV)
+     - Sigma (mV)
+     - Lowest (mV)
+     - Highest (mV)
+   * - detector and replica followers
+     - 0.38
+     - 1.29
+     - -1.88
+     - 4.01
+   * - comparator
+     - -0.54
+     - 2.34
+     - -6.06
+     - 5.19
+   * - whole, ``offset_v``
+     - -0.16
+     - 2.86
+     - -6.85
+     - 8.20
+
+The followers agree with ``det_offset`` (1.47 mV sigma at the VTARGET scale,
+1.29 mV after the replica's slope of 0.876). The comparator's sigma is 2.34 mV
+here against 1.55 mV there. The two decks draw different mismatch for the
+same seed, because the draws follow the order of the devices, so single
+samples cannot be compared. A strobe period of 200 ns moved the trips of two
+samples by at most one fine step, and a common level 31 mV lower shrank two
+of them by about 8 %. The difference was not traced further, and the model
+takes the figures of ``model_offsets``.

@@ -77,8 +77,11 @@ The table below lists the findings of the first review (R1 to R9).
      - the check shows nothing
      - The testbench finds its own trip code through a forced staircase read on
        CMP_OUT, forces the code below it and drops FORCE with LSB_ONLY high.
-     - ``loop_lsb`` at every corner and 5 mismatch samples; the planted slow
-       LDO is not built yet
+     - ``loop_lsb`` at every corner and 5 mismatch samples. The planted slow
+       LDO (``make slow_ldo``, tail drawn as one finger at L = 8 um, tt, on
+       the schematics) stopped the staircase instead: CMP_OUT never flipped
+       in the run, so the row fails with no figure rather than with a wrong
+       last-bit decision (design notes)
    * - R8
      - About 600 BSIM4 devices over 8,540 carrier cycles make the whole search
        10 to 20 minutes, and CI has no margin.

@@ -135,6 +135,7 @@ xschem schematics, and the d_cosim library of the search logic).
 | `make test` | Runs the pytest suite of the measurement code |
 | `make crossed` | Runs each block's shortest testbench at the crossed corners of `benches/crossed.toml` |
 | `make ldo_tail` | Runs the LDO's settling tail after a code step with the carrier on |
+| `make slow_ldo` | Applies the planted slow LDO of review case R7 to a copy and runs the last-bit testbench at tt on the schematics |
 
 `make signoff` runs the whole sign-off of both configurations, as CI does.
 

@@ -67,7 +67,7 @@ def calibration(port_mv):
 
 
 def main():
-    # Parts of the model, from the model worktree's block runs and search
+    # Model parameter runs and search
     try:
         from benches.model_params import Load, extract
         from benches.model_search import compile_model, search

@@ -69,10 +69,17 @@ def calibration(port_mv):
 def main():
     # Model parameter runs and search
     try:
+        from benches import model_params
         from benches.model_params import Load, extract
         from benches.model_search import compile_model, search
     except ImportError as error:
         raise MeasurementError(f"the loop model's parameter runs are not in the project: {error}") from None
+
+    # The model holds VDET flat outside its detector law, so the law is taken
+    # over -4.4 to +2.9 dB of the trip, past every trip that a sample can move
+    # and still calibrate within 1.5 dB
+    model_params.LAW_LOW_MV = 0.6 * model_params.TRIP_GUESS_MV
+    model_params.LAW_HIGH_MV = 1.4 * model_params.TRIP_GUESS_MV
 
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = os.environ["SIGNOFF_HEADER"]

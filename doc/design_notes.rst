@@ -557,7 +557,8 @@ The whole offset is 4.3 mV sigma at the port against the plan's budget of
 4 mV, because
 the gate low-pass lowers the detector's slope from 0.57 to 0.45. At 100 mV two
 sigma is about 0.7 dB, inside the 1.5 dB of the specification's row 5 together
-with the quantization. The model of row 5 rests on this figure.
+with the quantization. The model of row 5 takes its offsets from block runs of
+its own (section 6).
 
 ``loop_lsb`` was run once outside CI under its 5 mismatch samples at ss_cold
 and 1.62 V on the extracted core. Every sample decided bit 0 as its static
@@ -918,3 +919,71 @@ samples cannot be compared. A strobe period of 200 ns moved the trips of two
 samples by at most one fine step, and a common level 31 mV lower shrank two
 of them by about 8 %. The difference was not traced further, and the model
 takes the figures of ``model_offsets``.
+
+The table below gives the model's searches into the matched load over the same
+40 samples (``signoff sim signoff/igulo.toml model_mismatch --corner tt --at
+vdd=1.62 --samples 40``, with ``MODEL_JOBS=1`` and two samples side by side).
+The port offset is the shift of the trip, from the model's detector law at
+tt and 1.62 V, positive where the detector reads high. Every sample of a code
+ends at the same port amplitude, because the model's tables carry no
+mismatch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 22 22 16 16
+
+   * - Final code
+     - Samples
+     - ``offset_v`` (mV)
+     - Port offset (mV)
+     - Port (mV)
+     - Error (dB)
+   * - 9
+     - 1
+     - 8.20
+     - 19.39
+     - 87.49
+     - -1.16
+   * - 10
+     - 2
+     - 4.78 to 5.92
+     - 10.70 to 13.59
+     - 94.02
+     - -0.54
+   * - 11
+     - 14
+     - 0.57 to 2.64
+     - 1.25 to 5.72
+     - 100.56
+     - 0.05
+   * - 12
+     - 16
+     - -2.56 to 0.42
+     - -5.56 to 0.91
+     - 107.19
+     - 0.60
+   * - 13
+     - 5
+     - -4.27 to -2.74
+     - -9.25 to -5.93
+     - 113.83
+     - 1.12
+   * - 14
+     - 2
+     - -6.85 and -6.15
+     - -14.84 and -13.32
+     - 120.47
+     - 1.62
+
+38 of the 40 samples calibrate within 1.5 dB, a share of 0.95 against the
+specification's 0.95, so row 5 is met with no margin. The two misses (samples
+31 and 36) carry the largest negative comparator offsets, -6.06 mV each, and
+end one code high. The result rests on the comparator's sigma, which
+``det_offset`` puts a third lower. A sample takes about 75 s on one core,
+most of it in the model's DAC and LDO run, so the row costs about 50 CPU
+minutes a sign-off and as much again for its planted fault.
+
+``tests/faults/replica_width.patch`` draws the replica's follower at half the
+detector's width. Applied to a copy and run the same way with two samples, it
+moves the pair's nominal difference to 26.1 mV, and both searches end at
+code 0 (33.7 mV, -9.45 dB), so the row's figure falls from 1 to 0.

@@ -880,7 +880,7 @@ detector and replica tables. The comparator is fed through a res_high_po
 resistor and a MIM capacitor on each input, like the hold stage at VDET, at
 the followers' common level. It is strobed every 40 ns on a staircase of its
 differential input, first in 1 mV steps over 8 mV each way and then in
-0.125 mV steps around the trip. A sample takes about 11 CPU seconds.
+0.125 mV steps around the trip. A sample takes about 12 CPU seconds.
 
 The table below gives the offsets at the comparator input over the 40 samples
 (``signoff sim signoff/igulo.toml model_offsets --corner tt --at vdd=1.62

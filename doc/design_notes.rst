@@ -79,6 +79,22 @@ ahead of the edge) started it before, so the first strobe still comes 250 ns
 after the detector starts. The whole searches of ``make loads`` were run again
 with EN 20 ps ahead of the edge (section 2), and DET_EN rose in every run.
 
+**The planted slow LDO stops the staircase instead of the last bit.**
+``make slow_ldo`` applies ``tests/faults/ldo_slow_tail.patch`` to a copy, which
+draws the error amplifier's tail as one finger of L = 8 um, and runs
+``loop_lsb`` at tt on the schematics. The run took 1258 CPU seconds and ended
+without a trip code, because CMP_OUT never flipped within the 3.1 us run, so
+the row ``loop_last_bit`` gets no figure and fails. It did not fail through a
+wrong last-bit decision. In this LDO the slew of the pass gate and the loop's
+crossover both scale with the tail current, so a loop slow enough to leave a
+one-LSB step short of the trip 250 ns later also delays the start-up past the
+first strobes. Milder slips were tried on the LDO alone at tt, with VREF
+stepped by 8 mV through 5 kohm and a 100 ohm load (a deck that was not kept).
+The Miller capacitor ten and thirty times larger, the VPA capacitor ten times
+larger and a tenth of the reference current still covered 56 to 100 % of the
+step in 260 ns, against about 34 % that the trip at tt needs, so none of them
+was run in the loop. The planted tail covered 25 %.
+
 **Run time of the drawn core.** With drv_last, pa_nn and ldo simulated from
 their extracted netlists, ``det_target`` took 1304 CPU seconds against 533 on
 the schematics, and 20 ns of the same deck took 21.7 s against 7.3 s. A whole
@@ -554,7 +570,8 @@ The whole offset is 4.3 mV sigma at the port against the plan's budget of
 4 mV, because
 the gate low-pass lowers the detector's slope from 0.57 to 0.45. At 100 mV two
 sigma is about 0.7 dB, inside the 1.5 dB of the specification's row 5 together
-with the quantization. The model of row 5 rests on this figure.
+with the quantization. The model of row 5 takes its offsets from block runs of
+its own (section 8).
 
 ``loop_lsb`` was run once outside CI under its 5 mismatch samples at ss_cold
 and 1.62 V on the extracted core. Every sample decided bit 0 as its static
@@ -1266,3 +1283,128 @@ The total is at most 1.17 mV rms at the port, a fifth of a code step, and
 1.64 mV with the comparator's figure raised by the square root of 2 (0.28 of a
 step). Both are well below the offset of 4.3 mV sigma at the port in section
 3.
+
+8. Mismatch calibration in the model
+------------------------------------
+
+The specification's row 5 is judged by ``model_mismatch``, which runs once for
+each of 40 fixed-seed samples at tt and 1.62 V. A sample runs its own block
+testbenches of the followers and the comparator (``benches/model_offsets.py``)
+and the model's parameter runs for the matched load with mismatch switched
+off. The sample's offset enters the model as ``offset_v``, and the model's
+search from EN gives the calibrated port amplitude.
+
+The followers are compared at their operating point with both gates at
+VTARGET from one source. The pair's offset is VDET minus VREP, less the same
+difference with mismatch switched off, which belongs to the model's own
+detector and replica tables. The comparator is fed through a res_high_po
+resistor and a MIM capacitor on each input, like the hold stage at VDET, at
+the followers' common level. It is strobed every 40 ns on a staircase of its
+differential input, first in 1 mV steps over 8 mV each way and then in
+0.125 mV steps around the trip. A sample takes about 12 CPU seconds.
+
+The table below gives the offsets at the comparator input over the 40 samples
+(``signoff sim signoff/igulo.toml model_offsets --corner tt --at vdd=1.62
+--samples 40``). A positive offset makes VDET read high.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 16 16 17 17
+
+   * - Offset
+     - Mean (mV)
+     - Sigma (mV)
+     - Lowest (mV)
+     - Highest (mV)
+   * - detector and replica followers
+     - 0.38
+     - 1.29
+     - -1.88
+     - 4.01
+   * - comparator
+     - -0.54
+     - 2.34
+     - -6.06
+     - 5.19
+   * - whole, ``offset_v``
+     - -0.16
+     - 2.86
+     - -6.85
+     - 8.20
+
+The followers agree with ``det_offset`` (1.47 mV sigma at the VTARGET scale,
+1.29 mV after the replica's slope of 0.876). The comparator's sigma is 2.34 mV
+here against 1.55 mV there. The two decks draw different mismatch for the
+same seed, because the draws follow the order of the devices, so single
+samples cannot be compared. A strobe period of 200 ns moved the trips of two
+samples by at most one fine step, and a common level 31 mV lower shrank two
+of them by about 8 %. The difference was not traced further, and the model
+takes the figures of ``model_offsets``.
+
+The table below gives the model's searches into the matched load over the same
+40 samples (``signoff sim signoff/igulo.toml model_mismatch --corner tt --at
+vdd=1.62 --samples 40``, with ``MODEL_JOBS=1`` and two samples side by side).
+The port offset is the shift of the trip, from the model's detector law at
+tt and 1.62 V, positive where the detector reads high. Every sample of a code
+ends at the same port amplitude, because the model's tables carry no
+mismatch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 22 22 16 16
+
+   * - Final code
+     - Samples
+     - ``offset_v`` (mV)
+     - Port offset (mV)
+     - Port (mV)
+     - Error (dB)
+   * - 9
+     - 1
+     - 8.20
+     - 19.39
+     - 87.49
+     - -1.16
+   * - 10
+     - 2
+     - 4.78 to 5.92
+     - 10.70 to 13.59
+     - 94.02
+     - -0.54
+   * - 11
+     - 14
+     - 0.57 to 2.64
+     - 1.25 to 5.72
+     - 100.56
+     - 0.05
+   * - 12
+     - 16
+     - -2.56 to 0.42
+     - -5.56 to 0.91
+     - 107.19
+     - 0.60
+   * - 13
+     - 5
+     - -4.27 to -2.74
+     - -9.25 to -5.93
+     - 113.83
+     - 1.12
+   * - 14
+     - 2
+     - -6.85 and -6.15
+     - -14.84 and -13.32
+     - 120.47
+     - 1.62
+
+38 of the 40 samples calibrate within 1.5 dB, a share of 0.95 against the
+specification's 0.95, so row 5 is met with no margin. The two misses (samples
+31 and 36) carry the largest negative comparator offsets, -6.06 mV each, and
+end one code high. The result rests on the comparator's sigma, which
+``det_offset`` puts a third lower. A sample takes about 75 s on one core,
+most of it in the model's DAC and LDO run, so the row costs about 50 CPU
+minutes a sign-off and as much again for its planted fault.
+
+``tests/faults/replica_width.patch`` draws the replica's follower at half the
+detector's width. Applied to a copy and run the same way with two samples, it
+moves the pair's nominal difference to 26.1 mV, and both searches end at
+code 0 (33.7 mV, -9.45 dB), so the row's figure falls from 1 to 0.

@@ -2,9 +2,12 @@
 # ============================================================================
 # model_mismatch.py  Untrimmed calibration of one mismatch sample (model)
 # ============================================================================
+import fcntl
+import hashlib
 import math
 import os
 import re
+import shutil
 import sys
 from pathlib import Path
 
@@ -57,6 +60,32 @@ def with_offset(params, path, offset):
 
 
 # ----------------------------------------------------------------------------
+# Systematic tables, made once for every sample of a corner
+# ----------------------------------------------------------------------------
+# With mismatch switched off every sample's parameter runs are the same, so the
+# first sample makes them in the bench's common folder and the others wait for
+# it under a lock. The folder is named by the header (seed and comment lines
+# left out) and the netlist, so a different corner or netlist never shares it.
+def shared_tables(folder, header, netlist, make):
+    text = "".join(line for line in Path(header).read_text().splitlines(keepends=True)
+                   if "seed" not in line.lower() and not line.startswith("*"))
+    key = hashlib.sha256((text + Path(netlist).read_text()).encode()).hexdigest()[:16]
+    common = Path(folder).resolve().parent / f"nominal_{key}"
+    common.mkdir(exist_ok=True)
+    with open(common / "lock", "w") as lock:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        made = common / "params_matched.txt"
+        if not made.exists():
+            params = Path(make(common / "blocks"))
+            shutil.copyfile(params, common / "params_partial.txt")
+            os.replace(common / "params_partial.txt", made)
+    local = Path(folder) / "params_matched.txt"
+    shutil.copyfile(made, local)
+    print(f"note: systematic tables from {common.name}", file=sys.stderr)
+    return local
+
+
+# ----------------------------------------------------------------------------
 # Figures
 # ----------------------------------------------------------------------------
 def calibration(port_mv):
@@ -92,7 +121,7 @@ def main():
     # parameter runs get the header with mismatch switched off.
     nominal, _ = nominal_header(header, folder / "nominal_header.spice", sample)
     os.environ["SIGNOFF_HEADER"] = str(nominal)
-    params = extract(folder / "blocks", [Load(0.0, 0.0)])["matched"]
+    params = shared_tables(folder, nominal, netlist, lambda blocks: extract(blocks, [Load(0.0, 0.0)])["matched"])
 
     # Offsets of this sample from its own block runs
     offsets = measure(folder, header, netlist, vdd, sample=sample)

@@ -1400,9 +1400,11 @@ mismatch.
 specification's 0.95, so row 5 is met with no margin. The two misses (samples
 31 and 36) carry the largest negative comparator offsets, -6.06 mV each, and
 end one code high. The result rests on the comparator's sigma, which
-``det_offset`` puts a third lower. A sample takes about 75 s on one core,
-most of it in the model's DAC and LDO run, so the row costs about 50 CPU
-minutes a sign-off and as much again for its planted fault.
+``det_offset`` puts a third lower. A sample took about 75 s on one core,
+most of it in the model's DAC and LDO run with mismatch switched off, which is
+the same in every sample. The first sample of a corner now makes those tables
+once in the bench's common folder and the others copy them, so three samples
+took 103 CPU seconds in all against 227 before, with the same figures.
 
 ``tests/faults/replica_width.patch`` draws the replica's follower at half the
 detector's width. Applied to a copy and run the same way with two samples, it

@@ -160,14 +160,15 @@ noise: all
 	set -o pipefail; signoff sim benches/design.toml noise --corner tt,ss_cold,ff_hot -j 2 --out $(BUILD)/noise | tee $(BUILD)/noise.log
 
 # ----------------------------------------------------------------------------
-# Datasheet curves from the last sign-off's run folders and make loads
+# Datasheet curves and results table from the last sign-off and make loads
 # ----------------------------------------------------------------------------
-.PHONY: plots
+.PHONY: datasheet
 PLOT_RUN   ?= $(BUILD)/signoff/igulo
 PLOT_LOADS ?= $(BUILD)/loads
 
-plots: setup
+datasheet: setup
 	$(PYTHON) doc/make_plots.py $(PLOT_RUN) doc --loads $(PLOT_LOADS)
+	$(PYTHON) doc/make_tables.py signoff/igulo.toml $(PLOT_RUN)/spec/values.csv doc/results.rst
 
 # ----------------------------------------------------------------------------
 # Last-bit bench against the planted slow LDO (review case R7, outside CI)

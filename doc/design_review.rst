@@ -64,8 +64,8 @@ The table below lists the findings of the first review (R1 to R9).
      - EN reaches the logic through exactly one flop; the code idles at
        100000.
      - ``loop_full`` with EN 20 ps before the capture edge; ``model_loads``
-       times the search from EN 10 ps after a rising edge; the EN sweep of the
-       logic testbench is not built yet
+       times the search from EN 10 ps after a rising edge; ``logic_bench``
+       sweeps EN across a rising CLK edge in 1 ps steps
    * - R6
      - Hold nodes charged by the last packet need 270 to 320 ns to fall, past
        the first strobe, so bit 5 is wrongly kept.

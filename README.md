@@ -145,7 +145,7 @@ xschem schematics, and the d_cosim library of the search logic).
 | `make logic` | Runs the search logic's testbench around the model and its reset test in Icarus |
 | `make logic_flow` | Runs the stock OpenROAD flow on the search logic and prints its slack and violations |
 | `make noise` | Runs the .noise estimates of the detector pair and the comparator at the three corners |
-| `make plots` | Remakes the datasheet's curves in `doc/` from the last sign-off's run folders and `make loads` |
+| `make datasheet` | Remakes the datasheet's curves and results table in `doc/` from the last sign-off's run folders and `make loads` |
 | `make slow_ldo` | Applies the planted slow LDO of review case R7 to a copy and runs the last-bit testbench at tt on the schematics |
 
 `make signoff` runs the whole sign-off of both configurations, as CI does.

@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from meas.waveform import MeasurementError, column, read_columns
+from meas.waveform import MeasurementError, column, crossings, read_columns
 
 PERIOD = 500e-9
 FALL = 250e-9
@@ -16,18 +16,6 @@ STROBES = 10
 INPUT_WINDOW = 10e-9
 OUT_GUARD = 2e-9
 OFF_WINDOW = (5100e-9, 5450e-9)
-
-
-def crossings(t, v, level, rising):
-    above = v > level
-    index = np.nonzero(above[1:] != above[:-1])[0]
-    found = []
-    for i in index:
-        if bool(above[i + 1]) != rising:
-            continue
-        t0, t1, v0, v1 = t[i], t[i + 1], v[i], v[i + 1]
-        found.append(t0 + (level - v0) * (t1 - t0) / (v1 - v0))
-    return np.array(found)
 
 
 def mean_over(t, v, start, stop):

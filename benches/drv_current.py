@@ -8,19 +8,10 @@ import sys
 import numpy as np
 
 from meas.spectrum import cycle_mean, fundamental, harmonic, power_dbm
-from meas.waveform import MeasurementError, column, read_columns
+from meas.waveform import MeasurementError, column, crossings, read_columns
 
 CARRIER = 2.44e9
 START = 4e-9
-
-
-def crossings(t, x, level, rising):
-    above = x >= level
-    if rising:
-        index = np.flatnonzero(~above[:-1] & above[1:])
-    else:
-        index = np.flatnonzero(above[:-1] & ~above[1:])
-    return t[index] + (level - x[index]) * (t[index + 1] - t[index]) / (x[index + 1] - x[index])
 
 
 def dead_time(t, falling, rising, level):

@@ -3,7 +3,7 @@
 # ============================================================================
 import numpy as np
 
-from meas.waveform import MeasurementError, check_signal, check_time
+from meas.waveform import MeasurementError, check_signal, check_time, crossings
 
 
 def check_sweep(freq, values, name):
@@ -53,18 +53,6 @@ def corner_frequency(freq, gain):
     x = np.log10(freq[k - 1:k + 1])
     y = gain[k - 1:k + 1]
     return float(10 ** (x[0] + (level - y[0]) * (x[1] - x[0]) / (y[1] - y[0])))
-
-
-def crossings(t, v, level, rising):
-    """Interpolated times where v crosses level in one direction."""
-    above = v > level
-    index = np.nonzero(above[1:] != above[:-1])[0]
-    found = []
-    for i in index:
-        if bool(above[i + 1]) != rising:
-            continue
-        found.append(t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i]))
-    return np.array(found)
 
 
 def decision_times(t, enable, plus, minus, swing):

@@ -60,3 +60,15 @@ def check_signal(t, x, name="signal"):
     if not np.all(np.isfinite(x)):
         raise MeasurementError(f"{name} holds a value that is not finite")
     return x
+
+
+def crossings(t, x, level, rising):
+    """Interpolated times where x crosses level, upward or downward."""
+    t = check_time(t)
+    x = check_signal(t, x)
+    above = x > level
+    if rising:
+        index = np.flatnonzero(~above[:-1] & above[1:])
+    else:
+        index = np.flatnonzero(above[:-1] & ~above[1:])
+    return t[index] + (level - x[index]) * (t[index + 1] - t[index]) / (x[index + 1] - x[index])

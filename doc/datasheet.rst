@@ -225,3 +225,239 @@ The target is VTARGET minus VCM. It is placed so that the search trips at
 With FORCE high the code is FORCE_CODE and CMP_OUT still follows every strobe,
 so a tester can find the trip code. LSB_ONLY gives the last-bit run that is
 simulated at every corner.
+
+5. Results
+----------
+
+The table below gives every row of the specification and the project's own
+rows, each with its limit, its figure at each sign-off corner (the worst over
+that corner's supply, temperature, load or mismatch settings), the margin of
+the worst figure to its limit, and where the figure comes from. A row that
+holds several loads or samples at a corner shows the worst one, and the
+mismatch yield shows the mean over its 40 samples. The figures come from one
+``.ci/run`` in a clean clone with an empty HOME (commit 191adcb), and the table
+is written by ``make datasheet`` from that run's ``values.csv``.
+
+.. include:: results.rst
+
+Both configurations ended SIGNOFF PASS in that run, and the three planted
+faults of ``signoff/igulo.toml`` were caught: the LDO's compensation removed
+(``ldo_phase_margin``), one bit's keep and clear sense exchanged in the search
+logic (``logic_bench``), and the replica's follower drawn at half the
+detector's width (``cal_mismatch``). The whole search took 1421 CPU seconds of
+ngspice and the model's block runs beside it 49 s. ``model_loads`` took 516 to
+534 CPU seconds a corner. The whole sign-off took 41 minutes on 8 cores,
+against an aim of 30.
+
+The row with the least margin is the mismatch yield (38 of 40 samples within
+1.5 dB, exactly the limit). Its two misses carry the largest negative
+comparator offset of the 40 samples and end one code high (+1.62 dB). The
+hold slack of the routed logic (0.20 ns at the fast library corner) and the
+stretch calibration row (0.925 dB against 1 dB at ff_hot, reflection 0.6 at
+255 degrees) come next.
+
+6. Drawn core
+-------------
+
+The pre-driver's last stages (drv_last), the switches (pa_nn) and the LDO are
+drawn in Magic by the scripts in ``layout/`` with the kit's device generators,
+and abut in that order. The LDO's input pair is a common-centroid row with
+dummies, its mirror loads are interdigitated with dummies, and the pass device
+sits in one row beside the VPA decoupling array. The high switch sits in deep
+n-well with its p-well on SW, and both switches have gate buses fed from both
+ends. Every testbench that holds these cells simulates Magic's extraction
+(capacitance only), with the parallel fingers merged.
+
+.. image:: core_layout.png
+   :width: 100%
+
+The layout figures of ``signoff/igulo_core.toml`` in the same run are given
+below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Cell
+     - Area (um2)
+     - DRC errors
+     - LVS
+     - Extraction
+   * - drv_last
+     - 898
+     - 0
+     - match
+     - capacitance
+   * - pa_nn
+     - 667
+     - 0
+     - match
+     - capacitance
+   * - ldo
+     - 51,166
+     - 0
+     - match
+     - capacitance
+
+The drawn LDO's loop keeps 60.44 degrees of phase margin at ff_hot and the
+light load (``ldo_loop`` of ``signoff/igulo_core.toml``), and the planted
+layout fault (the high switch's p-well tied to VSS) is caught by LVS.
+
+7. Curves
+---------
+
+Output power and drain efficiency against code at a matched load are shown
+below for the three corners. They come from the block runs of ``model_loads``
+(the PA chain on the extracted core at 13 VPA levels and the DAC and LDO
+transient at every code), not from a whole search. Below -10 dBm the gate
+drive's feedthrough to SW is a large share of the port power, so efficiency is
+drawn from -10 dBm up. At code 0 the curve gives -19.5 dBm at ss_cold, 5 dB
+above the transistor figure of ``tuning`` (-24.51 dBm). The model's DAC and
+LDO run puts VPA at 53 mV there against 17 mV in ``tuning``, and its port
+table starts at 59 mV. This was not traced further, because no search reaches
+code 0 at row 1's loads. The rows of section 5 take tune_low and tune_high from
+``tuning``.
+
+.. image:: power_code.png
+   :width: 80%
+
+The calibrated port amplitude against load phase is shown below at reflection
+0.6 and 0.3 for the three corners (model). The triangles are the whole
+transistor searches of ``make loads`` at reflection 0.6.
+
+.. image:: load_phase.png
+   :width: 80%
+
+One whole search at tt into the matched port, from ``loop_full`` on the
+extracted core, is shown below. Bit 5 is cleared at the first decision, and the
+search ends at code 10, the highest code at which VDET stays below VREP.
+
+.. image:: search.png
+   :width: 80%
+
+8. Model against the transistors
+--------------------------------
+
+The model is compared with the whole transistor searches of ``make loads``
+(nine runs on the extracted core, outside CI) at the same loads and corners in
+the table below. The model figures come from ``model_loads`` in the same
+``.ci/run`` as section 5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 14 22 22 22
+
+   * - Load
+     - Corner
+     - Transistors, code (mV)
+     - Model, code (mV)
+     - Model against transistors (dB)
+   * - matched
+     - tt
+     - 10 (106.97)
+     - 10 (105.67)
+     - -0.106
+   * - matched
+     - ss_cold
+     - 12 (106.63)
+     - 12 (104.76)
+     - -0.154
+   * - matched
+     - ff_hot
+     - 8 (105.00)
+     - 8 (104.46)
+     - -0.045
+   * - 0.6 at 0 deg
+     - tt
+     - 6 (105.41)
+     - 6 (103.97)
+     - -0.119
+   * - 0.6 at 0 deg
+     - ss_cold
+     - 7 (99.85)
+     - 7 (100.18)
+     - +0.029
+   * - 0.6 at 0 deg
+     - ff_hot
+     - 5 (109.17)
+     - 5 (108.58)
+     - -0.047
+   * - 0.6 at 30 deg
+     - tt
+     - 7 (97.89)
+     - 8 (106.53)
+     - +0.735
+   * - 0.6 at 30 deg
+     - ss_cold
+     - 9 (101.25)
+     - 9 (100.71)
+     - -0.047
+   * - 0.6 at 30 deg
+     - ff_hot
+     - 6 (103.46)
+     - 6 (102.84)
+     - -0.052
+
+Eight of the nine end at the same code and agree within 0.16 dB. At
+reflection 0.6 and 30 degrees at tt the model keeps code 8, 1.0 mV below its
+trip there, while the transistors rejected it and ended at code 7, so the two
+are 0.74 dB apart against the 0.5 dB that the model must hold. The port
+tables agree at code 7 (97.96 against 97.89 mV), so the difference lies in the
+detector's reading of that load's waveform. The detector in the model's
+PA-chain run is still starting up and loads the port differently from a
+settled one. This stands on ``signoff/pending``.
+
+9. Noise
+--------
+
+ngspice has no periodic noise analysis and its devices make no noise in a
+transient, so the figures below are estimates from .noise at an operating point
+of each block, made by ``make noise`` on the schematics. The detector pair is
+integrated from 1 kHz to 10 GHz. The comparator is estimated from its input
+pair and tail, integrated over 1/(2T), where T is its resolve time for a 1 mV
+input at that corner. Both are referred to the port.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Figure (uV rms at the port)
+     - tt
+     - ss_cold
+     - ff_hot
+   * - detector pair
+     - 147
+     - 131
+     - 174
+   * - comparator
+     - 894
+     - 695
+     - 1155
+   * - total
+     - 906
+     - 708
+     - 1168
+
+The total is at most a fifth of a code step at the trip (5.93 mV), and well
+below the offset spread of the pair and the comparator.
+
+10. Open items
+--------------
+
+The items below stand on ``signoff/pending``. Neither is a row of the
+specification, and both are printed by CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Item
+     - State
+   * - Model against the transistor search at reflection 0.6, 30 degrees, tt
+     - 0.74 dB apart (one code), against 0.5 dB (section 8)
+   * - Planted slow LDO of review case R7
+     - ``make slow_ldo`` makes ``loop_lsb`` fail at tt, but through its
+       staircase finding no trip, not through a wrong last-bit decision
+
+The sign-off took 41 minutes on 8 cores against an aim of 30, and the whole
+transistor search 1421 CPU seconds against an aim of 15 minutes.

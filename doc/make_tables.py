@@ -31,6 +31,12 @@ SOURCES = {
 }
 
 
+# Rows whose figure sets two sources against each other
+ROW_SOURCES = {
+    "model_agreement": ("model against extracted core", "``loop_full``"),
+}
+
+
 class TableError(Exception):
     pass
 
@@ -105,7 +111,7 @@ def table(config, values_csv):
         bench = row["figure"].split(".")[0]
         if bench not in SOURCES:
             raise TableError(f"no source named for bench {bench} of row {row['name']}")
-        source, run = SOURCES[bench]
+        source, run = ROW_SOURCES.get(row["name"], SOURCES[bench])
         found = values.get(row["name"], [])
         by_corner = {}
         for where, value in found:

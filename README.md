@@ -26,48 +26,55 @@ carries the target, and a StrongARM comparator decides each bit.
 ## 1. Results
 
 The figures below come from one `.ci/run` in a clean clone with an empty HOME
-(`signoff run` of `signoff/igulo.toml` and `signoff/igulo_core.toml`, their
-`spec/table.md`). In every testbench that holds them, drv_last, pa_nn and ldo
-are simulated from Magic's extraction (capacitance only) and every other block
-from its schematic, with the search logic cosimulated. The netlist column says
-which cells of a row's testbench are extracted.
+on commit 191adcb (`signoff run` of `signoff/igulo.toml` and
+`signoff/igulo_core.toml`, their `spec/values.csv`). In every testbench that
+holds them, drv_last, pa_nn and ldo are simulated from Magic's extraction
+(capacitance only) and every other block from its schematic, with the search
+logic cosimulated. The netlist column says which cells of a row's testbench are
+extracted, or whether the figure comes from the model. `doc/datasheet.rst`
+gives every row at each corner with its margin.
 
 | Row | Limit | Figure | Netlist | Run | Status |
 |---|---|---|---|---|---|
-| Whole search from EN, port amplitude against 100 mV (loop_typical) | -2 to 2 dB | 0.598 dB (107.1 mV, code 10) | extracted core | `loop_full`, tt | met |
-| Supply current at -10 dBm (supply_current) | at most 7.2 mA | 5.384 mA | extracted core | `loop_full`, tt | met |
-| Last-bit decisions from a forced code (loop_last_bit) | at most 0 | 0 at tt, ss_cold, ff_hot | extracted core | `loop_lsb`, every corner | met |
-| Last-bit decisions, 5 mismatch samples at 1.62 V (loop_last_bit_mismatch) | at most 0 | 0 in every sample | extracted core | `loop_lsb`, tt at 1.62 V | met |
+| Calibrated port amplitude, 33 loads up to reflection 0.6 (cal_loads) | -2 to 2 dB | -0.142 to 0.925 dB | model, extracted-core block runs | `model_loads`, every corner | met |
+| Search time from EN, latest EN phase (search_time) | at most 4 us | 3.5 us | model | `model_loads`, every corner | met |
 | Lowest output power, code 0 (tune_low) | at most -16 dBm | -24.51 dBm | extracted core | `tuning`, ss_cold | met |
 | Highest output power, code 63 (tune_high) | at least 0 dBm | 0.642 dBm | extracted core | `tuning`, ss_cold | met |
 | Drain efficiency at 0 dBm (drain_eff) | at least 25 % | 73.98 % (ss_cold) to 82.01 % (tt) | extracted core | `efficiency`, every corner | met |
+| Mismatch yield, 40 samples at 1.62 V (cal_mismatch) | at least 0.95 | 0.95 (38 of 40) | model, block runs with mismatch | `model_mismatch`, tt at 1.62 V | met |
 | LDO step error over all codes (dac_steps) | -0.5 to 0.5 LSB | -0.046 to 0.005 LSB | extracted LDO | `dac_ldo`, every corner | met |
+| Supply current at -10 dBm (supply_current) | at most 7.2 mA | 5.39 mA | extracted core | `loop_full`, tt | met |
+| Drain efficiency at 0 dBm, stretch | at least 35 % | 82.01 % | extracted core | `efficiency`, tt | met |
+| Calibrated port amplitude over loads, stretch | -1 to 1 dB | -0.142 to 0.925 dB | model, extracted-core block runs | `model_loads`, every corner | met |
+| Whole search from EN, port amplitude against 100 mV (loop_typical) | -2 to 2 dB | 0.585 dB (106.97 mV, code 10) | extracted core | `loop_full`, tt | met |
+| Last-bit decisions from a forced code (loop_last_bit) | at most 0 | 0 at tt, ss_cold, ff_hot | extracted core | `loop_lsb`, every corner | met |
+| Last-bit decisions, 5 mismatch samples at 1.62 V (loop_last_bit_mismatch) | at most 0 | 0 in every sample | extracted core | `loop_lsb`, tt at 1.62 V | met |
+| Model against transistors, matched port (model_agreement) | -0.5 to 0.5 dB | -0.106 dB (codes 10 and 10) | model against extracted core | `loop_full`, tt | met |
 | LDO phase margin, lightest and heaviest load (ldo_phase_margin) | at least 45 deg | 60.44 deg (ff_hot, light) | extracted LDO | `ldo_loop`, every corner, both configurations | met |
 | LDO within half an LSB of mid-scale after EN (ldo_start) | at most 250 ns | 230.5 ns (ss_cold) | extracted core | `ldo_start`, every corner | met |
+| Self-checking testbench of the search logic (logic_bench) | 0 failures | 0 | RTL and model | `logic_bench`, Icarus | met |
+| Unknown outputs after reset (logic_reset) | 0 | 0 | RTL | `logic_reset`, Icarus | met |
+| Worst setup slack, slow and fast corners, 5 % derate (flow_setup_slack) | at least 0 ns | 8.573 ns | routed sky130_fd_sc_hd netlist | `logic_flow`, OpenROAD | met |
+| Worst hold slack, slow and fast corners, 5 % derate (flow_hold_slack) | at least 0 ns | 0.201 ns | routed sky130_fd_sc_hd netlist | `logic_flow`, OpenROAD | met |
+| Routing, DRC and antenna violations (flow_violations) | 0 | 0 | routed sky130_fd_sc_hd netlist | `logic_flow`, OpenROAD | met |
 | Second packet after EN low (second_packet, own row) | 0 failures | 0 | RTL | `logic_packet`, Icarus | met |
 | Dead time PH_LO to PH_HI, supply and temperature ends (dead_time_lh, own row) | at least 0 ps | 13.76 ps (ff_hot, 0 C, 1.62 V) | extracted driver | `drv_current`, every corner | met |
-| Dead time PH_HI to PH_LO, supply and temperature ends (dead_time_hl, own row) | at least 0 ps | 7.45 ps (ff_hot) | extracted driver | `drv_current`, every corner | met |
+| Dead time PH_HI to PH_LO, supply and temperature ends (dead_time_hl, own row) | at least 0 ps | 7.45 ps (ff_hot, 70 C, 1.98 V) | extracted driver | `drv_current`, every corner | met |
 | LDO phase margin, supply and temperature ends (own row) | at least 45 deg | 59.52 deg (ff_hot, 70 C, 1.62 V) | extracted LDO | `ldo_loop`, every corner | met |
 | LDO start, slow devices at 70 C (own row) | at most 250 ns | 228.6 ns | extracted core | `ldo_start`, ss_cold at 70 C | met |
-| Drain efficiency at 0 dBm, stretch | at least 35 % | 82.01 % | extracted core | `efficiency`, tt | met |
-| Calibrated port amplitude, 33 loads up to reflection 0.6 (cal_loads) | -2 to 2 dB | -0.142 to 0.925 dB | model, extracted-core parameters | `model_loads`, every corner | met |
-| Calibrated port amplitude over loads, stretch | -1 to 1 dB | -0.142 to 0.925 dB | model, extracted-core parameters | `model_loads`, every corner | met |
-| Search time from EN, latest EN phase (search_time) | at most 4 us | 3.5 us | model | `model_loads`, every corner | met |
-| Model against transistors, matched port (model_agreement) | -0.5 to 0.5 dB | -0.106 dB (codes 10 and 10) | model and extracted core | `loop_full`, tt | met |
-| Mismatch yield | see limits file | none | model_mismatch not built | | pending |
-| Logic bench, reset test, flow slack and violations | see limits file | none | not built | | pending |
 
-The drawn core (`signoff/igulo_core.toml`) signed off with SIGNOFF PASS: no
-DRC error in either deck, an LVS match for drv_last, pa_nn and ldo, and the
-planted layout fault (the high switch's p-well tied to VSS) caught by LVS. The
-cells take 898, 667 and 51,166 um2. `signoff/igulo.toml` ended SIGNOFF OPEN,
-with every failing row on `signoff/pending`, and the planted LDO compensation
-fault caught. The search takes 3.0 us from the capture edge to DONE
-(`loop_full`, `search_us = 3.0011`). The whole search took 1357 CPU seconds and
-the whole sign-off 36 minutes on 8 cores, against aims of 15 and 30 minutes.
-The rows of the model and of model agreement come from `signoff sim` runs of
-`model_loads` at each corner and of `loop_full` at tt, made after that
-sign-off run.
+Both configurations ended SIGNOFF PASS. The drawn core has no DRC error in
+either deck and an LVS match for drv_last, pa_nn and ldo, which take 898, 667
+and 51,166 um2. The four planted faults were caught: the high switch's p-well
+tied to VSS (LVS), the LDO's compensation removed (`ldo_phase_margin`), one
+bit's keep and clear sense exchanged in the search logic (`logic_bench`), and
+the replica's follower at half the detector's width (`cal_mismatch`). The
+whole transistor search took 1421 CPU seconds and the whole sign-off 41
+minutes on 8 cores, against aims of 15 and 30 minutes. `signoff/pending` holds
+two items that are not rows of the specification: the model ends one code
+above the whole transistor search at reflection 0.6 and 30 degrees at tt
+(0.74 dB against 0.5 dB, datasheet section 8), and the planted slow LDO of
+review case R7 fails `loop_lsb` without a wrong last-bit decision.
 
 ## 2. Drawn core
 

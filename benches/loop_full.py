@@ -5,13 +5,12 @@
 import concurrent.futures
 import os
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from benches.model_params import CPU_SECONDS, ROOT, Load, SimulationError, extract, header_files
+from benches.model_params import CPU_SECONDS, ROOT, Load, SimulationError, extract, header_files, run_deck
 from benches.model_search import compile_model, cpu_seconds, search
 from meas.spectrum import cycle_mean, error_db, fundamental
 from meas.steps import code_at
@@ -22,9 +21,6 @@ CAPTURE_EDGE = 10e-9
 TARGET = 0.1
 SETTLE_AFTER_DONE = 20e-9
 DECK = ROOT / "benches" / "loop_full.spice"
-ERROR = re.compile(r"^\s*((Error|ERROR|Fatal|FATAL)\b(?!\s*=)|error:)|simulation\(s\) aborted|"
-                   r"Timestep too small|no such command|Unable to open|^Undefined parameter|"
-                   r"Too (few|many) parameters", re.M)
 
 
 # ----------------------------------------------------------------------------
@@ -50,15 +46,7 @@ def run_loop(folder):
     header, netlist = header_files()
     deck = folder / "loop_full.spice"
     deck.write_text(loop_deck(header, netlist))
-    log = folder / "loop_full.log"
-    with open(log, "w") as handle:
-        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
-    text = log.read_text(errors="replace")
-    found = ERROR.search(text)
-    if os.waitstatus_to_exitcode(status) != 0 or found:
-        raise SimulationError(f"ngspice failed on {deck}: {found.group(0).strip() if found else 'exit code'}")
-    return usage.ru_utime + usage.ru_stime
+    return run_deck(deck)
 
 
 def transistor_figures(folder):

@@ -12,6 +12,8 @@ import sys
 from pathlib import Path
 
 from benches.model_offsets import measure, nominal_header
+from benches.model_params import TRIP_GUESS_MV, Load, extract
+from benches.model_search import compile_model, search
 from meas.offsets import port_offset
 from meas.waveform import MeasurementError
 
@@ -96,19 +98,10 @@ def calibration(port_mv):
 
 
 def main():
-    # Model parameter runs and search
-    try:
-        from benches import model_params
-        from benches.model_params import Load, extract
-        from benches.model_search import compile_model, search
-    except ImportError as error:
-        raise MeasurementError(f"the loop model's parameter runs are not in the project: {error}") from None
-
     # The model holds VDET flat outside its detector law, so the law is taken
     # over -4.4 to +2.9 dB of the trip, past every trip that a sample can move
     # and still calibrate within 1.5 dB
-    model_params.LAW_LOW_MV = 0.6 * model_params.TRIP_GUESS_MV
-    model_params.LAW_HIGH_MV = 1.4 * model_params.TRIP_GUESS_MV
+    span = (0.6 * TRIP_GUESS_MV, 1.4 * TRIP_GUESS_MV)
 
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = os.environ["SIGNOFF_HEADER"]
@@ -121,7 +114,7 @@ def main():
     # parameter runs get the header with mismatch switched off.
     nominal, _ = nominal_header(header, folder / "nominal_header.spice", sample)
     os.environ["SIGNOFF_HEADER"] = str(nominal)
-    params = shared_tables(folder, nominal, netlist, lambda blocks: extract(blocks, [Load(0.0, 0.0)])["matched"])
+    params = shared_tables(folder, nominal, netlist, lambda blocks: extract(blocks, [Load(0.0, 0.0)], law_span=span)["matched"])
 
     # Offsets of this sample from its own block runs
     offsets = measure(folder, header, netlist, vdd, sample=sample)

@@ -147,19 +147,26 @@ def simulate(folder, name, body, stop, vectors, step="5p", largest="20p"):
         ".endc",
         ".end",
         ""]))
-    log = Path(folder) / f"{name}.log"
-    with open(log, "w") as handle:
-        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, stdout=handle, stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
+    seconds = run_deck(deck)
     with CPU_LOCK:
-        CPU_SECONDS[name.split("_")[0]] += usage.ru_utime + usage.ru_stime
-    text = log.read_text(errors="replace")
-    found = ERROR.search(text)
-    if process.returncode != 0 or found:
-        cause = found.group(0).strip() if found else f"exit code {process.returncode}"
-        raise SimulationError(f"ngspice failed on {deck}: {cause}")
+        CPU_SECONDS[name.split("_")[0]] += seconds
     return read_columns(table)
+
+
+def run_deck(deck):
+    """Run ngspice on a deck in its own folder, log beside it; returns its CPU seconds."""
+    deck = Path(deck)
+    log = deck.with_suffix(".log")
+    with open(log, "w") as handle:
+        process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, stdout=handle,
+                                   stderr=subprocess.STDOUT)
+        _, status, usage = os.wait4(process.pid, 0)
+    code = os.waitstatus_to_exitcode(status)
+    found = ERROR.search(log.read_text(errors="replace"))
+    if code != 0 or found:
+        cause = found.group(0).strip() if found else f"exit code {code}"
+        raise SimulationError(f"ngspice failed on {deck}: {cause}")
+    return usage.ru_utime + usage.ru_stime
 
 
 def in_parallel(jobs):
@@ -257,11 +264,12 @@ REPLICA = [
     "xrep    VTARGET EN DET_EN VREP VDD 0         replica"]
 
 
-def law_levels(levels):
-    """Indices of the PA levels that bracket the trip, and of the one nearest code 32 (or None)."""
+def law_levels(levels, span=(LAW_LOW_MV, LAW_HIGH_MV)):
+    """Indices of the PA levels that bracket span (mV) around the trip, and of the one nearest
+    code 32 (or None)."""
     ports = np.array([level["port"] * 1e3 for level in levels])
-    low = np.nonzero(ports <= LAW_LOW_MV)[0]
-    high = np.nonzero(ports >= LAW_HIGH_MV)[0]
+    low = np.nonzero(ports <= span[0])[0]
+    high = np.nonzero(ports >= span[1])[0]
     if low.size == 0 or high.size == 0:
         raise MeasurementError(f"the PA levels ({ports[0]:.1f} to {ports[-1]:.1f} mV) do not bracket the trip")
     chosen = list(range(low[-1], high[0] + 1))
@@ -269,9 +277,9 @@ def law_levels(levels):
     return chosen, (far if far > chosen[-1] else None)
 
 
-def detector_law(folder, load, levels):
+def detector_law(folder, load, levels, span):
     """Settled VDET less VREP at each chosen level, and the settled VREP."""
-    near, far = law_levels(levels)
+    near, far = law_levels(levels, span)
     chosen = near + ([far] if far is not None else [])
     body = DETECTOR_ENABLE + REPLICA
     for k in chosen:
@@ -418,9 +426,10 @@ def write_params(path, load, levels, law, ldo, attack, droop, vrep, offset=0.0):
     Path(path).write_text("\n".join(lines))
 
 
-def extract(folder, loads, offset=0.0):
+def extract(folder, loads, offset=0.0, law_span=(LAW_LOW_MV, LAW_HIGH_MV)):
     """Run every block and write one parameter file per load; returns {load name: path}.
-    offset is the comparator's input-referred offset in volts, positive raising VDET."""
+    offset is the comparator's input-referred offset in volts, positive raising VDET, and
+    law_span the port amplitudes (mV) that the detector law must reach on both sides of the trip."""
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     matched = next((load for load in loads if load.gamma == 0), loads[0])
@@ -430,7 +439,7 @@ def extract(folder, loads, offset=0.0):
     ldo, *chains = in_parallel(jobs)
     levels = dict(zip(loads, chains))
 
-    jobs = [(detector_law, (folder, load, levels[load])) for load in loads]
+    jobs = [(detector_law, (folder, load, levels[load], law_span)) for load in loads]
     near = min(levels[matched], key=lambda level: abs(level["port"] * 1e3 - TRIP_GUESS_MV))
     jobs.append((detector_step, (folder, near)))
     *laws, (attack, droop) = in_parallel(jobs)

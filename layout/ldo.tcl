@@ -11,7 +11,9 @@ set pass_l       0.18
 set pass_copies  5
 set pair_w       28.0    ;# XMINR, XMINF
 set pair_nf      6
-set load_w       35.0    ;# XMLDA, XMLDB, XMSNK, XMSRN, XMSRD, XMSRC
+set nload_w      70.0    ;# XMLDA, XMLDB, XMSNK, XMSRN
+set nload_nf     14
+set load_w       35.0    ;# XMSRD, XMSRC
 set load_nf      7
 set load_l       2.0
 set tail_w       40.0
@@ -310,7 +312,7 @@ set ldb {1 VSS DB DB}
 set snk {1 VSS PG DB}
 set srn {1 VSS X  DA}
 set units [list {1 VSS VSS VSS}]
-for {set i 0} {$i < $load_nf} {incr i} {
+for {set i 0} {$i < $nload_nf} {incr i} {
     if {$i % 2} {
         lappend units $srn $snk $ldb $lda
     } else {
@@ -318,9 +320,11 @@ for {set i 0} {$i < $load_nf} {incr i} {
     }
 }
 lappend units {1 VSS VSS VSS}
-set w [expr {$load_w / $load_nf}]
+set w [expr {$nload_w / $nload_nf}]
 set y [expr {$top + $row_gap + 1.9 + $w/2}]
 set top [mosrow sky130_fd_pr__nfet_01v8_lvt p $load_l $w $units $y]
+
+set w [expr {$load_w / $load_nf}]
 
 set srd {1 VDD_LDO X X}
 set src {1 VDD_LDO PG X}

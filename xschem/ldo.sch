@@ -61,24 +61,24 @@ C {lab_pin.sym} -20 300 0 0 {name=l32 sig_type=std_logic lab=FB}
 C {lab_pin.sym} 20 330 0 1 {name=l33 sig_type=std_logic lab=DB}
 C {lab_pin.sym} 20 270 0 1 {name=l34 sig_type=std_logic lab=TAIL}
 C {lab_pin.sym} 20 300 0 1 {name=l35 sig_type=std_logic lab=VDD_LDO}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 300 0 0 {name=MLDA L=2.0 W=35.0 nf=7 mult=1 ad=5.8 pd=42.32 as=5.8 ps=42.32 nrd=0.0083 nrs=0.0083 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 400 300 0 0 {name=MLDA L=2.0 W=70.0 nf=14 mult=1 ad=10.15 pd=74.06 as=11.6 ps=84.64 nrd=0.0041 nrs=0.0041 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 380 300 0 0 {name=l36 sig_type=std_logic lab=DA}
 C {lab_pin.sym} 420 270 0 1 {name=l37 sig_type=std_logic lab=DA}
 C {lab_pin.sym} 420 330 0 1 {name=l38 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 420 300 0 1 {name=l39 sig_type=std_logic lab=VSS}
-T {wide lvt diodes keep the pair drains near 0.57 V} 460 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 300 0 0 {name=MLDB L=2.0 W=35.0 nf=7 mult=1 ad=5.8 pd=42.32 as=5.8 ps=42.32 nrd=0.0083 nrs=0.0083 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+T {W = 70 lvt diodes hold the pair drains 50 mV inside saturation at code 2 and ff_hot} 460 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 800 300 0 0 {name=MLDB L=2.0 W=70.0 nf=14 mult=1 ad=10.15 pd=74.06 as=11.6 ps=84.64 nrd=0.0041 nrs=0.0041 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 780 300 0 0 {name=l40 sig_type=std_logic lab=DB}
 C {lab_pin.sym} 820 270 0 1 {name=l41 sig_type=std_logic lab=DB}
 C {lab_pin.sym} 820 330 0 1 {name=l42 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 820 300 0 1 {name=l43 sig_type=std_logic lab=VSS}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 300 0 0 {name=MSNK L=2.0 W=35.0 nf=7 mult=1 ad=5.8 pd=42.32 as=5.8 ps=42.32 nrd=0.0083 nrs=0.0083 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1200 300 0 0 {name=MSNK L=2.0 W=70.0 nf=14 mult=1 ad=10.15 pd=74.06 as=11.6 ps=84.64 nrd=0.0041 nrs=0.0041 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1180 300 0 0 {name=l44 sig_type=std_logic lab=DB}
 C {lab_pin.sym} 1220 270 0 1 {name=l45 sig_type=std_logic lab=PG}
 C {lab_pin.sym} 1220 330 0 1 {name=l46 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 1220 300 0 1 {name=l47 sig_type=std_logic lab=VSS}
 T {L = 2 to hold the systematic offset below 3 mV} 1260 340 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 300 0 0 {name=MSRN L=2.0 W=35.0 nf=7 mult=1 ad=5.8 pd=42.32 as=5.8 ps=42.32 nrd=0.0083 nrs=0.0083 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8_lvt.sym} 1600 300 0 0 {name=MSRN L=2.0 W=70.0 nf=14 mult=1 ad=10.15 pd=74.06 as=11.6 ps=84.64 nrd=0.0041 nrs=0.0041 sa=0 sb=0 sd=0 model=nfet_01v8_lvt spiceprefix=X}
 C {lab_pin.sym} 1580 300 0 0 {name=l48 sig_type=std_logic lab=DA}
 C {lab_pin.sym} 1620 270 0 1 {name=l49 sig_type=std_logic lab=X}
 C {lab_pin.sym} 1620 330 0 1 {name=l50 sig_type=std_logic lab=VSS}
@@ -129,7 +129,7 @@ C {lab_pin.sym} 1980 600 0 0 {name=l79 sig_type=std_logic lab=NBIAS}
 C {lab_pin.sym} 2020 570 0 1 {name=l80 sig_type=std_logic lab=VPA}
 C {lab_pin.sym} 2020 630 0 1 {name=l81 sig_type=std_logic lab=VSS}
 C {lab_pin.sym} 2020 600 0 1 {name=l82 sig_type=std_logic lab=VSS}
-T {fifteen times the reference, keeps the output pole near 10 MHz with the carrier stopped} 2060 640 0 0 0.2 0.2 {}
+T {fifteen times the reference, 150 uA at mid-scale but in triode at codes 0 to 4 (52 to 141 uA)} 2060 640 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2400 600 0 0 {name=COUT model=cap_mim_m3_1 W=30 L=30 MF=19 spiceprefix=X}
 C {lab_pin.sym} 2400 570 0 1 {name=l83 sig_type=std_logic lab=VPA}
 C {lab_pin.sym} 2400 630 0 1 {name=l84 sig_type=std_logic lab=VSS}

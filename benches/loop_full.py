@@ -13,13 +13,17 @@ import numpy as np
 from benches.model_params import CPU_SECONDS, ROOT, Load, SimulationError, extract, header_files, run_deck
 from benches.model_search import compile_model, cpu_seconds, search
 from meas.spectrum import cycle_mean, error_db, fundamental
-from meas.steps import code_at
+from meas.steps import code_at, outside_db, sar_decisions, trip_bracket
 from meas.waveform import MeasurementError, column, read_columns
 
 CARRIER = 2.44e9
 CAPTURE_EDGE = 10e-9
+CLOCK = 500e-9
+STROBES = [CAPTURE_EDGE + 250e-9 + CLOCK * k for k in range(6)]
+STROBE_WINDOW = 50e-9
 TARGET = 0.1
-SETTLE_AFTER_DONE = 20e-9
+# Port window after DONE, past the LDO's settling from the last bit's step
+WINDOW_AFTER_DONE = (250e-9, 350e-9)
 DECK = ROOT / "benches" / "loop_full.spice"
 
 
@@ -58,21 +62,42 @@ def transistor_figures(folder):
     if not done.any():
         raise MeasurementError("DONE never rose, so the search did not finish")
     t_done = t[np.argmax(done)]
-    start = t_done + SETTLE_AFTER_DONE
-    stop = t[-1]
+    start, stop = (t_done + offset for offset in WINDOW_AFTER_DONE)
+    if stop > t[-1]:
+        raise MeasurementError(f"the run ends {(stop - t[-1]) * 1e9:.0f} ns before the end of the port window")
+    middle = 0.5 * (start + stop)
+    vpa = column(columns, "vpa")
 
     amplitude = fundamental(t, column(columns, "rfout"), CARRIER, start, stop)
     idd_vdd = -cycle_mean(t, column(columns, "idd"), CARRIER, start, stop)
     idd_ldo = -cycle_mean(t, column(columns, "idd_ldo"), CARRIER, start, stop)
     bits = [column(columns, f"code{bit}") for bit in range(5, -1, -1)]
+    final_code = code_at(t, bits, vdd / 2, t[-1])
     return {
+        "bracket": decision_bracket(folder, vdd, final_code),
         "search_us": (t_done - CAPTURE_EDGE) * 1e6,
-        "final_code": code_at(t, bits, vdd / 2, t[-1]),
-        "vpa_v": cycle_mean(t, column(columns, "vpa"), CARRIER, start, stop),
+        "final_code": final_code,
+        "vpa_v": cycle_mean(t, vpa, CARRIER, start, stop),
+        "vpa_drift_mv": (cycle_mean(t, vpa, CARRIER, middle, stop) - cycle_mean(t, vpa, CARRIER, start, middle)) * 1e3,
         "port_mv": amplitude * 1e3,
         "cal_error_db": error_db(amplitude, TARGET),
         "idd_vdd": idd_vdd,
         "idd_ldo": idd_ldo}
+
+
+def decision_bracket(folder, vdd, final_code):
+    """Port amplitudes (mV) that the transistors' own decisions put just below and just above the trip."""
+    trace = read_columns(folder / "loop_full_trace.txt")
+    t = column(trace, "trace_time")
+    bits = [column(trace, f"code{bit}") for bit in range(5, -1, -1)]
+    trials = [code_at(t, bits, vdd / 2, strobe - 5e-9) for strobe in STROBES]
+    decisions = sar_decisions(trials, final_code)
+    amplitudes = []
+    for k, strobe in enumerate(STROBES):
+        window = read_columns(folder / f"loop_full_strobe_{k}.txt")
+        amplitudes.append(1e3 * fundamental(column(window, "strobe_time"), column(window, "rfout"), CARRIER,
+                                            strobe - STROBE_WINDOW, strobe))
+    return trip_bracket(amplitudes, [kept for _, kept in decisions])
 
 
 # ----------------------------------------------------------------------------
@@ -95,6 +120,7 @@ def main():
     print(f"search_us = {loop['search_us']:.4f}")
     print(f"final_code = {loop['final_code']}")
     print(f"vpa_v = {loop['vpa_v']:.4f}")
+    print(f"vpa_drift_mv = {loop['vpa_drift_mv']:.3f}")
     print(f"port_mv = {loop['port_mv']:.3f}")
     print(f"cal_error_db = {loop['cal_error_db']:.3f}")
     idd_vdd, idd_ldo = loop["idd_vdd"], loop["idd_ldo"]
@@ -109,6 +135,10 @@ def main():
     print(f"model_port_mv = {model['port_mv']:.3f}")
     print(f"model_trip_mv = {model['trip_mv']:.3f}")
     print(f"model_error_db = {error_db(model['port_mv'], loop['port_mv']):.3f}")
+    below, above = loop["bracket"]
+    print(f"trip_below_mv = {below:.3f}")
+    print(f"trip_above_mv = {above:.3f}")
+    print(f"model_trip_outside_db = {outside_db(model['trip_mv'], below, above):.3f}")
     print(f"cpu_loop_s = {loop_cpu:.0f}")
     print(f"cpu_model_s = {sum(CPU_SECONDS.values()):.0f}")
     print(f"cpu_s = {cpu_seconds():.0f}")

@@ -86,10 +86,12 @@ option noinit
 * XSPICE bridges make ngspice drop trtol to 1, which doubles the run time
 * with no gain in accuracy on the analog nodes, so the usual 7 is restored.
 option xtrtol=7
-tran 5p 3.12u 0 20p
+* The final code is applied by the edge that raises DONE at 3.01 us, and the
+* port is read once the LDO has settled from that step (loop_full.py).
+tran 5p 3.37u 0 20p
 shell bash $ROOT/benches/cpu_time.sh cpu
 
-* Last 170 ns at full resolution, which hold DONE, the final code and the port
+* Last 420 ns at full resolution, which hold DONE, the final code and the port
 let early = time lt 2.95u
 let first = floor(mean(early) * length(time) + 0.5)
 let last = length(time) - 1
@@ -111,7 +113,7 @@ wrdata loop_full.txt rfout vpa done idd idd_ldo code5 code4 code3 code2 code1 co
 
 * Whole search on a 2 ns grid, for the datasheet's plot
 setplot new
-compose trace_time start=0 stop=3.12u step=2n
+compose trace_time start=0 stop=3.37u step=2n
 setscale trace_time
 let vpa = interpolate(tran1.v(VPA))
 let vdet = interpolate(tran1.v(xdut.vdet))
@@ -124,5 +126,20 @@ let code2 = interpolate(tran1.v(xdut.code2))
 let code1 = interpolate(tran1.v(xdut.code1))
 let code0 = interpolate(tran1.v(xdut.code0))
 wrdata loop_full_trace.txt vpa vdet vrep done code5 code4 code3 code2 code1 code0
+
+* Port in the 50 ns before each strobe, for the trip bracket of the decisions
+foreach window 0 1 2 3 4 5
+  setplot tran1
+  let window_start = 2.1e-7 + $window * 5e-7
+  let window_stop = window_start + 5e-8
+  set start = "$&window_start"
+  set stop = "$&window_stop"
+  setplot new
+  compose strobe_time start=$start stop=$stop step=2e-12
+  setscale strobe_time
+  let rfout = interpolate(tran1.v(RFOUT))
+  set name = loop_full_strobe_{$window}.txt
+  wrdata $name rfout
+end
 .endc
 .end

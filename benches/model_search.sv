@@ -7,7 +7,7 @@ module model_search;
 
     localparam real HALF_PERIOD_NS = 250.0;
     localparam real EN_AFTER_EDGE  = 0.01;
-    localparam real SETTLE_NS      = 1000.0;
+    localparam real SETTLE_NS      = 300.0;
     localparam real LIMIT_NS       = 20000.0;
 
     logic       clk = 1'b0;
@@ -50,6 +50,7 @@ module model_search;
     initial begin
         @(posedge done);
         $display("search_us = %.4f", ($realtime - t_enable) * 1e-3);
+        // Read at the middle of the transistor search's port window
         #(SETTLE_NS);
         final_mv = dut.port_now_mv;
         $display("final_code = %0d", code);

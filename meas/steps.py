@@ -53,3 +53,48 @@ def held_codes(t, bits, threshold, shortest):
         if t[stop] - t[start] >= shortest:
             segments[int(code[start])] = (float(t[start]), float(t[stop]))
     return segments
+
+
+# ----------------------------------------------------------------------------
+# Successive-approximation decisions
+# ----------------------------------------------------------------------------
+def sar_decisions(trial_codes, final_code, bits=6):
+    """(trial code, kept) of each decision, most significant bit first. A trial's bit
+    is kept when it is still set in the next trial's code, or in the final code."""
+    if len(trial_codes) != bits:
+        raise MeasurementError(f"a search of {bits} bits needs {bits} trial codes, not {len(trial_codes)}")
+    following = list(trial_codes[1:]) + [final_code]
+    decisions = []
+    for index, (trial, after) in enumerate(zip(trial_codes, following)):
+        bit = bits - 1 - index
+        if not (trial >> bit) & 1:
+            raise MeasurementError(f"trial code {trial} does not set bit {bit} under trial")
+        decisions.append((int(trial), bool((after >> bit) & 1)))
+    return decisions
+
+
+def trip_bracket(amplitudes, kept):
+    """Highest amplitude judged below the target and lowest judged above it."""
+    amplitudes = np.asarray(amplitudes, dtype=float)
+    kept = np.asarray(kept, dtype=bool)
+    if amplitudes.shape != kept.shape or amplitudes.ndim != 1:
+        raise MeasurementError("each amplitude needs one decision")
+    if not np.all(np.isfinite(amplitudes)) or np.any(amplitudes <= 0):
+        raise MeasurementError("an amplitude is not a positive number")
+    if kept.all() or not kept.any():
+        raise MeasurementError("the decisions do not bracket the trip from both sides")
+    below, above = amplitudes[kept].max(), amplitudes[~kept].min()
+    if below >= above:
+        raise MeasurementError(f"an amplitude judged below ({below:.4g}) is not under one judged above ({above:.4g})")
+    return float(below), float(above)
+
+
+def outside_db(value, low, high):
+    """How far value lies outside [low, high], in dB, and zero inside."""
+    if not 0 < low < high or not value > 0:
+        raise MeasurementError("the bracket and the value must be positive, with low under high")
+    if value < low:
+        return float(20 * np.log10(low / value))
+    if value > high:
+        return float(20 * np.log10(value / high))
+    return 0.0

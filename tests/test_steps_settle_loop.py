@@ -6,7 +6,7 @@ import pytest
 
 from meas.loop import phase_margin
 from meas.settle import settling_time
-from meas.steps import code_at, held_codes, step_error_lsb
+from meas.steps import code_at, held_codes, outside_db, sar_decisions, step_error_lsb, trip_bracket
 from meas.waveform import MeasurementError
 
 
@@ -147,3 +147,44 @@ def test_code_input_checks():
         code_at(t, bits, 0.9, 1e-6)
     with pytest.raises(MeasurementError):
         held_codes(t, [bits[0][:-1]], 0.9, 20e-9)
+
+
+# Search decisions and the trip bracket
+def test_decisions_of_a_search_ending_at_code_ten():
+    trials = [32, 16, 8, 12, 10, 11]
+    assert sar_decisions(trials, 10) == [(32, False), (16, False), (8, True), (12, False), (10, True), (11, False)]
+
+
+def test_decisions_check_the_trial_bit():
+    with pytest.raises(MeasurementError):
+        sar_decisions([32, 16, 8, 12, 10, 10], 10)
+    with pytest.raises(MeasurementError):
+        sar_decisions([32, 16, 8], 10)
+
+
+def test_bracket_of_a_search_in_both_orders():
+    amplitudes = [300.0, 160.0, 80.0, 120.0, 100.0, 110.0]
+    kept = [False, False, True, False, True, False]
+    assert trip_bracket(amplitudes, kept) == (100.0, 110.0)
+    assert trip_bracket(amplitudes[::-1], kept[::-1]) == (100.0, 110.0)
+
+
+def test_bracket_refuses_one_sided_or_crossed_decisions():
+    with pytest.raises(MeasurementError):
+        trip_bracket([80.0, 100.0], [True, True])
+    with pytest.raises(MeasurementError):
+        trip_bracket([80.0, 100.0], [False, True])
+    with pytest.raises(MeasurementError):
+        trip_bracket([80.0, np.nan], [True, False])
+    with pytest.raises(MeasurementError):
+        trip_bracket([80.0], [True, False])
+
+
+def test_distance_outside_a_bracket():
+    assert outside_db(105.0, 100.0, 110.0) == 0.0
+    assert outside_db(50.0, 100.0, 110.0) == pytest.approx(6.0206, abs=1e-3)
+    assert outside_db(220.0, 100.0, 110.0) == pytest.approx(6.0206, abs=1e-3)
+    with pytest.raises(MeasurementError):
+        outside_db(105.0, 110.0, 100.0)
+    with pytest.raises(MeasurementError):
+        outside_db(-1.0, 100.0, 110.0)

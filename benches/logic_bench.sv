@@ -123,17 +123,19 @@ module logic_bench;
     // ------------------------------------------------------------------------
     // Follow one search edge by edge
     // ------------------------------------------------------------------------
-    // start_edge is the edge that loads the start state, or -1 when DET_EN's
-    // rise marks it. Until then the code must read idle_code.
+    // start_edge is the edge that loads the start state, or -1 when it comes
+    // start_lag edges after DET_EN's rise. Until then the code must read
+    // idle_code.
     task automatic follow_search(input string name, input int trip, input int start_edge,
                                  input logic [5:0] idle_code, input logic [5:0] start_code,
-                                 input int start_bit, input int decisions);
+                                 input int start_bit, input int decisions,
+                                 input int start_lag = 0);
         int         step;
         logic [5:0] wanted;
         for (int edges = 0; edges < decisions + 6; edges++) begin
             @(posedge clk);
             #1;
-            if (start_edge < 0 && det_rise_edge >= 0) start_edge = det_rise_edge;
+            if (start_edge < 0 && det_rise_edge >= 0) start_edge = det_rise_edge + start_lag;
             if (start_edge < 0 || rises < start_edge) begin
                 if (code !== idle_code || done !== 1'b0)
                     fail(name, $sformatf("edge %0d before the start: code %0d done %b, expected code %0d",
@@ -284,7 +286,7 @@ module logic_bench;
             @(posedge clk);
             clear_monitors();
             #100 en = 1'b1;
-            follow_search(name, trip, -1, MID_SCALE, start_code, 0, 1);
+            follow_search(name, trip, -1, MID_SCALE, start_code, 0, 1, 1);
         end else begin
             force_code_en = 1'b1;
             @(posedge clk) #100 en = 1'b1;
@@ -365,6 +367,109 @@ module logic_bench;
     endtask
 
     // ------------------------------------------------------------------------
+    // Clear released across the capture edge, one flop apart
+    // ------------------------------------------------------------------------
+    // EN rises 1 ps ahead of a rising edge, and 1 ps after that edge the
+    // flops that missed it are put back to their reset values: one flop when
+    // it is late, and every other cleared flop, or every other but en_q, when
+    // it is early. load_q has no clear.
+    localparam int CLEARED_FLOPS = 14;
+
+    typedef enum int {LATE, EARLY_ALONE, EARLY_WITH_EN_Q} split_order;
+
+    function automatic string order_name(input split_order order);
+        if (order == LATE)        return "late";
+        if (order == EARLY_ALONE) return "early";
+        return "early with en_q";
+    endfunction
+
+    function automatic string flop_name(input int flop);
+        if (flop == 0)  return "en_q";
+        if (flop <= 6)  return $sformatf("trial_q[%0d]", flop - 1);
+        if (flop <= 12) return $sformatf("code_q[%0d]", flop - 7);
+        return "done_q";
+    endfunction
+
+    task put_back(input int flop);
+        logic [5:0] value;
+        if (flop == 0) begin
+            force loop.search.en_q = 1'b0;
+            release loop.search.en_q;
+        end else if (flop <= 6) begin
+            value = loop.search.trial_q;
+            value[flop - 1] = MID_SCALE[flop - 1];
+            force loop.search.trial_q = value;
+            release loop.search.trial_q;
+        end else if (flop <= 12) begin
+            value = loop.search.code_q;
+            value[flop - 7] = MID_SCALE[flop - 7];
+            force loop.search.code_q = value;
+            release loop.search.code_q;
+        end else begin
+            force loop.search.done_q = 1'b0;
+            release loop.search.done_q;
+        end
+    endtask
+
+    task automatic split_release(input int trip, input logic from_lsb, input logic [5:0] forced,
+                                 input int flop, input split_order order);
+        string      name;
+        logic [5:0] start_code, wanted;
+        logic [5:0] codes [0:11];
+        logic       dones [0:11];
+        int         start_bit, decisions, capture_edge, fits, offset;
+        bit         same;
+        name = $sformatf("%s from EN, trip %0d, %s %s", from_lsb ? "LSB_ONLY" : "search", trip,
+                         flop_name(flop), order_name(order));
+        start_code = from_lsb ? {forced[5:1], 1'b1} : MID_SCALE;
+        start_bit  = from_lsb ? 0 : 5;
+        decisions  = from_lsb ? 1 : 6;
+
+        en = 1'b0;
+        force_code_en = 1'b0;
+        force_code = forced;
+        lsb_only = from_lsb;
+        place_trip(trip);
+        @(posedge clk) #(PERIOD_NS - 0.001) en = 1'b1;
+        @(posedge clk);
+        capture_edge = rises;
+        #0.001;
+        if (order == LATE) put_back(flop);
+        else
+            for (int other = 0; other < CLEARED_FLOPS; other++)
+                if (other != flop && !(order == EARLY_WITH_EN_Q && other == 0)) put_back(other);
+
+        for (int step = 0; step < 12; step++) begin
+            if (step > 0) @(posedge clk);
+            #1;
+            codes[step] = code;
+            dones[step] = done;
+        end
+
+        // Start state loaded at the capture edge or one edge later, or two
+        // when LSB_ONLY loads it one edge after the capture
+        fits = 0;
+        for (int lag = 0; lag <= (from_lsb ? 2 : 1); lag++) begin
+            offset = lag;
+            same = 1'b1;
+            for (int step = 0; step < 12; step++) begin
+                if (step < offset) wanted = MID_SCALE;
+                else wanted = expected_code(trip, start_code, start_bit,
+                                            (step - offset < decisions) ? step - offset : decisions);
+                if (codes[step] !== wanted || dones[step] !== (step - offset >= decisions))
+                    same = 1'b0;
+            end
+            if (same) fits++;
+        end
+        if (fits == 0)
+            fail(name, $sformatf("no start from edge %0d fits: code %0d done %b DET_EN %b at the end",
+                                 capture_edge, code, done, det_en));
+        if (det_en !== 1'b0) fail(name, "DET_EN high after the search");
+        lsb_only = 1'b0;
+        en = 1'b0;
+    endtask
+
+    // ------------------------------------------------------------------------
     // Cases
     // ------------------------------------------------------------------------
     initial begin
@@ -402,6 +507,14 @@ module logic_bench;
 
         // Second packet
         stopped_clock(40, 19);
+
+        // Clear released across the capture edge, each flop late and early
+        for (int flop = 0; flop < CLEARED_FLOPS; flop++)
+            for (int order = LATE; order <= (flop ? EARLY_WITH_EN_Q : EARLY_ALONE); order++) begin
+                split_release(20, 1'b1, 6'd21, flop, split_order'(order));
+                split_release(21, 1'b1, 6'd20, flop, split_order'(order));
+                split_release((flop * 19 + 7) % 64, 1'b0, 6'd0, flop, split_order'(order));
+            end
 
         // EN across a rising edge in 1 ps steps, then over the whole period
         for (int step = -50; step <= 50; step++) begin

@@ -60,7 +60,7 @@ module logic_reset;
 
     task automatic check_outputs(input string phase);
         check_copy(phase, "data at reset levels", outputs_levels);
-        check_copy(phase, "data unknown", outputs_unknown);
+        check_copy(phase, "data unknown in reset", outputs_unknown);
         checks++;
     endtask
 
@@ -89,6 +89,15 @@ module logic_reset;
         rst_n = 1'b1;
         #1 check_outputs("reset released, EN low");
         clock_periods("reset released, EN low", 4);
+
+        // EN released between edges, with the second copy's data now driven
+        // and LSB_ONLY high, through both searches and past DONE
+        unknown_code = 6'd21;
+        unknown_lsb  = 1'b1;
+        unknown_cmp  = 1'b1;
+        #(PERIOD_NS / 4.0) en = 1'b1;
+        #1 check_outputs("EN released");
+        clock_periods("EN high", 10);
 
         $display("checks = %0d", checks);
         $display("unknown_outputs = %0d", unknown_outputs);

@@ -40,11 +40,11 @@ set_input_delay  {*}$outside -clock_fall -min 0.0  [get_ports cmp]
 # ----------------------------------------------------------------------------
 # Asynchronous clear
 # ----------------------------------------------------------------------------
-# EN and RST_N have no phase to CLK and reach the flops only through their
-# shared asynchronous clear. en_q, whose data input is tied high, is the one
-# flop that captures EN, and no path from EN reaches a data input. The clear
-# release is bounded to 10 ns instead of being checked against CLK, and the
-# removal check is dropped.
+# EN and RST_N have no phase to CLK and reach only en_q's clear, whose data
+# input is tied high. en_q clears every other flop, so their release is a
+# clocked path with recovery and removal checked. The pins' own release is
+# bounded to 10 ns instead of being checked against CLK, and its removal
+# check at en_q is dropped.
 set_input_delay {*}$outside 0.0 $clearing
 set_max_delay 10.0 -ignore_clock_latency -from $clearing
 set_false_path -hold -from $clearing

@@ -30,40 +30,38 @@ module igulo_sar (
         else          en_q <= 1'b1;
 
     // Search state
-    logic       forced_q;
+    logic       load_q;
     logic [5:0] trial_q;
     logic [5:0] code_q;
     logic       done_q;
     logic [5:0] start_trial;
     logic [5:0] start_code;
-    logic       deciding;
 
     assign start_trial = lsb_only ? 6'b000001 : MID_SCALE;
     assign start_code  = lsb_only ? {force_code[5:1], 1'b1} : MID_SCALE;
 
-    // A decision needs one strobe on the start code, so the edge that ends
-    // FORCE or captures EN only loads the start state.
-    assign deciding = en_q && !force_code_en && !forced_q && !done_q;
+    // A decision needs one strobe on the start code. The edge after FORCE, and
+    // the one after an LSB_ONLY capture, load the start state instead. load_q
+    // has no clear because it must sample at the capture edge itself.
+    always_ff @(posedge clk)
+        load_q <= force_code_en || (lsb_only && !en_q);
 
-    always_ff @(posedge clk or negedge clear_n)
-        if (!clear_n) begin
-            forced_q <= 1'b0;
-            trial_q  <= MID_SCALE;
-            code_q   <= MID_SCALE;
-            done_q   <= 1'b0;
-        end else begin
-            forced_q <= force_code_en;
-
-            if (force_code_en || !en_q) begin
-                trial_q <= start_trial;
-                code_q  <= start_code;
-                done_q  <= 1'b0;
-            end else if (deciding) begin
-                // Comparator high means the port is above target
-                code_q  <= ((cmp ? code_q & ~trial_q : code_q) | (trial_q >> 1));
-                trial_q <= trial_q >> 1;
-                done_q  <= trial_q[0];
-            end
+    // en_q clears the search state, so its release is timed to CLK like any
+    // data path and no flop but en_q sees EN's own release.
+    always_ff @(posedge clk or negedge en_q)
+        if (!en_q) begin
+            trial_q <= MID_SCALE;
+            code_q  <= MID_SCALE;
+            done_q  <= 1'b0;
+        end else if (force_code_en || load_q) begin
+            trial_q <= start_trial;
+            code_q  <= start_code;
+            done_q  <= 1'b0;
+        end else if (!done_q) begin
+            // Comparator high means the port is above target
+            code_q  <= ((cmp ? code_q & ~trial_q : code_q) | (trial_q >> 1));
+            trial_q <= trial_q >> 1;
+            done_q  <= trial_q[0];
         end
 
     // Outputs

@@ -246,6 +246,37 @@ at 0 C and 1.62 V, 2.0 ps at 70 C and 1.98 V). The schematic overlaps at every
 point but ss_cold at 70 C, 1.62 V and 1.0 V. This is consistent with the about
 17 fF of wiring on B_LO in the extracted driver, which delays PH_LO's rise.
 
+The same bench was run through ``benches/crossed.toml`` at the sf, fs,
+ff_rc_high and ss_rc_low corners (run folder ``build/ov_crossed``). The row's
+supply and temperature ends replace those of a crossed corner, so each process
+and resistor pairing was run at the same eight points. The worst figures are
+given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Process and resistors
+     - 0.21 V (ps)
+     - 0.21 V (fC)
+     - 1.0 V (ps)
+   * - sf
+     - 28.3 (1.62 V, 0 C)
+     - 81.5 (1.98 V, 0 C)
+     - 0.3
+   * - fs
+     - 13.7 (1.98 V, 70 C)
+     - 26.4
+     - 0
+   * - ff, resistors high
+     - 24.9 (1.98 V, 70 C)
+     - 79.6
+     - 1.7
+   * - ss, resistors low
+     - 13.7 (1.98 V, 0 C)
+     - 32.0
+     - 0
+
 2.4 Attempts in drv_front
 ~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -299,12 +330,14 @@ and the margin at ff_hot stayed at 532 mV and grew to 566 mV, because the
 larger gate slows B_HI. drv_front was therefore left unchanged, and ``drv_current``,
 ``tuning`` and ``efficiency`` were not rerun.
 
-The overlap can only be removed in drv_last. Its last stages must sense the
-other switch's gate within one stage (PH_LO's pull-up enabled only once PH_HI
-is below the high switch's threshold, and PH_HI's pull-up likewise), or give
-the PH_LO rise a delay that does not shrink with the supply, and their pull-ups
-must then be resized so that the pulses still pass at ss_cold and 1.62 V.
-drv_last's and pa_nn's sizes were not changed here.
+The overlap can therefore only be removed in drv_last, whose last stages set
+the edges at the switch gates, and drv_last's sizes must change. Two directions
+were not tried here: a last stage that senses the other switch's gate directly
+(PH_LO's pull-up enabled only once PH_HI is below the high switch's threshold,
+and PH_HI's pull-up likewise), or a PH_LO rise delayed by a part that does not
+speed up with the supply. Either needs the pull-ups resized so that both pulses
+still pass at ss_cold and 1.62 V. drv_last's and pa_nn's sizes were not changed
+here.
 
 3. Review cases
 ---------------
@@ -378,8 +411,7 @@ The line below is for ``signoff/pending``.
 6. Not done
 -----------
 
-The overlap row was not run at the crossed corners of ``benches/crossed.toml``
-(sf, fs). The gate resistance of W1 is not in these runs. The README and the
+The gate resistance of W1 is not in these runs. The README and the
 datasheet do not mention the LSB_ONLY start from EN one edge after the
 capture, and design notes sections 5.2 and 5.4 still carry the old text
 (sections 1.2 and 1.3 give the new).

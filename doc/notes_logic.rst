@@ -57,7 +57,7 @@ The results are given in the table below. Each figure is the count printed by
    * - RTL
      - Linear plant
      - Offset plant
-   * - rtl/igulo_sar.sv of this change
+   * - present rtl/igulo_sar.sv
      - 0
      - 0
    * - rtl/igulo_sar.sv of d0e69a3 (split cases only)
@@ -70,9 +70,9 @@ decision on a code that the search would not give (16 for trial_q[0] early with
 en_q). Every whole-search split passed on both RTL versions, because the start
 state of a whole search equals the reset state.
 
-``logic_reset`` now also releases EN 250 ns before a rising edge,
-after RST_N, and reads both copies for ten more periods, through the capture
-edge, both searches and DONE. The copy whose FORCE_CODE, LSB_ONLY and CMP were
+``logic_reset`` now also releases EN 250 ns before a rising edge, after RST_N,
+and reads both copies for ten more periods, through the capture edge, both
+searches and DONE. The copy whose FORCE_CODE, LSB_ONLY and CMP were
 unknown in reset has them driven (21, high and high) before EN rises, so that
 its LSB_ONLY search runs. The run gave 39 checks and ``unknown_outputs = 0``.
 
@@ -99,10 +99,10 @@ The further runs of this change are listed in the table below.
      - whole search: capture at 1.25 us, DONE at 4.25 us, code 63; LSB_ONLY:
        DONE at 2.25 us, code 21
 
-The worst setup slack is still that of the 10 ns bound on the clear from the
-pins. The new removal check, from en_q to the clear pins of the state flops,
-has 0.34 ns of slack at the fast corner after the flow's hold repair placed a
-delay cell on that net. The routed block holds 156 cells besides fill (54 taps,
+The worst setup slack is still that of the 10 ns bound from EN to en_q's clear
+pin. The new checks from en_q to the clear pins of the state flops have
+497.49 ns of recovery slack and 0.34 ns of removal slack (fast corner), after
+the flow's hold repair placed a delay cell on that net. The routed block holds 156 cells besides fill (54 taps,
 15 flops, 31 timing buffers, 4 clock buffers) with a design area of 1242 um2.
 The planted fault was rewritten for the new RTL, with its description
 unchanged, because its context lines named the removed ``deciding`` signal.

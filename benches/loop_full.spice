@@ -130,8 +130,8 @@ wrdata loop_full_trace.txt vpa vdet vrep done code5 code4 code3 code2 code1 code
 * Port in the 50 ns before each strobe, for the trip bracket of the decisions
 foreach window 0 1 2 3 4 5
   setplot tran1
-  let window_start = 2.1e-7 + $window * 5e-7
-  let window_stop = window_start + 5e-8
+  let window_start = 2.05e-7 + $window * 5e-7
+  let window_stop = window_start + 6e-8
   set start = "$&window_start"
   set stop = "$&window_stop"
   setplot new

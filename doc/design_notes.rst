@@ -1304,7 +1304,7 @@ differential input, first in 1 mV steps over 8 mV each way and then in
 0.125 mV steps around the trip. A sample takes about 12 CPU seconds.
 
 The table below gives the offsets at the comparator input over the 40 samples
-(``signoff sim signoff/igulo.toml model_offsets --corner tt --at vdd=1.62
+(``signoff sim benches/design.toml model_offsets --corner tt --at vdd=1.62
 --samples 40``). A positive offset makes VDET read high.
 
 .. list-table::

@@ -224,7 +224,17 @@ The target is VTARGET minus VCM. It is placed so that the search trips at
 0.7 dB above 100 mV, which centres the one-sided quantization of the search.
 With FORCE high the code is FORCE_CODE and CMP_OUT still follows every strobe,
 so a tester can find the trip code. LSB_ONLY gives the last-bit run that is
-simulated at every corner.
+simulated at every corner. A search started by FORCE falling with LSB_ONLY
+high decides bit 0 one period after that edge. A search started from EN with
+LSB_ONLY high loads FORCE_CODE[5:1] with bit 0 set one edge after the capture
+edge, and DONE rises two periods after the capture edge.
+
+Forced codes above 48 into a load near 12.5 ohm (reflection 0.6 at 180
+degrees) at the fast corner carry SW above VPA in the dead time and forward
+bias the high switch's drain junction, by 0.71 V with 40 uA mean and 3.15 mA
+peak at code 63 (``pa_overshoot``, ff_hot). VPA still draws 4.6 mA from the
+LDO there, so it holds. Such codes are for production test only, and a search
+into that load ends far below them.
 
 5. Results
 ----------

@@ -1410,3 +1410,149 @@ took 103 CPU seconds in all against 227 before, with the same figures.
 detector's width. Applied to a copy and run the same way with two samples, it
 moves the pair's nominal difference to 26.1 mV, and both searches end at
 code 0 (33.7 mV, -9.45 dB), so the row's figure falls from 1 to 0.
+
+9. Margins on the landed design
+-------------------------------
+
+The entries below record the work that followed a review of the landed
+design (cases W1 to W13 of the design review). Each gives the failure or the
+missing margin, its cause and the fix, with the run that shows it.
+
+9.1 Port window of the whole search
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``loop_full`` read the port from 20 ns after DONE to the end of the run, 110
+ns after DONE. The edge that raises DONE also applies the last bit, and at tt
+VPA fell from 244 to 228 mV at that edge and was still moving 70 ns later,
+while the model read its port 1 us after DONE. Fix: the run now ends 360 ns
+after DONE, the port and the supply current are read from 250 to 350 ns after
+DONE, and the model reads its port 300 ns after DONE, the middle of the same
+window. The bench prints the carrier-period mean of VPA in the second half of
+the window less the first half (``vpa_drift_mv``). At tt on the extracted core
+(``signoff sim signoff/igulo.toml loop_full --corner tt``) the search ended at
+code 10 with 106.09 mV (+0.514 dB) against 106.97 mV read in the old window,
+VPA 227.1 mV, a drift of -0.007 mV in the window, and 5.387 mA from the two
+supply pins. The run is 250 ns longer, about 8 % more CPU time.
+
+9.2 LDO at the bottom codes
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The LDO was checked at code 32 as its light load, while the row-1 searches end
+at codes 2 to 12 (the lowest, code 2, at ff_hot). An operating point of the
+loop at codes 0 to 4 with the carrier stopped (schematic, ``--schematic``,
+device values read from the input pair) gave the pair's drain-source voltage
+less its saturation voltage as 99 to 128 mV at tt, 185 to 211 mV at ss_cold
+and -17 to +15 mV at ff_hot. The pair's drains sit at the Vgs of the lvt
+diode loads, about 0.58 V, and its gates at 30 to 50 mV, so the pair leaves
+saturation once the loads' Vgs exceeds the gate voltage plus the pair's
+threshold, which happens first at ff and 70 C. The bleeder was in triode at
+those codes, drawing 52 to 141 uA against the 150 uA that its comment gave.
+
+Three load sizes were tried at codes 0 to 2 on the schematic. L = 1 with the
+same width gave +23 to +39 mV at ff_hot but moved VPA at code 0 up by 4 mV,
+L = 1 at twice the width gave +68 to +84 mV and moved it by 6 mV, and twice
+the width at L = 2 gave +40 to +57 mV and left VPA within 0.7 mV. Fix: the
+four NMOS mirror devices (XMLDA, XMLDB, XMSNK, XMSRN) are W = 70 um in 14
+fingers at L = 2, which keeps the mirror ratios. The layout's mirror row
+interleaves 56 fingers between its dummies.
+
+``ldo_low`` runs the drawn LDO at code 2 with the carrier stopped, with copies
+of the input pair driven from the pair's own terminals so that the saturation
+voltage can be read on the extracted cell. The table below gives its figures
+at the worst supply and temperature end of each corner (``signoff sim
+signoff/igulo.toml ldo_low --corner tt,ss_cold,ff_hot --at vdd=1.62,1.98 --at
+temp=0,70``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 18 18 17 17
+
+   * - Corner and end
+     - Pair margin (mV)
+     - Phase margin (deg)
+     - Crossover (MHz)
+     - DC gain (dB)
+   * - tt, 70 C, 1.62 V
+     - 83.9
+     - 67.6
+     - 3.42
+     - 28.7
+   * - ss, 70 C, 1.62 V
+     - 149.9
+     - 68.3
+     - 2.97
+     - 30.4
+   * - ff, 70 C, 1.62 V
+     - 15.8
+     - 68.5
+     - 3.84
+     - 25.9
+   * - ff, 70 C, 1.98 V
+     - 56.7
+     - 68.2
+     - 5.61
+     - 27.0
+
+The pair now stays in saturation at every corner and end, with its least
+margin at ff, 70 C and 1.62 V. The phase margin at code 2 is at least 65.7
+degrees. The crossover falls to 3.0 MHz at ss and 70 C against the plan's
+5 MHz, which the start-up and last-bit rows absorb. VPA still reads 0.7 LSB
+above twice VREF at code 2 at ff_hot (113.3 mV against 102.0 mV), because the
+loop's gain is only 26 to 35 dB there; the step error is unchanged. The wider
+loads cost the main loop about 4 degrees (56.5 degrees at ff_hot light load,
+55.5 degrees at its 0 C and 1.98 V end, against 60.4 and 59.5) and improved
+``ldo_start`` to 221.7 ns at ss_cold and 220.5 ns at ss and 70 C (230.5 and
+228.6 ns before).
+
+9.3 Trip against the transistors' own decisions
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``model_agreement`` compares two final codes, so it reads either under 0.16 dB
+or over 0.5 dB. Every decision of the whole transistor search brackets the
+trip: a code whose bit is kept was judged below the target, and a code whose
+bit is cleared above it. ``loop_full`` now keeps the port in the 50 ns before
+each of the six strobes and prints the highest amplitude judged below and the
+lowest judged above (``trip_below_mv``, ``trip_above_mv``), and how far the
+model's trip lies outside that bracket (``model_trip_outside_db``, zero
+inside). The project's row ``model_trip_agreement`` holds it to 0.25 dB, half
+the specification's agreement. At tt the transistor search judged code 10
+(105.67 mV) below and code 11 (113.17 mV) above.
+
+9.4 Forced codes into a low impedance
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+With a code forced from the pins into reflection 0.6 at 180 degrees (12.5 ohm)
+at ff_hot, the match's current carries SW above VPA in the dead time. The high
+switch's drain junction, n+ at VPA in the p-well on SW, is then forward biased,
+and with the deep n-well on VDD it is the emitter junction of a vertical npn
+whose collector is VDD. ``pa_overshoot`` (``signoff sim benches/design.toml
+pa_overshoot --corner ff_hot --schematic --at code=63``) reads the junction
+current of the kit's model of the high switch. The table below gives it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 22 22 22 22
+
+   * - Code
+     - SW above VPA (V)
+     - Junction peak (mA)
+     - Junction mean (uA)
+     - LDO output (mA)
+   * - 63
+     - 0.714
+     - 3.15
+     - 40.4
+     - 4.57
+   * - 48
+     - 0.419
+     - 0.0016
+     - 0.07
+     - 3.46
+
+The npn is not modelled, and its collector current is at most the emitter
+current, so at most 40 uA flows from VDD into VPA at code 63. VPA still draws
+4.57 mA from the LDO, so the injection cannot lift it. SW stays 30 mV below
+VDD at its peak (1.948 V at VDD 1.98 V), so the p-well to deep n-well junction,
+the emitter of the parasitic pnp that a thyristor would need, is not forward
+biased. No change was made. The datasheet bounds forced codes above 48 into
+such loads.

@@ -233,8 +233,9 @@ Forced codes above 48 into a load near 12.5 ohm (reflection 0.6 at 180
 degrees) at the fast corner carry SW above VPA in the dead time and forward
 bias the high switch's drain junction, by 0.71 V with 40 uA mean and 3.15 mA
 peak at code 63 (``pa_overshoot``, ff_hot). VPA still draws 4.6 mA from the
-LDO there, so it holds. Such codes are for production test only, and a search
-into that load ends far below them.
+LDO there, so it holds. Such codes are for production test only. The
+searches into the row-1 loads end at code 34 or below (``model_loads``), so
+their trials stay at or below code 48, where the junction carries 0.07 uA.
 
 5. Results
 ----------

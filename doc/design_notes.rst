@@ -1516,7 +1516,9 @@ lowest judged above (``trip_below_mv``, ``trip_above_mv``), and how far the
 model's trip lies outside that bracket (``model_trip_outside_db``, zero
 inside). The project's row ``model_trip_agreement`` holds it to 0.25 dB, half
 the specification's agreement. At tt the transistor search judged code 10
-(105.67 mV) below and code 11 (113.17 mV) above.
+(105.69 mV) below and code 11 (113.16 mV) above, and the model's trip of
+108.79 mV lies inside (``loop_full`` at tt, 825 CPU seconds with the model).
+Both ended at code 10, 105.61 mV in the model against 106.09 mV, -0.04 dB.
 
 9.4 Forced codes into a low impedance
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -1558,3 +1558,23 @@ VDD at its peak (1.948 V at VDD 1.98 V), so the p-well to deep n-well junction,
 the emitter of the parasitic pnp that a thyristor would need, is not forward
 biased. No change was made. The datasheet bounds forced codes above 48 into
 such loads.
+
+9.5 Reflection 0.6 at 30 degrees at tt
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The model kept code 8 at this load while the whole transistor search ended at
+code 7, 0.74 dB apart (section 6.3). Two attempts are recorded. The first, in
+section 6.3, held the PA-chain run's detector off and moved the model's trip
+from 107.54 to 106.79 mV, still above the transistors' reading of code 8. The
+second ran the whole search again with the wider LDO mirror loads (9.2), the
+port window after the LDO's settling (9.1) and the trip bracket (9.3)
+(``signoff sim signoff/igulo.toml loop_full --corner tt --at gamma=0.6 --at
+phase=30``). The transistors then judged code 8 (106.72 mV) below and code 9
+(116.22 mV) above, ended at code 8 with 106.35 mV (+0.535 dB), and the model
+ended at code 8 with 106.55 mV, 0.017 dB apart. The model's trip of 107.54 mV
+lies inside the bracket, but only 0.07 dB above its lower end, so this load
+stays the one where the model and the transistors are closest to a code
+apart. VPA still moved 0.64 mV in the port window at code 8, against 0.007 mV
+at code 10 into the matched port. The earlier code 7 is taken to come from the
+LDO's input pair at the bottom of its range, which the wider loads moved, but
+the two effects were not separated by a run of their own.

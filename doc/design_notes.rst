@@ -395,7 +395,7 @@ it. At 0.002 LSB it costs no row, so nothing was changed.
 ~~~~~~~~~~~~~~
 
 **Port too low behind a stiff VPA.** The first PA-chain runs of
-``benches/model_params.py`` fed VPA through 1 ohm from the bench source. At tt
+``model/model_params.py`` fed VPA through 1 ohm from the bench source. At tt
 into 50 ohm they gave 458 mV of port fundamental per volt of VPA, against
 467 mV per volt behind the extracted LDO at code 10 (106.5 mV at 0.2279 V,
 300 ns after start), and the model ended 0.23 dB below ``det_target`` at the
@@ -408,8 +408,8 @@ carries the carrier current as it does behind the pass device. 10, 20 and
 **Block runs of a deck bench.** ``loop_full`` was a deck with a post script.
 signoff sets $SIGNOFF_HEADER for a post script but writes the header file only
 for a command bench, so the post script could not simulate blocks at the run's
-corner. Fix: ``loop_full`` is a command bench. ``benches/loop_full.py`` runs
-``benches/loop_full.spice`` on the bench's header and cells, with any parameter
+corner. Fix: ``loop_full`` is a command bench. ``benches/loop/loop_full.py`` runs
+``benches/loop/loop_full.spice`` on the bench's header and cells, with any parameter
 that the header sets (vdd, or a load given by ``--at``) taken out of the deck,
 and runs the model's block runs beside it.
 
@@ -805,7 +805,7 @@ printed by ``signoff sim signoff/igulo.toml BENCH --corner tt``, where BENCH is
 5.1 Testbench around the model
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-``benches/logic_bench.sv`` drives ``model/igulo_loop.sv``, which holds the RTL
+``benches/logic/logic_bench.sv`` drives ``model/igulo_loop.sv``, which holds the RTL
 itself, with a 2 MHz clock. It runs once on each of two plants in
 ``tests/cases/``, written by ``tests/cases/logic_params.py``. In the linear
 plant one code is 12.8 mV at VDET. The bent plant has a comparator offset of
@@ -848,7 +848,7 @@ The cases are listed in the table below.
 ``logic_bench`` printed ``failures = 0`` (none on either plant). The planted
 fault ``tests/faults/logic_keep_clear.patch`` exchanges keep and clear for
 bit 0, so every search ends one code off. Applied to a copy of the project and
-run with ``bash benches/logic_bench.sh``, it gave 1686 failures (843 on each
+run with ``bash benches/logic/logic_bench.sh``, it gave 1686 failures (843 on each
 plant).
 
 5.2 EN against CLK
@@ -876,7 +876,7 @@ does not touch. The case was not simulated.
 5.3 Reset test
 ~~~~~~~~~~~~~~
 
-``benches/logic_reset.sv`` holds two copies of igulo_sar, one with FORCE_CODE,
+``benches/logic/logic_reset.sv`` holds two copies of igulo_sar, one with FORCE_CODE,
 LSB_ONLY and CMP at their reset levels (low) and one with them unknown. RST_N,
 EN, FORCE and CLK start unknown and are driven low with the clock stopped, so
 the asynchronous clear alone must set the outputs. The outputs are read then,
@@ -956,10 +956,10 @@ with 1135 um2 of cell area, in a core of 69 by 69 um.
 ``model/igulo_loop.sv`` is a real-number model of the search. It contains the
 search logic ``rtl/igulo_sar.sv`` itself, steps the analog blocks every 1 ns,
 and reads its parameters from the file given as ``+params=FILE``.
-``benches/model_params.py`` writes one such file for each port load from block
+``model/model_params.py`` writes one such file for each port load from block
 runs at the run's corner, through the bench's $SIGNOFF_HEADER and
 $SIGNOFF_NETLIST, so drv_last, pa_nn and ldo are simulated from their
-extracted netlists. ``benches/model_search.sv`` runs one search in Icarus with
+extracted netlists. ``model/model_search.sv`` runs one search in Icarus with
 EN rising 10 ps after a rising CLK edge, the latest phase for the capture.
 
 6.1 Equations
@@ -989,7 +989,7 @@ settled VDET plus the offset equals VREP.
 ~~~~~~~~~~~~~~
 
 The table below gives the block run and the reading behind each parameter. The
-loads are the physical networks of ``benches/loop_full.spice``, a resistor with
+loads are the physical networks of ``benches/loop/loop_full.spice``, a resistor with
 a series inductor, or with a series capacitor past 180 degrees.
 
 .. list-table::
@@ -1031,7 +1031,7 @@ a series inductor, or with a series capacitor past 180 degrees.
      - 63 % time of the rise, and the slope from 95 to 75 % of the fall
    * - ``vrep_v``
      - replica with VTARGET through 10 kohm from
-       ``benches/detector_levels.spice``, in the matched detector run
+       ``benches/detect/detector_levels.spice``, in the matched detector run
      - VREP over the last 20 ns, which must move less than 0.2 mV
    * - ``offset_v``
      - none
@@ -1183,7 +1183,7 @@ loading of a settled detector was not modelled further.
 ngspice has no periodic noise analysis, and its devices make no noise in a
 transient. The figures in this section are therefore estimates from .noise at
 an operating point of each block, and not a periodic noise analysis of the
-clocked circuit. ``make noise`` runs ``benches/noise.spice`` at tt, ss_cold and
+clocked circuit. ``make noise`` runs ``benches/detect/noise.spice`` at tt, ss_cold and
 ff_hot on the schematics of envdet, replica and comparator.
 
 7.1 Detector pair
@@ -1289,7 +1289,7 @@ step). Both are well below the offset of 4.3 mV sigma at the port in section
 
 The specification's row 5 is judged by ``model_mismatch``, which runs once for
 each of 40 fixed-seed samples at tt and 1.62 V. A sample runs its own block
-testbenches of the followers and the comparator (``benches/model_offsets.py``)
+testbenches of the followers and the comparator (``model/model_offsets.py``)
 and the model's parameter runs for the matched load with mismatch switched
 off. The sample's offset enters the model as ``offset_v``, and the model's
 search from EN gives the calibrated port amplitude.

@@ -15,7 +15,7 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches.model_params import CARRIER, PA_WINDOW, pa_level_ends
+from model.model_params import CARRIER, PA_WINDOW, pa_level_ends
 from meas.spectrum import cycle_mean
 from meas.waveform import MeasurementError, column, read_columns
 

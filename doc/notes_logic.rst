@@ -48,7 +48,7 @@ DONE at every following edge match a search that starts at the capture edge
 or one edge later (two for LSB_ONLY), and DET_EN is low at the end.
 
 The results are given in the table below. Each figure is the count printed by
-``bash benches/logic_bench.sh`` (``make logic``) on each plant.
+``bash benches/logic/logic_bench.sh`` (``make logic``) on each plant.
 
 .. list-table::
    :header-rows: 1
@@ -92,7 +92,7 @@ The further runs of this change are listed in the table below.
      - setup slack 9.316 ns slow and 9.742 ns fast, hold slack 0.896 ns slow
        and 0.198 ns fast, violations 0
    * - planted fault ``tests/faults/logic_keep_clear.patch`` on a copy,
-       ``bash benches/logic_bench.sh``
+       ``bash benches/logic/logic_bench.sh``
      - 1932 failures (966 on each plant)
    * - ``make cosim``, then a d_cosim deck of ``spice/igulo_sar.spice``
        alone (EN at 1.1 us, CMP low, FORCE_CODE 21)
@@ -134,7 +134,7 @@ differs from the reset value) no longer holds. The text below replaces it.
 2.1 Measurement
 ~~~~~~~~~~~~~~~
 
-``benches/drv_overlap.spice`` drives drv_front, drv_last, pa_nn and the match
+``benches/pa/drv_overlap.spice`` drives drv_front, drv_last, pa_nn and the match
 into 50 ohm from a square 2.44 GHz input, with VPA from a 1 ohm source and the
 33 pF decoupling, as ``drv_current`` does. Zero-volt sources carry the current
 at pa_nn's VPA and VSS pins. Each switch's gate drive is its gate voltage less

@@ -4,8 +4,8 @@
 import numpy as np
 import pytest
 
-from benches.model_params import LOAD_OHMS, Load, law_levels, row_loads, start_terms, vpa_for_load
-from benches.model_search import read_search
+from model.model_params import LOAD_OHMS, Load, law_levels, row_loads, start_terms, vpa_for_load
+from model.model_search import read_search
 from meas.waveform import MeasurementError
 
 

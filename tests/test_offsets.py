@@ -6,9 +6,9 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benches import model_offsets
-from benches.model_mismatch import calibration, detector_table, with_offset
-from benches.model_offsets import nominal_header
+from model import model_offsets
+from model.model_mismatch import calibration, detector_table, with_offset
+from model.model_offsets import nominal_header
 from meas.offsets import port_offset, staircase_decisions, trip_amplitude, trip_level
 from meas.waveform import MeasurementError
 

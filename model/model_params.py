@@ -134,7 +134,7 @@ def simulate(folder, name, body, stop, vectors, step="5p", largest="20p"):
         f"* {name}",
         f'.include "{header}"',
         f'.include "{netlist}"',
-        f'.include "{ROOT}/benches/detector_levels.spice"',
+        f'.include "{ROOT}/benches/detect/detector_levels.spice"',
         f".param carrier = {CARRIER}",
         body,
         ".save " + " ".join(vectors),
@@ -399,7 +399,7 @@ def write_params(path, load, levels, law, ldo, attack, droop, vrep, offset=0.0):
     vpa = vpa_for_load(ldo, conductance)
     nearest = 0 if abs(1 / conductance - LOAD_OHMS[0]) < abs(1 / conductance - LOAD_OHMS[1]) else 1
     terms = ldo[nearest]
-    lines = [f"# Written by benches/model_params.py at {corner} into {load.name}",
+    lines = [f"# Written by model/model_params.py at {corner} into {load.name}",
              f"# PA load {1 / conductance:.1f} ohm",
              "",
              "# DAC and LDO"]

@@ -2,7 +2,7 @@
 * ============================================================================
 .include $ROOT/spice/igulo.spice
 .include $ROOT/spice/igulo_sar.spice
-.include $ROOT/benches/detector_levels.spice
+.include $ROOT/benches/detect/detector_levels.spice
 .model igulo_sar_logic d_cosim simulation="$ROOT/build/cosim/igulo_sar_cosim.so"
 
 * ----------------------------------------------------------------------------

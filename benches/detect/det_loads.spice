@@ -1,6 +1,6 @@
 * det_loads.spice   Detector reading against fundamental on row-1 loads
 * ============================================================================
-.include $ROOT/benches/detector_levels.spice
+.include $ROOT/benches/detect/detector_levels.spice
 
 * ----------------------------------------------------------------------------
 * Levels

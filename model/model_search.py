@@ -10,7 +10,7 @@ from meas.spectrum import error_db
 from meas.waveform import MeasurementError
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCES = ("benches/model_search.sv", "model/igulo_loop.sv", "rtl/igulo_sar.sv")
+SOURCES = ("model/model_search.sv", "model/igulo_loop.sv", "rtl/igulo_sar.sv")
 FIGURES = ("search_us", "final_code", "port_mv", "trip_mv", "below_mv", "above_mv")
 TARGET_MV = 100.0
 

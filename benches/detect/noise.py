@@ -27,7 +27,7 @@ BAND_HIGH = 10e9
 STEP_DB = 0.5
 STEP_MV = 100.0 * (10 ** (STEP_DB / 20) - 1)
 
-DECK = "benches/noise.spice"
+DECK = "benches/detect/noise.spice"
 COMPARATOR = "build/spice/comparator.spice"
 PAIR_COPIES = {"Xpair_tail": "XM7", "Xpair_p": "XM8", "Xpair_n": "XM9"}
 SIZES = ("model", "w", "l", "nf", "ad", "as", "pd", "ps", "nrd", "nrs")

@@ -33,7 +33,7 @@ DECK = """\
 * model_offsets  Detector pair and comparator offsets, one sample
 .include "{header}"
 .include "{netlist}"
-.include "{root}/benches/detector_levels.spice"
+.include "{root}/benches/detect/detector_levels.spice"
 
 * ----------------------------------------------------------------------------
 * Supplies

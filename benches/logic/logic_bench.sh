@@ -7,7 +7,7 @@ out=${SIGNOFF_DIR:-build/logic_bench}
 mkdir -p "$out"
 
 iverilog -g2012 -Wall -Wno-timescale -o "$out/logic_bench.vvp" \
-    benches/logic_bench.sv model/igulo_loop.sv rtl/igulo_sar.sv
+    benches/logic/logic_bench.sv model/igulo_loop.sv rtl/igulo_sar.sv
 
 total=0
 for plant in tests/cases/logic_linear.params tests/cases/logic_offset.params; do

@@ -11,9 +11,9 @@ import shutil
 import sys
 from pathlib import Path
 
-from benches.model_offsets import measure, nominal_header
-from benches.model_params import TRIP_GUESS_MV, Load, extract
-from benches.model_search import compile_model, search
+from model.model_offsets import measure, nominal_header
+from model.model_params import TRIP_GUESS_MV, Load, extract
+from model.model_search import compile_model, search
 from meas.offsets import port_offset
 from meas.waveform import MeasurementError
 

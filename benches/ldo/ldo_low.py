@@ -7,7 +7,7 @@ import sys
 
 import numpy as np
 
-from benches.ldo_loop import loop_gain
+from benches.ldo.ldo_loop import loop_gain
 from meas.loop import phase_margin
 from meas.waveform import MeasurementError, column, read_columns
 

@@ -6,8 +6,8 @@ import os
 import sys
 from pathlib import Path
 
-from benches.model_params import CPU_SECONDS, SimulationError, extract, row_loads
-from benches.model_search import compile_model, cpu_seconds, search
+from model.model_params import CPU_SECONDS, SimulationError, extract, row_loads
+from model.model_search import compile_model, cpu_seconds, search
 from meas.waveform import MeasurementError
 
 

@@ -1,6 +1,6 @@
 * det_target.spice  Detector law on the PA port waveform, matched load
 * ============================================================================
-.include $ROOT/benches/detector_levels.spice
+.include $ROOT/benches/detect/detector_levels.spice
 
 * ----------------------------------------------------------------------------
 * Forced codes 9 to 12, 300 ns each after a 400 ns start

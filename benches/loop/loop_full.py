@@ -10,8 +10,8 @@ from pathlib import Path
 
 import numpy as np
 
-from benches.model_params import CPU_SECONDS, ROOT, Load, SimulationError, extract, header_files, run_deck
-from benches.model_search import compile_model, cpu_seconds, search
+from model.model_params import CPU_SECONDS, ROOT, Load, SimulationError, extract, header_files, run_deck
+from model.model_search import compile_model, cpu_seconds, search
 from meas.spectrum import cycle_mean, error_db, fundamental
 from meas.steps import code_at, outside_db, sar_decisions, trip_bracket
 from meas.waveform import MeasurementError, column, read_columns
@@ -24,7 +24,7 @@ STROBE_WINDOW = 50e-9
 TARGET = 0.1
 # Port window after DONE, past the LDO's settling from the last bit's step
 WINDOW_AFTER_DONE = (250e-9, 350e-9)
-DECK = ROOT / "benches" / "loop_full.spice"
+DECK = ROOT / "benches" / "loop" / "loop_full.spice"
 
 
 # ----------------------------------------------------------------------------

@@ -174,10 +174,10 @@ off. Rows not yet met stand in `signoff/pending`, which CI prints.
 | `xschem/` | leaf cells, one schematic each |
 | `spice/` | top level and the netlist view of the search logic |
 | `rtl/` | search logic in SystemVerilog |
-| `model/` | real-number model of the loop in SystemVerilog |
+| `model/` | real-number model of the loop in SystemVerilog, and its block runs and searches in Python |
 | `flow/` | OpenROAD flow settings, constraints and script of the search logic |
 | `layout/` | Magic scripts of the drawn core, the finger merge and the layout picture |
-| `benches/` | ngspice testbenches and their post scripts |
+| `benches/` | ngspice testbenches and their post scripts, a folder a block (`pa`, `ldo`, `detect`, `loop`, `logic`), and the design and crossed-corner configurations |
 | `meas/` | waveform measurements (NumPy), tested in `tests/` |
 | `signoff/` | sign-off configuration, locked limits and open items |
 | `doc/` | datasheet, design review, design notes, the curves and their generator, and the layout picture |

@@ -245,3 +245,22 @@ with parallel fingers merged (``make extracted``).
      - ``det_loads``, budget in the design notes. ``make loads`` on the
        final design: matched and reflection 0.6 at 0 and 30 degrees end
        within -0.19 to +0.76 dB at tt, ss_cold and ff_hot
+
+4. Cases from the review of the landed design
+---------------------------------------------
+
+A review of the landed design read its netlists, the drawn core, the model,
+the logic and the datasheet, and measured each case below with short runs of
+its own. Each case is a place where a row held only because an effect was left
+out of the simulation or a draw was kind. The table below gives each case, its
+fix and the run that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by

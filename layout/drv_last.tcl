@@ -9,10 +9,10 @@ set mn1_w        10
 set mn1_fingers  1
 set mp1_w        14
 set mp1_fingers  1
-set mn2_w        8
-set mn2_fingers  6
-set mp2_w        8
-set mp2_fingers  9
+set mn2_w        4
+set mn2_fingers  12
+set mp2_w        4
+set mp2_fingers  18
 set mn3_w        4.3
 set mn3_fingers  1
 set mp3_w        9
@@ -27,8 +27,8 @@ set length       0.15
 # Floorplan (um), matched to pa_nn's gate feeds
 # ----------------------------------------------------------------------------
 set rail_top     5.0
-set ph_lo_y      11.0
-set ph_hi_y      17.3
+set ph_lo_y      9.0
+set ph_hi_y      13.0
 set nmos_bottom  5.8
 set well_gap     1.0
 set rail_height  2.0
@@ -57,6 +57,7 @@ proc stage_fet {name device w nf x0 y0 x_out y_rail} {
     box [expr {$cx-$ring_x}]um [expr {$cy-$ring_y}]um [expr {$cx-$ring_x}]um [expr {$cy-$ring_y}]um
     magic::gencell sky130::$device $name w $w l $::length nf $nf guard 1 \
         viagl 0 viagr 0 viagt 0 viagb 0
+    if {$nf > 1} { gate_bars $cx $cy $w $nf $pad }
 
     # gate buses
     set half [expr {$w/2.0}]
@@ -119,6 +120,7 @@ proc column {n_name n_w n_nf p_name p_w p_nf x0} {
 }
 
 cellname rename (UNNAMED) drv_last
+file delete -force drv_last.gates
 
 # ----------------------------------------------------------------------------
 # Rows
@@ -153,6 +155,12 @@ if {$ph_lo_y < $ph_lo_low + 0.25 || $ph_lo_y > $ph_lo_high - 0.25} {
 }
 if {$ph_hi_y < $ph_hi_low + 0.25 || $ph_hi_y > $ph_hi_high - 0.25} {
     error "PH_HI at $ph_hi_y um misses the output bar of MN2 and MP2"
+}
+
+# gate records: single fingers carry the generator's contacts at both ends
+foreach {n_name p_name gate} {mn1 mp1 A_HI mn2 mp2 B_HI mn3 mp3 A_LO mn4 mp4 B_LO} {
+    gate_record drv_last sky130_fd_pr__nfet_01v8 $gate [set ${n_name}_w] $length [set ${n_name}_fingers] 2
+    gate_record drv_last sky130_fd_pr__pfet_01v8 $gate [set ${p_name}_w] $length [set ${p_name}_fingers] 2
 }
 
 # n-well over the whole p row, so that neighbouring wells merge

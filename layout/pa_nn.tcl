@@ -5,18 +5,19 @@
 # ----------------------------------------------------------------------------
 # Sizes
 # ----------------------------------------------------------------------------
-set high_w        10
-set high_fingers  26
-set low_w         8
-set low_fingers   10
+# Short fingers fed from both ends keep each gate near 4 ohm (gate_res)
+set high_w        5
+set high_fingers  52
+set low_w         2
+set low_fingers   40
 set length        0.15
 
 # ----------------------------------------------------------------------------
 # Floorplan (um)
 # ----------------------------------------------------------------------------
 set rail_top      5.0
-set ph_lo_y       11.0
-set ph_hi_y       17.3
+set ph_lo_y       9.0
+set ph_hi_y       13.0
 set well_bottom   7.0
 set switch_gap    1.5
 
@@ -93,17 +94,34 @@ proc strap {cx cy w nf parity half} {
     return [list $y1 $y2]
 }
 
-# Guard ring tap: contacts on the ring's left and right sides at y, joined on
-# metal2 to the strap of the same net
-proc ring_tie {cx nf ring_x y} {
-    set edge [expr {$nf*0.24 + 0.1}]
+# Guard ring tie along both sides over the fingers' height and along the top
+# side. The sides reach the upper (SW) strap on metal2, the top side the SW
+# plate on metal3. The gate buses cross the sides at both ends, so the side
+# contacts stop at the diffusion's ends.
+proc ring_tie {cx cy w nf ring_x ring_y strap_y1 strap_y2} {
+    set half [expr {$w/2.0}]
+    set edge [expr {$nf*0.24 + 0.2}]
     foreach side {1 -1} {
         set x [expr {$cx + $side*$ring_x}]
-        rect viali  [expr {$x-0.085}] [expr {$y-0.3}] [expr {$x+0.085}] [expr {$y+0.3}]
-        rect metal1 [expr {$x-0.13}] [expr {$y-0.36}] [expr {$x+0.13}] [expr {$y+0.36}]
-        rect via1   [expr {$x-0.13}] [expr {$y-0.13}] [expr {$x+0.13}] [expr {$y+0.13}]
-        rect metal2 [expr {min($x+0.2*$side, $cx+$side*$edge)}] [expr {$y-0.3}] [expr {max($x+0.2*$side, $cx+$side*$edge)}] [expr {$y+0.3}]
+        rect metal1 [expr {$x-0.13}] [expr {$cy-$half}] [expr {$x+0.13}] [expr {$cy+$half}]
+        rect metal2 [expr {$x-0.13}] [expr {$cy-$half}] [expr {$x+0.13}] [expr {$cy+$half}]
+        for {set y [expr {$cy-$half+0.2}]} {$y <= $cy+$half-0.2} {set y [expr {$y+0.36}]} {
+            rect viali [expr {$x-0.085}] [expr {$y-0.085}] [expr {$x+0.085}] [expr {$y+0.085}]
+        }
+        rect via1 [expr {$x-0.13}] [expr {$cy-$half+0.1}] [expr {$x+0.13}] [expr {$cy+$half-0.1}]
+        rect metal2 [expr {min($x, $cx+$side*$edge)}] $strap_y1 [expr {max($x, $cx+$side*$edge)}] $strap_y2
     }
+    set y [expr {$cy + $ring_y}]
+    set x1 [expr {$cx - $ring_x + 0.5}]
+    set x2 [expr {$cx + $ring_x - 0.5}]
+    rect metal1 $x1 [expr {$y-0.16}] $x2 [expr {$y+0.16}]
+    for {set x [expr {$x1+0.15}]} {$x <= $x2-0.2} {set x [expr {$x+0.36}]} {
+        rect viali [expr {$x-0.085}] [expr {$y-0.085}] [expr {$x+0.085}] [expr {$y+0.085}]
+    }
+    rect metal2 $x1 [expr {$y-0.2}] $x2 [expr {$y+0.2}]
+    rect via1   [expr {$x1+0.05}] [expr {$y-0.13}] [expr {$x2-0.05}] [expr {$y+0.13}]
+    rect metal3 $x1 [expr {$y-0.2}] $x2 [expr {$y+0.2}]
+    rect via2   [expr {$x1+0.1}] [expr {$y-0.14}] [expr {$x2-0.1}] [expr {$y+0.14}]
 }
 
 # ----------------------------------------------------------------------------
@@ -128,11 +146,14 @@ if {$ph_hi_y < $low_y + $low_ring_y + 1.34 || $ph_hi_y > $high_y + $high_w/2.0 +
 }
 
 cellname rename (UNNAMED) pa_nn
+file delete -force pa_nn.gates
 
 # ----------------------------------------------------------------------------
 # Low switch, drain on SW (odd strips, upper half), source on VSS
 # ----------------------------------------------------------------------------
 set low [fet low sky130_fd_pr__nfet_01v8_lvt $low_w $low_fingers $low_x $low_y]
+gate_bars $low_x $low_y $low_w $low_fingers [lindex $low 2]
+gate_record pa_nn sky130_fd_pr__nfet_01v8_lvt PH_LO $low_w $length $low_fingers 2
 gate_loop $low_x $low_y $low_w $low_fingers $low 1
 lassign [strap $low_x $low_y $low_w $low_fingers 1 1] low_sw1 low_sw2
 lassign [strap $low_x $low_y $low_w $low_fingers 0 -1] low_vss1 low_vss2
@@ -147,10 +168,12 @@ rect metal1 [expr {$low_x-1.36}] [expr {$rail_top-0.1}] [expr {$low_x+1.36}] [ex
 # and p-well on SW
 # ----------------------------------------------------------------------------
 set high [fet high sky130_fd_pr__nfet_01v8_lvt $high_w $high_fingers $high_x $high_y]
+gate_bars $high_x $high_y $high_w $high_fingers [lindex $high 2]
+gate_record pa_nn sky130_fd_pr__nfet_01v8_lvt PH_HI $high_w $length $high_fingers 2
 gate_loop $high_x $high_y $high_w $high_fingers $high -1
 lassign [strap $high_x $high_y $high_w $high_fingers 0 1] high_sw1 high_sw2
 lassign [strap $high_x $high_y $high_w $high_fingers 1 -1] high_vpa1 high_vpa2
-ring_tie $high_x $high_fingers $high_ring_x [expr {$high_y + $high_w/4.0}]
+ring_tie $high_x $high_y $high_w $high_fingers $high_ring_x $high_ring_y $high_sw1 $high_sw2
 
 box [expr {$high_x-$well_x}]um [expr {$high_y-$well_y}]um [expr {$high_x+$well_x}]um [expr {$high_y+$well_y}]um
 sky130::deep_nwell_draw

@@ -23,13 +23,13 @@ C {lab_pin.sym} 20 30 0 1 {name=l11 lab=B_HI}
 C {lab_pin.sym} -20 0 0 0 {name=l12 lab=A_HI}
 C {lab_pin.sym} 20 -30 0 1 {name=l13 lab=VDD}
 C {lab_pin.sym} 20 0 0 1 {name=l14 lab=VDD}
-C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=MN2 L=0.15 W=8 nf=1 mult=6 ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 300 0 0 {name=MN2 L=0.15 W=4 nf=1 mult=12 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 270 0 1 {name=l15 lab=PH_HI}
 C {lab_pin.sym} 380 300 0 0 {name=l16 lab=B_HI}
 C {lab_pin.sym} 420 330 0 1 {name=l17 lab=VSS}
 C {lab_pin.sym} 420 300 0 1 {name=l18 lab=VSS}
 T {last stage, about 0.35 pF of high-switch gate, strong pull-down ends the high phase early} 440 240 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MP2 L=0.15 W=8 nf=1 mult=9 ad=2.32 pd=16.58 as=2.32 ps=16.58 nrd=0.0362 nrs=0.0362 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 400 0 0 0 {name=MP2 L=0.15 W=4 nf=1 mult=18 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 30 0 1 {name=l19 lab=PH_HI}
 C {lab_pin.sym} 380 0 0 0 {name=l20 lab=B_HI}
 C {lab_pin.sym} 420 -30 0 1 {name=l21 lab=VDD}

@@ -10,9 +10,10 @@ BUILD       := build
 CELLS       := $(basename $(notdir $(wildcard xschem/*.sch)))
 NETLISTS    := $(CELLS:%=$(BUILD)/spice/%.spice)
 COSIM       := $(BUILD)/cosim/igulo_sar_cosim.so
-LAYOUTS     := $(basename $(notdir $(wildcard layout/*.tcl)))
+LEAVES      := drv_last pa_nn ldo
+LAYOUTS     := $(LEAVES) igulo_core
 MAGS        := $(LAYOUTS:%=$(BUILD)/mag/%.mag)
-EXTRACTED   := $(LAYOUTS:%=$(BUILD)/extracted/%.merged.spice)
+EXTRACTED   := $(LEAVES:%=$(BUILD)/extracted/%.merged.spice)
 MAGICRC     := $(PDK_ROOT)/$(PDK)/libs.tech/magic/sky130A.magicrc
 PYTHON      ?= python3
 
@@ -21,7 +22,7 @@ XSCHEM_HOME := $(abspath $(BUILD)/xschem_home)
 XSCHEM      := HOME=$(XSCHEM_HOME) xschem -n -s -q -x --rcfile $(XSCHEMRC) \
                --tcl 'set undo_type memory; set top_is_subckt 1'
 
-.PHONY: all setup netlists cosim layout extracted core_png test loop loads signoff crossed ldo_tail slow_ldo clean
+.PHONY: all setup netlists cosim layout extracted core_png gate_res test loop loads signoff crossed ldo_tail slow_ldo clean
 
 all: setup netlists cosim layout extracted
 
@@ -54,7 +55,11 @@ $(BUILD)/mag/%.mag: layout/%.tcl layout/common/paint.tcl
 	  || { cat $*.log; echo "magic failed on $*"; exit 1; }
 	@test -s $@ || { cat $(@D)/$*.log; echo "no layout for $*"; exit 1; }
 
-# Magic's extraction with parallel fingers as one device, for the long testbenches
+# The assembled core reads its leaves
+$(BUILD)/mag/igulo_core.mag: $(LEAVES:%=$(BUILD)/mag/%.mag)
+
+# Magic's extraction of the leaves with parallel fingers as one device, for
+# the long testbenches
 extracted: $(EXTRACTED)
 
 $(BUILD)/extracted/%.merged.spice: $(BUILD)/mag/%.mag $(BUILD)/spice/%.spice layout/merge_parallel.py
@@ -62,14 +67,47 @@ $(BUILD)/extracted/%.merged.spice: $(BUILD)/mag/%.mag $(BUILD)/spice/%.spice lay
 	  || { cat $(BUILD)/mag/$*.extract.log; exit 1; }
 	$(PYTHON) layout/merge_parallel.py $(BUILD)/extracted/$*.spice > $@
 
-# Picture of the abutted core for the README (committed, remade by this target)
+# Picture of the assembled core for the README (committed, remade by this target)
 core_png: layout
 	@mkdir -p $(BUILD)/gds
-	cd $(BUILD)/mag && for cell in $(LAYOUTS); do \
-	  printf 'load %s\ngds write ../gds/%s.gds\nquit -noprompt\n' $$cell $$cell > ../gds/$$cell.tcl; \
-	  magic -dnull -noconsole -rcfile $(MAGICRC) ../gds/$$cell.tcl < /dev/null > ../gds/$$cell.log 2>&1 || exit 1; \
+	cd $(BUILD)/mag && printf 'load igulo_core\ngds write ../gds/igulo_core.gds\nquit -noprompt\n' > ../gds/igulo_core.tcl \
+	  && magic -dnull -noconsole -rcfile $(MAGICRC) ../gds/igulo_core.tcl < /dev/null > ../gds/igulo_core.log 2>&1
+	$${PYTHON_EXE:-python3} layout/core_png.py $(BUILD)/gds/igulo_core.gds doc/core_layout.png
+
+# ----------------------------------------------------------------------------
+# Drawn gate resistance, added to copies of the extraction (outside CI)
+# ----------------------------------------------------------------------------
+# Each run pair is with the gate resistors and with 1 mohm links in their
+# place, so both netlists hold the same gate nodes. The copies go in as the
+# cells' schematics, because an extracted netlist given to signoff loses its
+# resistors in the match.
+GATE_RES       := $(BUILD)/gate_res
+GATE_RES_CELLS := drv_last pa_nn
+GATE_RES_RUNS  := tuning:--corner~ss_cold gate_overlap:--corner~ff_hot~--at~vdd=1.98~--at~temp=70
+
+define gate_res_config
+	sed -E -e '/^layout +=.*\/(drv_last|pa_nn)\.mag"/d' \
+	  -e 's#^extracted = "build/extracted/(drv_last|pa_nn)\.merged\.spice"#schematic = "$(GATE_RES)/$(1)/\1.merged.spice"#' \
+	  signoff/igulo.toml > $(GATE_RES)/$(1).toml
+	printf '\n[[bench]]\nname = "gate_overlap"\ndeck = "benches/gate_overlap.spice"\npost = "PYTHONPATH=. python3 benches/gate_overlap.py"\n' \
+	  >> $(GATE_RES)/$(1).toml
+endef
+
+gate_res: extracted
+	@mkdir -p $(GATE_RES)
+	set -o pipefail; $(PYTHON) layout/gate_res.py $(GATE_RES_CELLS) --out $(GATE_RES)/with | tee $(GATE_RES)/gates.txt
+	$(PYTHON) layout/gate_res.py $(GATE_RES_CELLS) --out $(GATE_RES)/without --scale 0 > /dev/null
+	$(call gate_res_config,with)
+	$(call gate_res_config,without)
+	@rm -f $(GATE_RES)/summary.txt
+	for run in $(GATE_RES_RUNS); do \
+	  bench=$${run%%:*}; options=$$(echo $${run#*:} | tr '~' ' '); \
+	  for netlist in with without; do \
+	    signoff sim $(GATE_RES)/$$netlist.toml $$bench $$options --out $(GATE_RES)/$$bench.$$netlist \
+	      > $(GATE_RES)/$$bench.$$netlist.log 2>&1 || { cat $(GATE_RES)/$$bench.$$netlist.log; exit 1; }; \
+	    grep -E "^$$bench " $(GATE_RES)/$$bench.$$netlist.log | sed "s/^/$$netlist: /" | tee -a $(GATE_RES)/summary.txt; \
+	  done; \
 	done
-	$${PYTHON_EXE:-python3} layout/core_png.py $(BUILD)/gds doc/core_layout.png
 
 # ----------------------------------------------------------------------------
 # Search logic for d_cosim

@@ -90,7 +90,7 @@ pin VREF    metal3 {*}[shifted ldo VREF]
 pin SW      metal4 $riser_x1 [expr {$core_top - 2.0}] $riser_x2 $core_top
 pin VPA     metal3 $vpa_x1 $vpa_y1 [expr {$origin(ldo) + 1.0}] $vpa_y2
 pin VDD     metal2 $rail_x1 $rail_y1 [expr {$rail_x1 + 2.0}] $rail_y2
-pin VDD_LDO metal3 {*}[shifted ldo VDD_LDO]
+pin VDD_LDO metal4 {*}[shifted ldo VDD_LDO]
 pin VSS     metal2 0 0 $core_right 1.0
 
 set index 1

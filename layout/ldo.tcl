@@ -266,6 +266,32 @@ for {set i 0} {$i < $pass_copies} {incr i} { lappend units [list $pass_nf VDD_LD
 set y [expr {$rail_h + 3.0 + 2.5}]
 set top [mosrow sky130_fd_pr__pfet_01v8 n $pass_l [expr {$pass_w / $pass_nf}] $units $y 1.5]
 
+# Pass device straps. The metal2 bands are 2.35 um wide over the whole row,
+# so each band is doubled in metal3 and metal4. VPA rises from its band into
+# the metal5 VPA plane over the row; VDD_LDO runs on metal4 to its spine and
+# down to its pin below the row's left end.
+set pass_fw    [expr {$pass_w / $pass_nf}]
+set band       [expr {($pass_fw - 0.3) / 2}]
+set pass_x2    [expr {$rows_x + $pass_copies*($pass_nf*[pitch $pass_l $pass_nf] + 0.29) + ($pass_copies-1)*1.5}]
+set vdd_band2  [expr {$y + $pass_fw/2}]
+set vdd_band1  [expr {$vdd_band2 - $band}]
+set vpa_band2  [expr {$vdd_band1 - 0.3}]
+set vpa_band1  [expr {$vpa_band2 - $band}]
+set ldo_pin_x1 [expr {$rows_x - 3.5}]
+set ldo_pin_x2 [expr {$rows_x - 0.5}]
+foreach {b1 b2} [list $vpa_band1 $vpa_band2 $vdd_band1 $vdd_band2] {
+    rect metal3 $rows_x $b1 $pass_x2 $b2
+    rect via2 [expr {$rows_x + 0.2}] [expr {$b1 + 0.1}] [expr {$pass_x2 - 0.2}] [expr {$b2 - 0.1}]
+    rect via3 [expr {$rows_x + 0.2}] [expr {$b1 + 0.1}] [expr {$pass_x2 - 0.2}] [expr {$b2 - 0.1}]
+}
+rect metal4 $rows_x $vpa_band1 $pass_x2 [expr {$vpa_band2 - 0.05}]
+rect metal5 $rows_x [expr {$vpa_band1 - 0.15}] $pass_x2 $vpa_y1
+rect via4 [expr {$rows_x + 0.3}] [expr {$vpa_band1 + 0.2}] [expr {$pass_x2 - 0.3}] [expr {$vpa_band2 - 0.25}]
+set vdd_strap1 [expr {$vdd_band1 + 0.05}]
+rect metal4 [lindex $spine(VDD_LDO) 0] $vdd_strap1 $pass_x2 $vdd_band2
+rect via3 [expr {[lindex $spine(VDD_LDO) 0] + 0.3}] [expr {$vdd_strap1 + 0.15}] [expr {[lindex $spine(VDD_LDO) 1] - 0.3}] [expr {$vdd_band2 - 0.15}]
+rect metal4 $ldo_pin_x1 0 $ldo_pin_x2 $vdd_band2
+
 set w [expr {$bleed_w / $bleed_nf}]
 set y [expr {$top + $row_gap + 1.9 + $w/2}]
 set top [mosrow sky130_fd_pr__nfet_01v8 p 1.0 $w [list [list $bleed_nf VSS VPA NBIAS]] $y]
@@ -443,7 +469,7 @@ proc pin {net layer x1 y1 x2 y2} {
 pin EN      metal3 [lindex $spine(EN) 0] [expr {$hi(EN) - 0.5}] [lindex $spine(EN) 1] $hi(EN)
 pin VREF    metal3 [lindex $spine(VREF) 0] [expr {$hi(VREF) - 0.5}] [lindex $spine(VREF) 1] $hi(VREF)
 pin VPA     metal3 0 $vpa_y1 1.0 $vpa_y2
-pin VDD_LDO metal3 [lindex $spine(VDD_LDO) 0] [expr {$hi(VDD_LDO) - 1.0}] [lindex $spine(VDD_LDO) 1] $hi(VDD_LDO)
+pin VDD_LDO metal4 $ldo_pin_x1 0 $ldo_pin_x2 2.0
 pin VSS     metal2 0 0 $right $rail_h
 
 select top cell

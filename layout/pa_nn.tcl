@@ -11,6 +11,9 @@ set high_fingers  52
 set low_w         2
 set low_fingers   40
 set length        0.15
+set decap_side    24      ;# VPA decoupling at the switches, MIM units
+set decap_cols    2
+set decap_rows    2
 
 # ----------------------------------------------------------------------------
 # Floorplan (um)
@@ -135,8 +138,12 @@ set well_x     [expr {$high_ring_x + 1.8}]
 set well_y     [expr {$high_ring_y + 1.8}]
 set high_x     [expr {$low_x + $low_ring_x + 0.95 + $switch_gap + 0.4 + $well_x}]
 set high_y     [expr {$well_bottom + 0.4 + $well_y}]
-set cell_right [expr {$high_x + $well_x + 0.9}]
-set cell_top   [expr {$high_y + $well_y + 0.9}]
+set switch_right [expr {$high_x + $well_x + 0.9}]
+set decap_pitch  [expr {$decap_side + 3.0}]
+set block_x1     [expr {$switch_right + 0.5}]
+set block_x2     [expr {$block_x1 + $decap_cols*$decap_pitch + 1.0}]
+set cell_right   [expr {$block_x2 + 1.0}]
+set cell_top     [expr {$high_y + $well_y + 0.9}]
 
 if {$ph_lo_y < $low_y - $low_w/2.0 - 0.41 || $ph_lo_y > $low_y + $low_ring_y + 0.7} {
     error "PH_LO at $ph_lo_y um misses the low switch's gate spine"
@@ -201,6 +208,37 @@ rect metal3 [expr {$high_x-$high_edge}] $high_vpa1 $cell_right $high_vpa2
 set sw_left [expr {$low_x-$low_edge}]
 rect metal3 $sw_left $low_sw1 [expr {$low_x+$low_edge}] $cell_top
 rect metal3 $sw_left $high_sw1 [expr {$high_x+$high_side}] $cell_top
+
+# ----------------------------------------------------------------------------
+# VPA decoupling beside the high switch
+# ----------------------------------------------------------------------------
+# The lower plates sit on one metal3 sheet above the VPA plate, which drops
+# through via2 onto a metal2 sheet as wide as the block and merged with the
+# VSS rail, so the carrier current returns to the low switch's source within
+# the cell. Upper plates join the VPA plate through metal4 strips.
+set sheet_y1 [expr {$high_vpa2 + 0.5}]
+set unit_y0  [expr {$sheet_y1 + 1.2}]
+set sheet_y2 [expr {$unit_y0 + $decap_rows*$decap_pitch}]
+rect metal2 $block_x1 0 $block_x2 [expr {$sheet_y1 + 0.9}]
+rect metal3 $block_x1 $sheet_y1 $block_x2 $sheet_y2
+rect via2   [expr {$block_x1 + 0.2}] [expr {$sheet_y1 + 0.1}] [expr {$block_x2 - 0.2}] [expr {$sheet_y1 + 0.8}]
+box -100um -100um -100um -100um
+magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 decap_unit \
+    w $decap_side l $decap_side nx 1 ny 1 bconnect 0
+select cell decap_unit
+set unit [instance list celldef]
+delete
+for {set c 0} {$c < $decap_cols} {incr c} {
+    set cx [expr {$block_x1 + 0.5 + ($c + 0.5)*$decap_pitch}]
+    for {set r 0} {$r < $decap_rows} {incr r} {
+        set cy [expr {$unit_y0 + ($r + 0.5)*$decap_pitch}]
+        box ${cx}um ${cy}um ${cx}um ${cy}um
+        getcell $unit 0 child 0 0
+        select clear
+    }
+    rect metal4 [expr {$cx - 2.0}] $high_vpa1 [expr {$cx + 2.0}] [expr {$sheet_y2 - 2.0}]
+    rect via3   [expr {$cx - 1.8}] [expr {$high_vpa1 + 0.2}] [expr {$cx + 1.8}] [expr {$high_vpa2 - 0.2}]
+}
 
 # ----------------------------------------------------------------------------
 # Rails, gate feeds and ports

@@ -36,6 +36,8 @@ xsar     CLK RST_N EN FORCE FORCE_CODE5 FORCE_CODE4 FORCE_CODE3 FORCE_CODE2
 * ----------------------------------------------------------------------------
 * Estimated wire loads to the match and the port, which are not drawn
 * ----------------------------------------------------------------------------
-cw_sw     sw     VSS 15f
+* SW: the core's drawn metal4 riser (17 fF in its extraction, 0.135 fF/um)
+* and about 60 um more of it to the match. RFOUT: about 100 um of the same.
+cw_sw     sw     VSS 25f
 cw_rfout  RFOUT  VSS 15f
 .ends igulo

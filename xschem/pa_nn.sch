@@ -26,3 +26,7 @@ C {lab_pin.sym} -20 400 0 0 {name=l12 lab=PH_LO}
 C {lab_pin.sym} 20 430 0 1 {name=l13 lab=VSS}
 C {lab_pin.sym} 20 400 0 1 {name=l14 lab=VSS}
 T {low switch, full gate drive, so narrower; 2 um fingers for a low gate resistance} 40 340 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 800 0 0 0 {name=CD model=cap_mim_m3_1 W=24 L=24 MF=4 spiceprefix=X}
+C {lab_pin.sym} 800 -30 0 1 {name=l15 lab=VPA}
+C {lab_pin.sym} 800 30 0 1 {name=l16 lab=VSS}
+T {VPA decoupling at the switches, 4.7 pF, so the carrier current returns within the cell} 830 -60 0 0 0.2 0.2 {}

@@ -201,8 +201,14 @@ set high_side [expr {$high_ring_x + 0.2}]
 rect metal3 [expr {$low_x-$low_edge}] 0.5 [expr {$low_x+$low_edge}] $low_vss2
 rect via2   [expr {$low_x-$low_edge+0.1}] 0.6 [expr {$low_x+$low_edge-0.1}] [expr {$rail_top-0.6}]
 
-# VPA: high drain plate out to the right edge
+# VPA: high drain plate out to the right edge, grown down to the rail's
+# metal3 so the supply current has 6.6 um of metal3 to the decoupling
 rect metal3 [expr {$high_x-$high_edge}] $high_vpa1 $cell_right $high_vpa2
+rect metal3 [expr {$high_x-$high_edge}] [expr {$rail_top + 0.6}] $cell_right $high_vpa2
+
+# VSS: metal3 over the rail from the low source plate to the decoupling
+rect metal3 [expr {$low_x-$low_edge}] 0.5 $block_x2 $rail_top
+rect via2   [expr {$low_x+$low_edge+0.3}] 0.7 [expr {$block_x2-0.3}] [expr {$rail_top-0.3}]
 
 # SW: low drain plate, high source plate and ring tie, up to the top edge
 set sw_left [expr {$low_x-$low_edge}]

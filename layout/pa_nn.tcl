@@ -202,9 +202,11 @@ rect metal3 [expr {$low_x-$low_edge}] 0.5 [expr {$low_x+$low_edge}] $low_vss2
 rect via2   [expr {$low_x-$low_edge+0.1}] 0.6 [expr {$low_x+$low_edge-0.1}] [expr {$rail_top-0.6}]
 
 # VPA: high drain plate out to the right edge, grown down to the rail's
-# metal3 so the supply current has 6.6 um of metal3 to the decoupling
+# metal3 beside the switch so the supply current has 6.6 um of metal3 to the
+# decoupling. It stays clear of the high gate's bottom bus and spine, which
+# it would load with about 4 fF.
 rect metal3 [expr {$high_x-$high_edge}] $high_vpa1 $cell_right $high_vpa2
-rect metal3 [expr {$high_x-$high_edge}] [expr {$rail_top + 0.6}] $cell_right $high_vpa2
+rect metal3 [expr {$high_x+$high_ring_x+1.4}] [expr {$rail_top + 0.6}] $cell_right $high_vpa2
 
 # VSS: metal3 over the rail from the low source plate to the decoupling
 rect metal3 [expr {$low_x-$low_edge}] 0.5 $block_x2 $rail_top

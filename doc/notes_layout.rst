@@ -61,7 +61,8 @@ The pins of the core are given in the table below.
 At L = 0.15 um the kit's generator interleaves one poly contact a finger, at
 alternate ends, because two 0.33 um contact pads at both ends of adjacent
 fingers leave 0.15 um of poly spacing at the 0.48 um finger pitch (poly.2,
-0.21 um; tried with the generator's own contact rows, 42 errors). The scripts
+0.21 um). A four-finger device generated with contacts forced at both ends
+gave 42 DRC errors. The scripts
 therefore draw a poly bar along each end of every multi-finger device, 0.11 um
 off the diffusion, with a contact and an mcon over every finger in both bars
 (``gate_bars`` in ``layout/common/paint.tcl``). Every finger is then fed from
@@ -69,7 +70,8 @@ both ends through its own two contacts, at the generator's finger pitch. The
 metal1 gate buses over both bars join on metal2 at both sides of each device.
 
 The fingers were shortened at the same total width. The finger plan and the
-resulting gate resistance are given in the table below, from ``make gate_res``.
+gate resistance are given in the table below, now from ``make gate_res`` and
+before by the same estimate with one contact a finger at one end.
 
 .. list-table::
    :header-rows: 1
@@ -155,21 +157,21 @@ the gate resistors, stand above 0.4 V.
 ----------------
 
 The pass device's VDD_LDO and VPA bands were each 2.35 um of metal2 over the
-55.5 um row, reached from spines up to 25 um away, and the VDD_LDO pin sat at
-the top of its spine, about 100 um from the row. Each band is now doubled in
+55.5 um row and on to their spines, about 85 um in all, and the VDD_LDO pin sat
+at the top of its spine, about 100 um from the row. Each band is now doubled in
 metal3 and metal4 (2.35 and 2.30 um) through via2 and via3 along the whole row.
 VPA rises from its band through via4 into the metal5 VPA plane (20 um wide)
 that already runs over the row to the LDO's entry. VDD_LDO runs on its metal4
 strap to the spine and down a 3 um metal4 drop to its pin on the bottom edge,
 0.5 um left of the row.
 
-At the switches, the high switch's drain plate (2.15 um of metal3) grows to
-6.6 um of metal3 beside the switch, clear of the gate buses, and VSS gets a
-metal3 strip over the rail from the low switch's source plate. A decoupling
-block of four 24 x 24 um MIM units (4.7 pF, ``CD`` in ``xschem/pa_nn.sch``)
-sits beside the high switch, 4 to 59 um from its drain strap. Its lower plates share
-one metal3 sheet that drops through a via2 row onto a metal2 sheet as wide as
-the block, merged with the VSS rail, so the carrier current returns to the low
+At the switches, the high switch's drain plate (2.15 um of metal3) grows to 6.6
+um of metal3 beside the switch, clear of the gate buses, and VSS gets a metal3
+strip over the rail from the low switch's source plate. A decoupling block of
+four 24 x 24 um MIM units (4.7 pF, ``CD`` in ``xschem/pa_nn.sch``) sits beside
+the high switch, 4 to 59 um from its drain strap. Its lower plates share one
+metal3 sheet that drops through a via2 row onto a metal2 sheet as wide as the
+block, merged with the VSS rail, so the carrier current returns to the low
 switch's source inside the cell. The upper plates reach the VPA plate through
 metal4 strips and via3. The 34.6 pF array of the LDO stays where it was. The
 high switch's p-well ring now reaches SW along both sides over the fingers'
@@ -179,11 +181,11 @@ its top side (into the SW plate through via2), in place of four contacts.
 The current of each supply strap at 0 dBm is given in the table below, at
 tt (``efficiency`` at tt, code 40, VPA 0.724 V), where it is highest. The
 LDO's supply current is 2.10 mA there and the PA's share 1.68 mA, against
-1.94 mA and 1.64 mA at ss_cold (code 52, VPA 0.825 V). Where layers run in parallel the current
-is split by their sheet conductance (metal2 0.125 ohm/sq, metal3 and metal4
-0.047 ohm/sq, metal5 0.0285 ohm/sq), and the limits are the kit's average
-current densities at Tj = 90 C from its technology LEF (metal1 and metal2
-2.8 mA/um, metal3 and metal4 6.8 mA/um, metal5 10.17 mA/um).
+1.94 mA and 1.64 mA at ss_cold (code 52, VPA 0.825 V). Where layers run in
+parallel the current is split by their sheet conductance (metal2 0.125 ohm/sq,
+metal3 and metal4 0.047 ohm/sq, metal5 0.0285 ohm/sq). The limits are the
+kit's average current densities at Tj = 90 C from its technology LEF (metal1
+and metal2 2.8 mA/um, metal3 and metal4 6.8 mA/um, metal5 10.17 mA/um).
 
 .. list-table::
    :header-rows: 1
@@ -259,8 +261,9 @@ pa_nn and the match directly and hold no SW wire load.
 5. Results
 ----------
 
-The figures below come from single runs on the commit that adds this file, on
-the extraction that ``make extracted`` writes from it. Each figure names its bench and corner, on
+The figures below come from single runs on the layout as committed with this
+file (its scripts last changed in 57db9f3), on the extraction that ``make
+extracted`` writes from it. Each figure names its bench and corner, on
 ``signoff/igulo.toml`` unless the configuration is given, against the figure
 of commit d0e69a3 where one was recorded.
 

@@ -458,11 +458,17 @@ change. Fix: the plate grows only beside the switch, right of the gate spine.
 The same run after the fix read 0.526 dBm.
 
 **Shorter fingers cost tune_high.** With the same widths in 5 and 2 um fingers
-the extracted core gave tune_high 0.527 dBm at ss_cold without gate
-resistance (``tuning``), against 0.642 dBm for the 10 and 8 um fingers. The
-cause was not traced; the fingers fall in other model bins and carry more
-junction perimeter a micron. With the drawn gate resistance in, the same
-layout gives more, not less (below), and the row holds 0.5 dB over its limit.
+the extracted core gave tune_high 0.526 dBm at ss_cold without gate
+resistance (``tuning``), against 0.642 dBm for the 10 and 8 um fingers. Most
+of it is in the devices themselves: the schematics alone (``tuning
+--schematic`` at ss_cold, the old schematics in a copy of the tree) gave
+0.919 dBm with the old fingers and 0.831 dBm with the new switch and driver
+fingers. Putting back
+only the high switch as 37 fingers of 7 um, in the same model bin (7 to
+100 um) as the old 10 um ones, gave 0.883 dBm, and only the low switch as 10
+fingers of 8 um gave 0.856 dBm. The 5 um fingers were kept, because 7 um
+fingers would raise the high switch's gate resistance from 4.0 to 7.1 ohm, and
+with the drawn gate resistance in the row holds 0.592 dBm (section 5).
 
 8. Pending
 ----------

@@ -261,12 +261,15 @@ stretch calibration row (0.925 dB against 1 dB at ff_hot, reflection 0.6 at
 
 The pre-driver's last stages (drv_last), the switches (pa_nn) and the LDO are
 drawn in Magic by the scripts in ``layout/`` with the kit's device generators,
-and abut in that order. The LDO's input pair is a common-centroid row with
+and placed in one cell, ``igulo_core``, that joins their nets and takes SW to
+its top edge on metal4. The LDO's input pair is a common-centroid row with
 dummies, its mirror loads are interdigitated with dummies, and the pass device
 sits in one row beside the VPA decoupling array. The high switch sits in deep
-n-well with its p-well on SW, and both switches have gate buses fed from both
-ends. Every testbench that holds these cells simulates Magic's extraction
-(capacitance only), with the parallel fingers merged.
+n-well with its p-well on SW, and 4.7 pF of MIM decouples VPA beside it. Every
+multi-finger gate is fed from both ends through poly bars with a contact over
+every finger (4.0 ohm at the high switch, 3.2 ohm at the low one). Every
+testbench that holds these cells simulates Magic's extraction (capacitance
+only), with the parallel fingers merged.
 
 .. image:: core_layout.png
    :width: 100%
@@ -284,12 +287,12 @@ below.
      - LVS
      - Extraction
    * - drv_last
-     - 898
+     - 1,058
      - 0
      - match
      - capacitance
    * - pa_nn
-     - 667
+     - 7,596
      - 0
      - match
      - capacitance
@@ -298,8 +301,13 @@ below.
      - 0
      - match
      - capacitance
+   * - igulo_core
+     - 71,663
+     - 0
+     - match
+     - not simulated
 
-The drawn LDO's loop keeps 60.44 degrees of phase margin at ff_hot and the
+The drawn LDO's loop keeps 58.16 degrees of phase margin at ff_hot and the
 light load (``ldo_loop`` of ``signoff/igulo_core.toml``), and the planted
 layout fault (the high switch's p-well tied to VSS) is caught by LVS.
 

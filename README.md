@@ -80,19 +80,25 @@ review case R7 fails `loop_lsb` without a wrong last-bit decision.
 
 The pre-driver's last stages (drv_last), the switches (pa_nn) and the LDO are
 drawn in Magic from the scripts in `layout/`, with the kit's device generators,
-and abut in that order. Each cell carries its share of the wiring between them.
-The LDO's input pair is a common-centroid row with dummies, its mirror loads
-are interdigitated with dummies, and the pass device sits in one row beside
-the VPA decoupling array. The high switch sits in deep n-well with its p-well
-on SW, and both switches have gate buses fed from both ends. The picture below
-is made by `make core_png`.
+and `layout/igulo_core.tcl` places them in one cell, `igulo_core`, that joins
+PH_HI, PH_LO, VPA, VDD and VSS and takes SW to its top edge on metal4. The
+LDO's input pair is a common-centroid row with dummies, its mirror loads are
+interdigitated with dummies, and the pass device sits in one row beside the
+VPA decoupling array, with its supply straps doubled in metal3 and metal4 and
+VPA taken up into a metal5 plane. The high switch sits in deep n-well with its
+p-well tied to SW along its sides, and 4.7 pF of MIM decouples VPA beside it.
+Every multi-finger gate is fed from both ends through poly bars with a contact
+over every finger, which keeps each switch's gate near 4 ohm (`make gate_res`,
+outside CI, adds the drawn gate resistance to the extraction and reruns
+`tuning` and the overlap deck). The picture below is made by `make core_png`.
 
 ![Drawn core: drv_last, pa_nn and ldo](doc/core_layout.png)
 
 The testbenches of `signoff/igulo.toml` simulate the three cells from Magic's
 extraction (capacitance only), with the fingers that share every net and size
 merged into one device by `make extracted`. `signoff/igulo_core.toml` judges
-the layouts themselves (DRC, LVS, extraction) and the drawn LDO's loop.
+the layouts themselves (DRC, LVS, extraction), the assembled core against
+`spice/igulo_core.spice`, and the drawn LDO's loop.
 
 The specification asks for about 100 ohm at the switch node. With the high
 switch's gate drive of 1.62 V at ss_cold, SW cannot rise above about 0.85 V,
@@ -100,7 +106,8 @@ so at 100, 90 and 85 ohm the highest code gave less than 0.5 dB over the 0 dBm
 limit (0.043, 0.414 and 0.609 dBm on the schematic, 0.458 dBm at 85 ohm on the
 extracted core). The match therefore presents 80 ohm, the highest impedance
 that keeps tune_high 0.5 dB above its limit on the extracted core
-(`tuning` at ss_cold, 0.642 dBm). The attempts are in `doc/design_notes.rst`.
+(`tuning` at ss_cold, 0.526 dBm, and 0.592 dBm with the drawn gate resistance
+added by `make gate_res`). The attempts are in `doc/design_notes.rst`.
 
 ## 3. Pins
 

@@ -367,7 +367,7 @@ The table below gives the review cases of the drawn core.
        contact over every finger: 4.04 ohm (high), 3.24 ohm (low). Schematics
        follow the finger counts.
      - ``make gate_res``: tune_high 0.592 dBm at ss_cold with the drawn
-       gate resistance (0.592OUT dBm without); both gates above 0.4 V for
+       gate resistance (0.526 dBm without); both gates above 0.4 V for
        39.9 ps a cycle at ff, 1.98 V, 70 C, VPA 0.21 V (34.0 ps
        without). ``signoff run signoff/igulo_core.toml``: DRC and LVS of
        drv_last and pa_nn.

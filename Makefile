@@ -89,7 +89,7 @@ define gate_res_config
 	sed -E -e '/^layout +=.*\/(drv_last|pa_nn)\.mag"/d' \
 	  -e 's#^extracted = "build/extracted/(drv_last|pa_nn)\.merged\.spice"#schematic = "$(GATE_RES)/$(1)/\1.merged.spice"#' \
 	  signoff/igulo.toml > $(GATE_RES)/$(1).toml
-	printf '\n[[bench]]\nname = "gate_overlap"\ndeck = "benches/gate_overlap.spice"\npost = "PYTHONPATH=. python3 benches/gate_overlap.py"\n' \
+	printf '\n[[bench]]\nname = "gate_overlap"\ndeck = "benches/pa/gate_overlap.spice"\npost = "PYTHONPATH=. python3 benches/pa/gate_overlap.py"\n' \
 	  >> $(GATE_RES)/$(1).toml
 endef
 

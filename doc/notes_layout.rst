@@ -148,7 +148,7 @@ one. ``make gate_res`` (outside CI) puts the copies in as the cells'
 schematics of a side configuration, because a netlist given to signoff as
 ``extracted`` loses its series resistors in the match, and runs each bench
 twice: with the resistors and with 1 mohm links in their place, so both
-netlists hold the same gate nodes. ``benches/gate_overlap.spice`` is the
+netlists hold the same gate nodes. ``benches/pa/gate_overlap.spice`` is the
 overlap side deck: the driver, switches, match and port with VPA held at
 0.21 V, reading the time a cycle that both gate-source voltages, taken behind
 the gate resistors, stand above 0.4 V.

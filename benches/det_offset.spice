@@ -40,9 +40,11 @@ Rclk        clk_src clk 100
 * ----------------------------------------------------------------------------
 * Followers and comparator
 * ----------------------------------------------------------------------------
+* Mismatch is drawn in the order of the instances, as in model_offsets, so
+* that a seed gives both benches the same draw.
+Xcmp        vdet vrep clk cmp_en out vdd_cmp 0 comparator
 Xdet        port vcm en det_en vdet vdd_det 0 envdet
 Xrep        vtarget en det_en vrep vdd_det 0 replica
-Xcmp        vdet vrep clk cmp_en out vdd_cmp 0 comparator
 
 * Logic input as the load
 Xload_n     out_b out 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88

@@ -42,6 +42,14 @@ Vdet_supply  vdd_det 0 {{vdd}}
 Vcmp_supply  vdd_cmp 0 {{vdd}}
 
 * ----------------------------------------------------------------------------
+* Comparator first
+* ----------------------------------------------------------------------------
+* Mismatch is drawn in the order of the instances, so the comparator and the
+* followers come first and in det_offset's order, and a seed gives both
+* benches the same draw.
+Xcmp        inp inn clk cmp_en out vdd_cmp 0 comparator
+
+* ----------------------------------------------------------------------------
 * Followers, both gates at the target level from one 10 kohm source each
 * ----------------------------------------------------------------------------
 * The follower sources sit at the same level at the trip, so the pair is
@@ -73,7 +81,6 @@ Xc_inn      inn 0 sky130_fd_pr__cap_mim_m3_1 W=35 L=35 MF=1 m=1
 Vclk        clk_src 0 PULSE(0 {{vdd}} 0 500p 500p {high} {period})
 Rclk        clk_src clk 100
 Rcmp_en     en_src cmp_en 100
-Xcmp        inp inn clk cmp_en out vdd_cmp 0 comparator
 
 * Logic input as the load
 Xload_n     out_b out 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=0.65 nf=1 ad=0.1885 as=0.1885 pd=1.88 ps=1.88

@@ -51,55 +51,57 @@ C {lab_pin.sym} -20 400 0 0 {name=l26 lab=E}
 C {lab_pin.sym} 20 430 0 1 {name=l27 lab=VSS}
 C {lab_pin.sym} 20 400 0 1 {name=l28 lab=VSS}
 T {tail} 50 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 400 400 0 0 {name=M8 L=2 W=6 nf=1 mult=1 ad=1.74 pd=12.58 as=1.74 ps=12.58 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 400 400 0 0 {name=M8 L=2 W=12 nf=1 mult=1 ad=3.48 pd=24.58 as=3.48 ps=24.58 nrd=0.02417 nrs=0.02417 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 370 0 1 {name=l29 lab=X1}
 C {lab_pin.sym} 380 400 0 0 {name=l30 lab=INP}
 C {lab_pin.sym} 420 430 0 1 {name=l31 lab=T}
 C {lab_pin.sym} 420 400 0 1 {name=l32 lab=VSS}
-T {12 um2 of standard nfet, lower mismatch and kickback than lvt} 450 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 800 400 0 0 {name=M9 L=2 W=6 nf=1 mult=1 ad=1.74 pd=12.58 as=1.74 ps=12.58 nrd=0.0483 nrs=0.0483 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {24 um2, 1 mV sigma a pair, kickback twice the 12 um2 pair} 450 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 800 400 0 0 {name=M9 L=2 W=12 nf=1 mult=1 ad=3.48 pd=24.58 as=3.48 ps=24.58 nrd=0.02417 nrs=0.02417 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 370 0 1 {name=l33 lab=X2}
 C {lab_pin.sym} 780 400 0 0 {name=l34 lab=INN}
 C {lab_pin.sym} 820 430 0 1 {name=l35 lab=T}
 C {lab_pin.sym} 820 400 0 1 {name=l36 lab=VSS}
-T {12 um2, separate instance} 850 440 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 1200 400 0 0 {name=M10 L=0.15 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+T {24 um2, separate instance} 850 440 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1200 400 0 0 {name=M10 L=0.3 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 370 0 1 {name=l37 lab=SN}
 C {lab_pin.sym} 1180 400 0 0 {name=l38 lab=SP}
 C {lab_pin.sym} 1220 430 0 1 {name=l39 lab=X1}
+T {latch 1.2 um2, a third of the 2/0.15 sigma} 1250 440 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1220 400 0 1 {name=l40 lab=VSS}
-C {sky130_fd_pr/nfet_01v8.sym} 1600 400 0 0 {name=M11 L=0.15 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/nfet_01v8.sym} 1600 400 0 0 {name=M11 L=0.3 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=nfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1620 370 0 1 {name=l41 lab=SP}
 C {lab_pin.sym} 1580 400 0 0 {name=l42 lab=SN}
 C {lab_pin.sym} 1620 430 0 1 {name=l43 lab=X2}
 C {lab_pin.sym} 1620 400 0 1 {name=l44 lab=VSS}
-C {sky130_fd_pr/pfet_01v8.sym} 2000 400 0 0 {name=M12 L=0.15 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2000 400 0 0 {name=M12 L=0.3 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2020 430 0 1 {name=l45 lab=SN}
+T {1.2 um2 like the latch nfets} 2050 440 0 0 0.2 0.2 {}
 C {lab_pin.sym} 1980 400 0 0 {name=l46 lab=SP}
 C {lab_pin.sym} 2020 370 0 1 {name=l47 lab=VDD}
 C {lab_pin.sym} 2020 400 0 1 {name=l48 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 2400 400 0 0 {name=M13 L=0.15 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 2400 400 0 0 {name=M13 L=0.3 W=4 nf=1 mult=1 ad=1.16 pd=8.58 as=1.16 ps=8.58 nrd=0.0725 nrs=0.0725 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 2420 430 0 1 {name=l49 lab=SP}
 C {lab_pin.sym} 2380 400 0 0 {name=l50 lab=SN}
 C {lab_pin.sym} 2420 370 0 1 {name=l51 lab=VDD}
 C {lab_pin.sym} 2420 400 0 1 {name=l52 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=M14 L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 0 800 0 0 {name=M14 L=0.3 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 20 830 0 1 {name=l53 lab=SN}
 C {lab_pin.sym} -20 800 0 0 {name=l54 lab=E}
 C {lab_pin.sym} 20 770 0 1 {name=l55 lab=VDD}
 C {lab_pin.sym} 20 800 0 1 {name=l56 lab=VDD}
-T {reset to VDD} 50 840 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet_01v8.sym} 400 800 0 0 {name=M15 L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+T {reset to VDD, 0.6 um2 each, as they still conduct while the tail starts} 50 840 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 400 800 0 0 {name=M15 L=0.3 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 420 830 0 1 {name=l57 lab=SP}
 C {lab_pin.sym} 380 800 0 0 {name=l58 lab=E}
 C {lab_pin.sym} 420 770 0 1 {name=l59 lab=VDD}
 C {lab_pin.sym} 420 800 0 1 {name=l60 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 800 800 0 0 {name=M16 L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 800 800 0 0 {name=M16 L=0.3 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 820 830 0 1 {name=l61 lab=X1}
 C {lab_pin.sym} 780 800 0 0 {name=l62 lab=E}
 C {lab_pin.sym} 820 770 0 1 {name=l63 lab=VDD}
 C {lab_pin.sym} 820 800 0 1 {name=l64 lab=VDD}
-C {sky130_fd_pr/pfet_01v8.sym} 1200 800 0 0 {name=M17 L=0.15 W=1 nf=1 mult=1 ad=0.29 pd=2.58 as=0.29 ps=2.58 nrd=0.29 nrs=0.29 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
+C {sky130_fd_pr/pfet_01v8.sym} 1200 800 0 0 {name=M17 L=0.3 W=2 nf=1 mult=1 ad=0.58 pd=4.58 as=0.58 ps=4.58 nrd=0.145 nrs=0.145 sa=0 sb=0 sd=0 model=pfet_01v8 spiceprefix=X}
 C {lab_pin.sym} 1220 830 0 1 {name=l65 lab=X2}
 C {lab_pin.sym} 1180 800 0 0 {name=l66 lab=E}
 C {lab_pin.sym} 1220 770 0 1 {name=l67 lab=VDD}

@@ -1,0 +1,303 @@
+.. ============================================================================
+.. notes_detect.rst    Detection offset, target tolerance and crossed corners
+.. ============================================================================
+
+Igulo detection notes
+=====================
+
+1. Comparator
+-------------
+
+The StrongARM comparator keeps its topology. Its input pair, latch and reset
+devices were enlarged so that the comparator's offset no longer sets the
+mismatch yield of row 5. The table below gives the devices that changed, with
+the threshold sigma of one device from the kit's matching constants
+(3.356 mV·um for nfet_01v8 with its geometry factors, 5.856 mV·um for
+pfet_01v8).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 18 18 19 19
+
+   * - Devices
+     - Before (W/L, um)
+     - After (W/L, um)
+     - Sigma before (mV)
+     - Sigma after (mV)
+   * - Input pair M8, M9 (nfet_01v8)
+     - 6/2
+     - 12/2
+     - 1.00
+     - 0.69
+   * - Latch nfets M10, M11
+     - 2/0.15
+     - 4/0.3
+     - 11.2
+     - 3.96
+   * - Latch pfets M12, M13
+     - 2/0.15
+     - 4/0.3
+     - 10.7
+     - 5.35
+   * - Reset pfets M14 to M17
+     - 1/0.15
+     - 2/0.3
+     - 15.1
+     - 7.56
+
+The reset pfets matter because they still conduct while E rises and the tail
+starts, so their mismatch is a differential current on X1, X2, SN and SP
+during integration. The input pair was held at 24 um2 rather than 48 um2
+because the kickback onto the hold nodes grows with the gate area. Every
+other device, the clock gating and the SR latch are unchanged.
+
+The table below compares the designs. The offset sigmas come from
+``model_offsets`` over the same 40 samples at tt and 1.62 V, in the instance
+order that the deck had before section 2.1, so every design sees the same
+normalized draw. The other figures come from single runs of ``cmp_resolve`` at
+ss_cold and ``det_response`` at tt. The variant with a 48 um2 input pair
+(24/2, with the new latch and the old reset pfets) was the other candidate.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - Before
+     - After
+     - Input pair 24/2
+   * - Comparator offset sigma (mV)
+     - 2.34
+     - 1.26
+     - 1.02
+   * - Whole offset sigma, ``offset_v`` (mV)
+     - 2.86
+     - 1.95
+     - 1.80
+   * - Decision time at 1 mV, ss_cold (ns)
+     - 3.72
+     - 4.40
+     - 3.63
+   * - Kickback on VDET after a strobe, tt (mV)
+     - 7.46
+     - 14.18
+     - 26.54
+   * - Detector droop, tt (V/us)
+     - 0.963
+     - 0.929
+     - 0.864
+   * - Target of a 100 mV sine, tt (mV)
+     - 25.874
+     - 25.875
+     - 25.877
+   * - Comparator current after DONE, ss_cold (uA)
+     - 0.028
+     - 0.036
+     - 0.053
+
+The comparator's nominal offset stays at 0.06 mV (one fine step of the
+staircase) and the target of the detector pair does not move, so VTARGET was
+not placed again and the loop benches keep ``vtarget_v = 1.33137``. The
+current after DONE is junction and subthreshold leakage of the larger devices.
+The kickback is the largest departure of VDET's carrier average within 10 ns
+of a strobe. It recovers in about 20 ns, against the 500 ns between strobes.
+
+2. Offsets under mismatch
+-------------------------
+
+2.1 The two offset testbenches
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+``model_offsets`` gave 2.34 mV sigma at the comparator over 40 samples at tt
+and 1.62 V, and ``det_offset`` 1.55 mV. Both measure the same quantity, the
+differential input at which the decision changes, and they agree on the same
+draw. The difference came from the draws.
+
+Mismatch is drawn in the order of the instances of a deck. ``model_offsets``
+instanced the two hold-stage resistors and capacitors of its comparator inputs
+before the comparator, and ``det_offset`` did not, so one seed gave the two
+comparators different draws. With the old sizes the offset was carried by a
+few devices with a large sigma (the latch nfets at 11.2 mV and the reset
+pfets at 15.1 mV, against 1.0 mV for an input device), which a set of 40
+draws samples unevenly. Printed from the decks themselves, the latch nfets'
+difference had a sigma of 20.7 mV over the 40 draws of ``model_offsets``
+and 15.2 mV over those of ``det_offset``, against 15.9 mV expected.
+
+The runs below show this.
+
+- The offset of each comparator device was stepped by 10 mV on the nominal
+  comparator in ``model_offsets``' deck. The input pair moves the trip by
+  1 mV a mV, the latch nfets by 0.07, a reset pfet on X2 by 0.02, and the
+  other devices by less than the 0.1 mV step of that staircase. Summed over
+  the devices' sigmas, this predicts 1.8 mV for the old comparator, between
+  the two figures.
+- One deck held the followers, the comparator and a held-source input stage,
+  and ran ``det_offset``'s ramp on the followers and then ``model_offsets``'
+  staircase on the held sources, in the same draw. In ``det_offset``'s draw
+  (three samples) the two readings were -1.131 and -1.190 mV, 3.410 and
+  3.610 mV, -0.481 and -0.389 mV, and the first reading equals what
+  ``det_offset`` gave for that sample. In ``model_offsets``' draw (two
+  samples) they were 1.926 and 1.611 mV, 2.100 and 2.410 mV.
+
+Neither testbench was wrong. Both decks now instance the comparator, the
+detector and the replica first and in that order, so one seed gives both
+testbenches the same draw of all three cells (checked by printing the
+devices' threshold shifts from both decks). ``det_offset`` reports its
+comparator figure at the comparator input, in mV of VDET, so it refers to the
+port with the detector's slope alone (2.23 mV a mV at tt), not with the factor
+of 1.96 of the VTARGET scale that the design notes apply to it.
+
+2.2 Row 5
+~~~~~~~~~
+
+``model_mismatch`` was run for the row's 40 samples at tt and 1.62 V
+(``signoff sim signoff/igulo.toml model_mismatch --corner tt``, with
+``MODEL_JOBS=1``) and once with another seed outside CI (``--seed 2``). The
+table below gives the offsets at the comparator input over each set of
+samples. A positive offset makes VDET read high.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Offset (mV)
+     - Seed
+     - Mean
+     - Sigma
+     - Lowest
+     - Highest
+   * - detector and replica followers
+     - default
+     - -0.13
+     - 1.32
+     - -2.60
+     - 3.67
+   * - comparator
+     - default
+     - -0.11
+     - 0.79
+     - -1.94
+     - 1.81
+   * - whole, ``offset_v``
+     - default
+     - -0.24
+     - 1.56
+     - -4.04
+     - 2.99
+   * - detector and replica followers
+     - 2
+     - 0.01
+     - 1.31
+     - -2.34
+     - 3.39
+   * - comparator
+     - 2
+     - -0.04
+     - 0.96
+     - -2.06
+     - 1.69
+   * - whole, ``offset_v``
+     - 2
+     - -0.02
+     - 1.51
+     - -3.15
+     - 2.96
+
+The table below gives the final codes of the model's searches into the
+matched load. Every sample of a code ends at the same port amplitude, because
+the model's tables carry no mismatch.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 12 24 20 20
+
+   * - Seed
+     - Final code
+     - Samples
+     - ``offset_v`` (mV)
+     - Port (mV)
+     - Error (dB)
+   * - default
+     - 11
+     - 11
+     - 0.83 to 2.99
+     - 100.56
+     - 0.05
+   * - default
+     - 12
+     - 26
+     - -2.15 to 0.37
+     - 107.19
+     - 0.60
+   * - default
+     - 13
+     - 3
+     - -4.04 to -2.77
+     - 113.83
+     - 1.12
+   * - 2
+     - 11
+     - 17
+     - 0.71 to 2.96
+     - 100.56
+     - 0.05
+   * - 2
+     - 12
+     - 21
+     - -2.37 to 0.48
+     - 107.19
+     - 0.60
+   * - 2
+     - 13
+     - 2
+     - -3.15 and -2.72
+     - 113.83
+     - 1.12
+
+With the default seed all 40 samples calibrate within 1.5 dB (a share of 1
+against 0.95) and 37 within 1 dB. With seed 2 (samples 20001 to 20040) all
+40 calibrate within 1.5 dB and 38 within 1 dB. The samples of code 13 carry
+the most negative whole offsets. The follower pair (1.32 mV) now outweighs the
+comparator (0.79 mV), and the window of 1 dB ends 2.6 mV below the nominal
+trip, so 38 of 40 within 1 dB needs a whole sigma of about 1.4 mV, which only
+a larger follower pair gives. A larger follower adds gate capacitance behind
+the 257 ohm gate resistor, which is the loss of section 4, so it was left.
+
+3. Target tolerance
+-------------------
+
+The trip rests on VTARGET - VCM (31.36 mV nominal). The replica moves VREP
+0.876 mV for each mV of VTARGET, and the detector moves VDET 0.448 mV for each
+mV of port amplitude at tt, so 1 mV of VTARGET - VCM moves the trip by about
+1.96 mV at the port, 0.157 dB at 108 mV. The search ends on the highest code
+below the trip, so every load's error lies between the trip and one code step
+below it. The highest error over the row-1 loads at the locked corners is
+bounded by the highest trip (111.6 mV, +0.95 dB, ff_hot) and the lowest by one
+step below the trip (-0.40 dB, ss_cold).
+
+TOLERANCE_TEXT
+
+4. Crossed corners
+------------------
+
+CROSSED_TEXT
+
+5. Review cases
+---------------
+
+The table below gives the three review cases of the detection, with the run
+that covers each.
+
+REVIEW_TABLE
+
+6. Failures and fixes
+---------------------
+
+FAILURES_TEXT
+
+7. Open items
+-------------
+
+The lines below are for ``signoff/pending``.
+
+PENDING_TEXT

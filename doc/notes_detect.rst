@@ -280,7 +280,99 @@ TOLERANCE_TEXT
 4. Crossed corners
 ------------------
 
-CROSSED_TEXT
+The sign-off corners pair slow transistors with high resistors and
+capacitors at 0 C and fast ones with low resistors at 70 C. The detector's
+trip depends on three things that the replica does not see, because the
+replica carries no carrier: the loss of the 257 ohm gate low-pass at the
+fundamental (it grows with the resistor corner), the gate capacitance behind
+it (it follows the transistor corner), and the rectification of the follower
+in weak inversion, which reads less at a higher n·kT/q. In the locked pairing
+these partly cancel. ``model_loads`` was run at the three crossings of
+``benches/crossed.toml`` that break the pairing, with the extracted core as in
+sign-off (``signoff sim benches/crossed.toml model_loads --corner CORNER``,
+``MODEL_JOBS=1``).
+
+At ff_rc_high and ss_hot the bench stopped with no figure, because the
+detector law's settling check (0.1 mV between the last two 20 ns windows
+before 260 ns) failed by 0.003 to 0.02 mV at the last levels. The hold node
+settles with a time constant of about 29 ns there. Both corners were run again
+outside CI from a copy of the tree whose ``benches/model_params.py`` reads the
+law at 400 ns, and the figures below come from those runs. The locked corners
+are from the runs of ``model_loads`` recorded in the design notes (section
+6.3), read at 260 ns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 22 12 18 18 16
+
+   * - Corner
+     - Transistors, R and C, supply, temperature
+     - Matched trip (mV)
+     - Trips over the loads (mV)
+     - Errors over the loads (dB)
+     - Loads outside 1 dB
+   * - tt
+     - tt, typical, 1.80 V, 27 C
+     - 108.79
+     - 107.3 to 109.1
+     - -0.113 to 0.737
+     - 0
+   * - ss_cold
+     - ss, high, 1.62 V, 0 C
+     - 
+     - 105.3 to 107.8
+     - -0.142 to 0.560
+     - 0
+   * - ff_hot
+     - ff, low, 1.98 V, 70 C
+     - 
+     - 109.4 to 111.6
+     - 0.043 to 0.925
+     - 0
+   * - ss_rc_low
+     - ss, low, 1.62 V, 0 C
+     - 105.46
+     - 103.25 to 105.71
+     - -0.508 to 0.374
+     - 0
+   * - ff_rc_high
+     - ff, high, 1.98 V, 70 C
+     - 114.00
+     - 112.63 to 114.20
+     - -0.011 to 1.107
+     - 7
+   * - ss_hot
+     - ss, high, 1.62 V, 70 C
+     - 112.01
+     - 109.73 to 112.68
+     - 0.173 to 0.958
+     - 0
+
+Row 1 (2 dB) holds at every crossing, with 0.89 dB of margin at ff_rc_high.
+The stretch row holds at ss_rc_low and ss_hot (0.042 dB to spare) and is missed
+at ff_rc_high, where seven of the 33 loads end between 1.005 and 1.107 dB
+(reflection 0.3 at 225 degrees is the worst). Against tt the matched trip moves
+-0.27 dB at ss_rc_low, +0.25 dB at ss_hot and +0.41 dB at ff_rc_high. Read
+from the pairs of corners that differ in one setting, the resistor corner moves
+the trip by about 0.2 dB between its ends (ss_cold against ss_rc_low, ff_hot
+against ff_rc_high) and temperature by about 0.35 dB from 0 to 70 C (ss_cold
+against ss_hot).
+
+DET_RESPONSE_TEXT
+
+No change was made to the detector or the replica for these corners. Both
+causes act on the carrier alone, so no DC change to the replica can follow
+them. A smaller gate resistor loses less and spreads less with the resistor
+corner, but it reads the harmonics of reflective loads more, which is what the
+resistor was added for, and a larger follower or another bias moves the
+target and the law at every corner. Each of those needs VTARGET placed again,
+and with it the loop testbenches, ``det_loads`` and every ``model_loads`` and
+``model_mismatch`` run, which did not fit here. The trips over the six corners
+span 103.25 to 114.20 mV (0.87 dB), and one code step takes at most 0.6 dB
+below a trip, so the stretch row can hold at all six if the trips are centred.
+Placing the trip about 0.15 dB lower (VTARGET - VCM about 1 mV lower) would
+bring the highest trip to about 1.0 dB and the lowest figure to about -0.7 dB.
+That is the proposed next step, with the runs above repeated.
 
 5. Review cases
 ---------------

@@ -294,56 +294,50 @@ sign-off (``signoff sim benches/crossed.toml model_loads --corner CORNER``,
 
 At ff_rc_high and ss_hot the bench stopped with no figure, because the
 detector law's settling check (0.1 mV between the last two 20 ns windows
-before 260 ns) failed by 0.003 to 0.02 mV at the last levels. The hold node
-settles with a time constant of about 29 ns there. Both corners were run again
+before 260 ns) failed by less than 0.005 mV. The hold node settles with a
+time constant of about 29 ns there. Both corners were run again
 outside CI from a copy of the tree whose ``benches/model_params.py`` reads the
 law at 400 ns, and the figures below come from those runs. The locked corners
 are from the runs of ``model_loads`` recorded in the design notes (section
-6.3), read at 260 ns.
+6.3), read at 260 ns. The table below gives the trips and the calibration
+errors over the 33 row-1 loads at each corner.
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 22 12 18 18 16
+   :widths: 14 28 20 20 18
 
    * - Corner
      - Transistors, R and C, supply, temperature
-     - Matched trip (mV)
      - Trips over the loads (mV)
      - Errors over the loads (dB)
      - Loads outside 1 dB
    * - tt
      - tt, typical, 1.80 V, 27 C
-     - 108.79
      - 107.3 to 109.1
      - -0.113 to 0.737
      - 0
    * - ss_cold
      - ss, high, 1.62 V, 0 C
-     - 
      - 105.3 to 107.8
      - -0.142 to 0.560
      - 0
    * - ff_hot
      - ff, low, 1.98 V, 70 C
-     - 
      - 109.4 to 111.6
      - 0.043 to 0.925
      - 0
    * - ss_rc_low
      - ss, low, 1.62 V, 0 C
-     - 105.46
      - 103.25 to 105.71
      - -0.508 to 0.374
      - 0
    * - ff_rc_high
      - ff, high, 1.98 V, 70 C
-     - 114.00
      - 112.63 to 114.20
      - -0.011 to 1.107
      - 7
    * - ss_hot
      - ss, high, 1.62 V, 70 C
-     - 112.01
      - 109.73 to 112.68
      - 0.173 to 0.958
      - 0
@@ -351,14 +345,59 @@ are from the runs of ``model_loads`` recorded in the design notes (section
 Row 1 (2 dB) holds at every crossing, with 0.89 dB of margin at ff_rc_high.
 The stretch row holds at ss_rc_low and ss_hot (0.042 dB to spare) and is missed
 at ff_rc_high, where seven of the 33 loads end between 1.005 and 1.107 dB
-(reflection 0.3 at 225 degrees is the worst). Against tt the matched trip moves
--0.27 dB at ss_rc_low, +0.25 dB at ss_hot and +0.41 dB at ff_rc_high. Read
-from the pairs of corners that differ in one setting, the resistor corner moves
+(reflection 0.3 at 225 degrees is the worst). Against 108.79 mV at tt, the
+matched load's trip moves -0.27 dB at ss_rc_low (105.46 mV), +0.25 dB at
+ss_hot (112.01 mV) and +0.41 dB at ff_rc_high (114.00 mV). Read from the
+pairs of corners that differ in one setting, the resistor corner moves
 the trip by about 0.2 dB between its ends (ss_cold against ss_rc_low, ff_hot
 against ff_rc_high) and temperature by about 0.35 dB from 0 to 70 C (ss_cold
 against ss_hot).
 
-DET_RESPONSE_TEXT
+The detector law on a 100 mV sine (``det_response``, schematic, through
+``benches/crossed.toml`` at all six corners) gives the same picture. The table
+below gives the VTARGET - VCM at which the replica meets the detector at that
+amplitude, and the trip's shift against tt at the fixed VTARGET, at 0.157 dB
+a mV.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Corner
+     - Target (mV)
+     - Trip against tt (dB)
+     - Kickback (mV)
+     - Droop (V/us)
+   * - tt
+     - 25.875
+     - 0
+     - 14.2
+     - 0.93
+   * - ss_cold
+     - 26.300
+     - -0.07
+     - 9.3
+     - 0.79
+   * - ff_hot
+     - 24.747
+     - +0.18
+     - 20.9
+     - 1.06
+   * - ss_rc_low
+     - 27.308
+     - -0.22
+     - 9.5
+     - 1.37
+   * - ff_rc_high
+     - 23.659
+     - +0.35
+     - 18.6
+     - 0.58
+   * - ss_hot
+     - 24.012
+     - +0.29
+     - 14.1
+     - 0.62
 
 No change was made to the detector or the replica for these corners. Both
 causes act on the carrier alone, so no DC change to the replica can follow
@@ -380,12 +419,89 @@ That is the proposed next step, with the runs above repeated.
 The table below gives the three review cases of the detection, with the run
 that covers each.
 
-REVIEW_TABLE
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W6
+     - Row 5 was met with no margin (38 of 40 samples within 1.5 dB). The
+       StrongARM's latch pairs were 2/0.15 and its reset pfets 1/0.15, behind
+       a 6/2 input pair, which gave 2.34 mV sigma at the comparator
+       (``model_offsets``) against 1.55 mV in ``det_offset``, untraced.
+     - row 5 (cal_mismatch)
+     - Input pair 12/2, latch nfets and pfets 4/0.3, reset pfets 2/0.3
+       (comparator sigma 2.34 to 1.26 mV in the same draw, kickback 7.5 to
+       14.2 mV, 4.4 ns at 1 mV at ss_cold). The two offset benches differed
+       by their draws, and both now instance the comparator and the followers
+       first in one order, so that a seed gives them the same draw. VTARGET
+       is unchanged.
+     - ``model_mismatch`` at tt and 1.62 V (40 of 40 within 1.5 dB, 37 within
+       1 dB) and with ``--seed 2`` outside CI (40 and 38), ``model_offsets``,
+       ``cmp_resolve`` at the three corners, ``det_response``, ``loop_lsb`` at
+       tt (no wrong decision, five mismatch samples included)
+   * - W7
+     - The trip rests on VTARGET - VCM = 31.36 mV, both from the user, with no
+       tolerance; 1 mV there moves the trip about 0.16 dB at the port.
+     - row 1 (cal_loads), datasheet
+     - W7_FIX
+     - W7_COVER
+   * - W8
+     - The detector's trip spread holds only while slow transistors come with
+       high resistors, because the replica sees neither the gate low-pass loss
+       nor the follower's rectification at the carrier.
+     - row 1 stretch
+     - Measured at the three crossings. Row 1 holds at all of them (at worst
+       1.107 dB at ff_rc_high). The stretch row holds at ss_rc_low and ss_hot
+       and is missed at ff_rc_high by 0.107 dB, pending; the proposed fix is
+       a trip placed about 0.15 dB lower with every model and loop run
+       repeated.
+     - ``model_loads`` through ``benches/crossed.toml`` at ss_rc_low,
+       ff_rc_high and ss_hot (the last two with the law read at 400 ns,
+       outside CI), ``det_response`` at the six corners
 
 6. Failures and fixes
 ---------------------
 
-FAILURES_TEXT
+**Offset benches with different draws.** ``model_offsets`` and
+``det_offset`` gave 2.34 and 1.55 mV sigma for the same comparator. Cause: each
+deck draws mismatch in the order of its instances, and ``model_offsets`` placed
+its input stage before the comparator, so one seed gave the two comparators
+different draws, and 40 draws of a few devices with 11 to 15 mV sigma came out
+unevenly. On one draw the two benches agree within 0.3 mV. Fix: both decks
+instance the comparator, the detector and the replica first and in that order.
+
+**Kickback of a 48 um2 input pair.** Input devices of 24/2 gave 1.02 mV sigma
+at the comparator but 26.5 mV of kickback on VDET at tt against 7.5 mV. Cause:
+the kick is the channel charge that the tail pulls through the gate, and it
+grows with the gate area. Fix: 12/2, with 1.26 mV and 14.2 mV.
+
+**VTARGET cannot be set with ``--at``.** ``--at vtarget_v=1.35`` writes the
+parameter into the header, but ``benches/detector_levels.spice`` is included
+after it, and ngspice keeps the last definition, so the run silently kept
+1.33137 V. The model's benches take VTARGET only from that file. Fix: the runs
+of section 3 used a copy of the tree with the line changed.
+
+**Detector law not settled at the hot crossings.** ``model_loads`` at
+ff_rc_high and ss_hot stopped with no figure, because the law's last level
+moved slightly more than 0.1 mV (0.103 mV at ss_hot) between its last two
+20 ns windows before 260 ns.
+Cause: with high resistors at 70 C the hold node settles with a time constant
+of about 29 ns. Fix outside CI: the law read at 400 ns in a copy of the tree.
+The bench itself is unchanged, so it still cannot run at those corners.
+
+**Model law span too narrow for a moved target.** ``model_loads`` reads the
+detector law only between 0.93 and 1.07 times the expected trip of 108.4 mV
+and holds VDET flat below the lowest level. With VTARGET 6 mV low, the trip at
+ss_cold fell below the table at eight loads, the model read VDET above VREP at
+every code, and those searches ended at code 0 (-14.3 dB). With VTARGET 6 mV
+high, four loads at ff_hot had their trip between the top level and the level
+near code 32. Fix outside CI: the runs of section 3 read the law from 0.6 to
+1.4 times the expected trip, as ``model_mismatch`` does.
 
 7. Open items
 -------------

@@ -52,9 +52,9 @@ because the kickback onto the hold nodes grows with the gate area. Every
 other device, the clock gating and the SR latch are unchanged.
 
 The table below compares the designs. The offset sigmas come from
-``model_offsets`` over the same 40 samples at tt and 1.62 V, in the instance
-order that the deck had before section 2.1, so every design sees the same
-normalized draw. The other figures come from single runs of ``cmp_resolve`` at
+``model_offsets`` over the same 40 samples at tt and 1.62 V, with the
+instance order that the deck had before the change of section 2.1, so every
+design sees the same normalized draw. The other figures come from single runs of ``cmp_resolve`` at
 ss_cold and ``det_response`` at tt. The variant with a 48 um2 input pair
 (24/2, with the new latch and the old reset pfets) was the other candidate.
 
@@ -128,15 +128,15 @@ The runs below show this.
 - The offset of each comparator device was stepped by 10 mV on the nominal
   comparator in ``model_offsets``' deck. The input pair moves the trip by
   1 mV a mV, the latch nfets by 0.07, a reset pfet on X2 by 0.02, and the
-  other devices by less than the 0.1 mV step of that staircase. Summed over
-  the devices' sigmas, this predicts 1.8 mV for the old comparator, between
-  the two figures.
-- One deck held the followers, the comparator and a held-source input stage,
-  and ran ``det_offset``'s ramp on the followers and then ``model_offsets``'
-  staircase on the held sources, in the same draw. In ``det_offset``'s draw
-  (three samples) the two readings were -1.131 and -1.190 mV, 3.410 and
-  3.610 mV, -0.481 and -0.389 mV, and the first reading equals what
-  ``det_offset`` gave for that sample. In ``model_offsets``' draw (two
+  other devices by less than the 0.1 mV step of that staircase. Summed in
+  quadrature over the devices' sigmas, this predicts 1.8 mV for the old
+  comparator, between the two figures.
+- A side deck (not kept in the tree) held the followers, the comparator and
+  a held-source input stage, and ran ``det_offset``'s ramp on the followers
+  and then ``model_offsets``' staircase on the held sources, in one draw. In
+  ``det_offset``'s draw (three samples) the two readings were -1.131 and
+  -1.190 mV, 3.410 and 3.610 mV, -0.481 and -0.389 mV, and in the first two
+  samples the first reading equals what ``det_offset`` itself gave. In ``model_offsets``' draw (two
   samples) they were 1.926 and 1.611 mV, 2.100 and 2.410 mV.
 
 Neither testbench was wrong. Both decks now instance the comparator, the
@@ -257,10 +257,11 @@ the model's tables carry no mismatch.
 With the default seed all 40 samples calibrate within 1.5 dB (a share of 1
 against 0.95) and 37 within 1 dB. With seed 2 (samples 20001 to 20040) all
 40 calibrate within 1.5 dB and 38 within 1 dB. The samples of code 13 carry
-the most negative whole offsets. The follower pair (1.32 mV) now outweighs the
-comparator (0.79 mV), and the window of 1 dB ends 2.6 mV below the nominal
-trip, so 38 of 40 within 1 dB needs a whole sigma of about 1.4 mV, which only
-a larger follower pair gives. A larger follower adds gate capacitance behind
+the most negative whole offsets. Before the change the same row gave 38 of 40
+within 1.5 dB, with 2.86 mV of whole sigma. The follower pair (1.32 mV) now
+outweighs the comparator (0.79 mV). A sample leaves the 1 dB window once
+``offset_v`` falls below about -2.7 mV, so 38 of 40 within 1 dB needs a whole
+sigma of about 1.4 mV, which only a larger follower pair gives. A larger follower adds gate capacitance behind
 the 257 ohm gate resistor, which is the loss of section 4, so it was left.
 
 3. Target tolerance
@@ -275,7 +276,57 @@ below it. The highest error over the row-1 loads at the locked corners is
 bounded by the highest trip (111.6 mV, +0.95 dB, ff_hot) and the lowest by one
 step below the trip (-0.40 dB, ss_cold).
 
-TOLERANCE_TEXT
+Row 1 therefore allows VTARGET - VCM from about 8.6 mV below to 6.9 mV above
+its nominal value, and the stretch row from 3.7 mV below to 0.3 mV above. For
+the datasheet the tolerance is stated as 31.36 mV ± 6 mV (25.4 to 37.4 mV),
+±19 % of the difference. A divider that derives VTARGET from VCM must hold
+its ratio to within that share, and the stretch row holds only with the
+nominal difference.
+
+``model_loads`` was run at both ends of the tolerance, each at the corner
+where that end binds, outside CI from copies of the tree whose
+``benches/detector_levels.spice`` sets ``vtarget_v`` to 1.33737 V (+6 mV) or
+1.32537 V (-6 mV). Both copies read the detector law over a wider span than
+the bench does (0.7 to 1.3 times 108.4 mV at the upper end, 0.6 to 1.4 times
+at the lower end), because the moved trips fall outside the bench's span
+(section 6). The table below gives the results beside the runs at the nominal
+VTARGET.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 14 22 24 24
+
+   * - VTARGET - VCM
+     - Corner
+     - Trips (mV)
+     - Errors over the loads (dB)
+     - Lowest amplitude one step below a trip (dB)
+   * - 31.36 mV
+     - ff_hot
+     - 109.4 to 111.6
+     - 0.043 to 0.925
+     - -0.30
+   * - 37.36 mV
+     - ff_hot
+     - 121.07 to 123.76
+     - 0.691 to 1.787
+     - 0.60
+   * - 31.36 mV
+     - ss_cold
+     - 105.3 to 107.8
+     - -0.142 to 0.560
+     - -0.40
+   * - 25.36 mV
+     - ss_cold
+     - 93.75 to 95.77
+     - -1.321 to -0.542
+     - -1.57
+
+Row 1 holds at both ends, with 0.21 dB to spare at ff_hot and 0.68 dB at
+ss_cold. The trips moved by 0.153 dB a mV at ff_hot and 0.163 dB a mV at
+ss_cold. The stretch row is missed at both ends, at 29 loads at the upper end
+and 3 at the lower end, as the bounds above predict. The runs took 404 and
+502 CPU seconds.
 
 4. Crossed corners
 ------------------
@@ -448,8 +499,10 @@ that covers each.
      - The trip rests on VTARGET - VCM = 31.36 mV, both from the user, with no
        tolerance; 1 mV there moves the trip about 0.16 dB at the port.
      - row 1 (cal_loads), datasheet
-     - W7_FIX
-     - W7_COVER
+     - Tolerance stated for the datasheet: 31.36 mV ± 6 mV (row 1 allows
+       -8.6 to +6.9 mV, the stretch row -3.7 to +0.3 mV).
+     - ``model_loads`` outside CI at +6 mV at ff_hot (0.691 to 1.787 dB) and
+       at -6 mV at ss_cold (-1.321 to -0.542 dB)
    * - W8
      - The detector's trip spread holds only while slow transistors come with
        high resistors, because the replica sees neither the gate low-pass loss
@@ -508,4 +561,10 @@ near code 32. Fix outside CI: the runs of section 3 read the law from 0.6 to
 
 The lines below are for ``signoff/pending``.
 
-PENDING_TEXT
+::
+
+  # Detection, review cases W6 to W8
+  review_w8_stretch_ff_rc_high   at ff with high resistors, 1.98 V and 70 C the stretch calibration reaches 1.107 dB (reflection 0.3 at 225 degrees, 7 of 33 loads above 1 dB; model_loads with the law read at 400 ns, outside CI); row 1 holds there, and ss_rc_low (-0.508 to 0.374 dB) and ss_hot (0.173 to 0.958 dB) hold the stretch; the replica sees neither the gate low-pass loss nor the follower's rectification at the carrier, and the proposed trip 0.15 dB lower needs VTARGET, the loop benches and every model run again
+  review_w8_law_settling_hot     model_loads stops with no figure at ff_rc_high and ss_hot, because the detector law's last level moves just over 0.1 mV between its last two 20 ns windows before 260 ns (hold node time constant about 29 ns there); read at 400 ns it gives the figures above
+  review_w6_one_db_aim           38 of 40 samples within 1 dB (an aim, not a row) is met with seed 2 (38) and missed by one with the default seed (37), while 40 of 40 are within 1.5 dB under both; the follower pair's 1.3 mV sigma now outweighs the comparator's 0.8 to 1.0 mV, and a larger follower adds gate capacitance behind the 257 ohm gate resistor
+  review_w7_law_span             model_loads reads the detector law only from 0.93 to 1.07 times 108.4 mV and holds VDET flat outside, so VTARGET 6 mV low ends eight loads at code 0 at ss_cold (-14.3 dB) although the model calibrates within -1.321 dB there with the law read from 0.6 to 1.4 times

@@ -276,12 +276,14 @@ below it. The highest error over the row-1 loads at the locked corners is
 bounded by the highest trip (111.6 mV, +0.95 dB, ff_hot) and the lowest by one
 step below the trip (-0.40 dB, ss_cold).
 
-Row 1 therefore allows VTARGET - VCM from about 8.6 mV below to 6.9 mV above
-its nominal value, and the stretch row from 3.7 mV below to 0.3 mV above. For
-the datasheet the tolerance is stated as 31.36 mV ± 6 mV (25.4 to 37.4 mV),
-±19 % of the difference. A divider that derives VTARGET from VCM must hold
-its ratio to within that share, and the stretch row holds only with the
-nominal difference.
+With the slopes of the runs below (0.153 dB a mV at ff_hot, 0.163 dB a mV at
+ss_cold) and the larger code steps that a lower trip meets, row 1 allows
+VTARGET - VCM from about 8.6 mV below to 7 mV above its nominal value, and
+the stretch row from 3.7 mV below to 0.3 mV above. For the datasheet the
+tolerance is stated as 31.36 mV ± 6 mV (25.4 to 37.4 mV), ±19 % of the
+difference. A divider that derives VTARGET from VCM must hold its ratio to
+within that share, and the stretch row holds only with the nominal
+difference.
 
 ``model_loads`` was run at both ends of the tolerance, each at the corner
 where that end binds, outside CI from copies of the tree whose
@@ -500,7 +502,7 @@ that covers each.
        tolerance; 1 mV there moves the trip about 0.16 dB at the port.
      - row 1 (cal_loads), datasheet
      - Tolerance stated for the datasheet: 31.36 mV ± 6 mV (row 1 allows
-       -8.6 to +6.9 mV, the stretch row -3.7 to +0.3 mV).
+       -8.6 to +7 mV, the stretch row -3.7 to +0.3 mV).
      - ``model_loads`` outside CI at +6 mV at ff_hot (0.691 to 1.787 dB) and
        at -6 mV at ss_cold (-1.321 to -0.542 dB)
    * - W8

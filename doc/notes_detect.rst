@@ -462,9 +462,10 @@ and with it the loop testbenches, ``det_loads`` and every ``model_loads`` and
 ``model_mismatch`` run, which did not fit here. The trips over the six corners
 span 103.25 to 114.20 mV (0.87 dB), and one code step takes at most 0.6 dB
 below a trip, so the stretch row can hold at all six if the trips are centred.
-Placing the trip about 0.15 dB lower (VTARGET - VCM about 1 mV lower) would
-bring the highest trip to about 1.0 dB and the lowest figure to about -0.7 dB.
-That is the proposed next step, with the runs above repeated.
+Placing the trip about 0.2 dB lower (VTARGET - VCM about 1.3 mV lower) would
+bring the highest trip to about 0.95 dB and the lowest figure to about
+-0.75 dB, and would also move row 5's nominal search toward the middle of its
+window. That is the proposed next step, with the runs above repeated.
 
 5. Review cases
 ---------------
@@ -512,9 +513,9 @@ that covers each.
      - row 1 stretch
      - Measured at the three crossings. Row 1 holds at all of them (at worst
        1.107 dB at ff_rc_high). The stretch row holds at ss_rc_low and ss_hot
-       and is missed at ff_rc_high by 0.107 dB, pending; the proposed fix is
-       a trip placed about 0.15 dB lower with every model and loop run
-       repeated.
+       and is missed at ff_rc_high by 0.107 dB, which stays open. The
+       proposed fix is a trip placed about 0.2 dB lower, with every model and
+       loop run repeated.
      - ``model_loads`` through ``benches/crossed.toml`` at ss_rc_low,
        ff_rc_high and ss_hot (the last two with the law read at 400 ns,
        outside CI), ``det_response`` at the six corners
@@ -544,9 +545,8 @@ of section 3 used a copy of the tree with the line changed.
 **Detector law not settled at the hot crossings.** ``model_loads`` at
 ff_rc_high and ss_hot stopped with no figure, because the law's last level
 moved slightly more than 0.1 mV (0.103 mV at ss_hot) between its last two
-20 ns windows before 260 ns.
-Cause: with high resistors at 70 C the hold node settles with a time constant
-of about 29 ns. Fix outside CI: the law read at 400 ns in a copy of the tree.
+20 ns windows before 260 ns. Cause: with high resistors at 70 C the hold node
+settles with a time constant of about 29 ns. Fix outside CI: the law read at 400 ns in a copy of the tree.
 The bench itself is unchanged, so it still cannot run at those corners.
 
 **Model law span too narrow for a moved target.** ``model_loads`` reads the
@@ -566,7 +566,7 @@ The lines below are for ``signoff/pending``.
 ::
 
   # Detection, review cases W6 to W8
-  review_w8_stretch_ff_rc_high   at ff with high resistors, 1.98 V and 70 C the stretch calibration reaches 1.107 dB (reflection 0.3 at 225 degrees, 7 of 33 loads above 1 dB; model_loads with the law read at 400 ns, outside CI); row 1 holds there, and ss_rc_low (-0.508 to 0.374 dB) and ss_hot (0.173 to 0.958 dB) hold the stretch; the replica sees neither the gate low-pass loss nor the follower's rectification at the carrier, and the proposed trip 0.15 dB lower needs VTARGET, the loop benches and every model run again
+  review_w8_stretch_ff_rc_high   at ff with high resistors, 1.98 V and 70 C the stretch calibration reaches 1.107 dB (reflection 0.3 at 225 degrees, 7 of 33 loads above 1 dB; model_loads with the law read at 400 ns, outside CI); row 1 holds there, and ss_rc_low (-0.508 to 0.374 dB) and ss_hot (0.173 to 0.958 dB) hold the stretch; the replica sees neither the gate low-pass loss nor the follower's rectification at the carrier, and the proposed trip 0.2 dB lower needs VTARGET, the loop benches and every model run again
   review_w8_law_settling_hot     model_loads stops with no figure at ff_rc_high and ss_hot, because the detector law's last level moves just over 0.1 mV between its last two 20 ns windows before 260 ns (hold node time constant about 29 ns there); read at 400 ns it gives the figures above
   review_w6_one_db_aim           38 of 40 samples within 1 dB (an aim, not a row) is met with seed 2 (38) and missed by one with the default seed (37), while 40 of 40 are within 1.5 dB under both; the follower pair's 1.3 mV sigma now outweighs the comparator's 0.8 to 1.0 mV, and a larger follower adds gate capacitance behind the 257 ohm gate resistor
   review_w7_law_span             model_loads reads the detector law only from 0.93 to 1.07 times 108.4 mV and holds VDET flat outside, so VTARGET 6 mV low ends eight loads at code 0 at ss_cold (-14.3 dB) although the model calibrates within -1.321 dB there with the law read from 0.6 to 1.4 times

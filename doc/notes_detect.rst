@@ -142,7 +142,11 @@ The runs below show this.
 Neither testbench was wrong. Both decks now instance the comparator, the
 detector and the replica first and in that order, so one seed gives both
 testbenches the same draw of all three cells (checked by printing the
-devices' threshold shifts from both decks). ``det_offset`` reports its
+devices' threshold shifts from both decks). With the new comparator, samples 1
+and 2 at tt and 1.62 V give comparator trips of 0.147 and -0.448 mV in
+``det_offset`` and 0.063 and -0.313 mV in ``model_offsets``, and follower
+offsets of 0.128 and -0.468 mV (``det_offset``, taken to VDET with the
+replica's slope) against 0.103 and -0.494 mV. ``det_offset`` reports its
 comparator figure at the comparator input, in mV of VDET, so it refers to the
 port with the detector's slope alone (2.23 mV a mV at tt), not with the factor
 of 1.96 of the VTARGET scale that the design notes apply to it.

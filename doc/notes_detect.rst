@@ -102,6 +102,14 @@ current after DONE is junction and subthreshold leakage of the larger devices.
 The kickback is the largest departure of VDET's carrier average within 10 ns
 of a strobe. It recovers in about 20 ns, against the 500 ns between strobes.
 
+The loop was checked with the new comparator at tt. ``loop_lsb`` (the
+row's run at tt and its five mismatch samples at 1.62 V, 548 CPU seconds for
+the run at tt) made no wrong last-bit decision: at tt the trip lies at
+code 11 (113.38 mV) and the search ends at code 10 (107.82 mV), and the
+samples end at codes 11 to 13. ``model_loads`` at tt gave -0.113 to 0.737 dB
+over the 33 loads, the same as before, because it does not simulate the
+comparator and VTARGET is unchanged.
+
 2. Offsets under mismatch
 -------------------------
 

@@ -105,7 +105,7 @@ At the 14 crossed corners of ``benches/crossed.toml`` and the three locked
 ones (``signoff sim benches/crossed.toml cmp_resolve``) the comparator decides
 1 mV within 5.11 ns (fs at 1.62 V and 0 C, against 4.4 ns before) with no
 wrong decision, and draws at most 0.264 uA after DONE (ff_hot and
-ff_rc_high, 0.255 uA before).
+ff_rc_high, against 0.255 uA at ff_hot before).
 
 The loop was checked with the new comparator at tt. ``loop_lsb`` (the
 row's run at tt and its five mismatch samples at 1.62 V, 548 CPU seconds for

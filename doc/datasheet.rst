@@ -174,10 +174,20 @@ Every figure of this datasheet holds under the conditions below.
      -
      - 1.33137
      -
+   * - VTARGET - VCM (mV)
+     - 25.37
+     - 31.37
+     - 37.37
    * - Port load, reflection magnitude
      - 0
      -
      - 0.6
+
+The target VTARGET - VCM may lie 6 mV either side of its typical value.
+``model_loads`` run once outside CI with it 6 mV high at ff_hot and 6 mV low
+at ss_cold, the worst pairings, calibrated every row-1 load within 0.691 to
+1.787 dB and -1.321 to -0.542 dB (design notes 9.9). Row 1 allows -8.6 to
++7 mV, and the stretch row -3.7 to +0.3 mV.
 
 The sign-off corners are listed below. Resistors and capacitors follow the
 transistors at the two extremes.

@@ -30,26 +30,40 @@ DECK = ROOT / "benches" / "loop_full.spice"
 # ----------------------------------------------------------------------------
 # Transistor search
 # ----------------------------------------------------------------------------
-def loop_deck(header, netlist):
+def port_load():
+    return Load(float(os.environ.get("SIGNOFF_GAMMA", "0")), float(os.environ.get("SIGNOFF_PHASE", "0")))
+
+
+def loop_deck(header, netlist, load):
     """The deck on the bench's header and cells. A parameter that the header sets
-    (vdd, or a load from --at) is taken out of the deck, so the header's value holds."""
+    (vdd, or a load from --at) is taken out of the deck, so the header's value holds.
+    A capacitive load (past 180 degrees) replaces the deck's inductor and resistor."""
     header_text = Path(header).read_text()
     given = set(re.findall(r"(?im)^\.param\s+(\w+)\s*=", header_text))
+    capacitive = load.impedance().imag < -1e-6
     lines = [f"* loop_full at {os.environ.get('SIGNOFF_CORNER', 'unknown')}",
              f'.include "{header}"',
              f'.include "{netlist}"']
+    replaced = 0
     for line in DECK.read_text().split("\n")[1:]:
         defined = re.match(r"(?i)^\.param\s+(\w+)\s*=", line)
         if defined and defined[1] in given:
             continue
+        if capacitive and re.match(r"(?i)^[lr]port\s", line):
+            replaced += 1
+            if replaced == 2:
+                lines += load.lines()
+            continue
         lines.append(line.replace("$ROOT", str(ROOT)))
+    if capacitive and replaced != 2:
+        raise SimulationError(f"{DECK.name} has no lport and rport lines to replace for {load.name}")
     return "\n".join(lines) + "\n"
 
 
 def run_loop(folder):
     header, netlist = header_files()
     deck = folder / "loop_full.spice"
-    deck.write_text(loop_deck(header, netlist))
+    deck.write_text(loop_deck(header, netlist, port_load()))
     return run_deck(deck)
 
 
@@ -104,7 +118,7 @@ def decision_bracket(folder, vdd, final_code):
 # Model at the same corner and load, from this run's block runs
 # ----------------------------------------------------------------------------
 def run_model(folder):
-    load = Load(float(os.environ.get("SIGNOFF_GAMMA", "0")), float(os.environ.get("SIGNOFF_PHASE", "0")))
+    load = port_load()
     params = extract(folder / "blocks", [load])
     return search(compile_model(folder), params[load.name])
 

@@ -16,8 +16,9 @@
 * ----------------------------------------------------------------------------
 * Port load
 * ----------------------------------------------------------------------------
-* Reflection gamma at phase degrees (0 to 180), built as a resistor with a
-* series inductor. 1 pH stands in for the plain resistor.
+* Reflection gamma at phase degrees, built as a resistor with a series
+* inductor. 1 pH stands in for the plain resistor. Past 180 degrees
+* loop_full.py puts a series capacitor in place of the inductor.
 .param gamma     = 0
 .param phase     = 0
 .param angle     = {phase * 3.14159265 / 180}

@@ -24,8 +24,9 @@ HARMONICS = 9
 # Simulations run side by side, two unless MODEL_JOBS says otherwise
 PARALLEL = int(os.environ.get("MODEL_JOBS", "2"))
 
-# PA chain: VPA levels a factor of 1.3 apart, each held 3 ns
-VPA_LEVELS = tuple(round(0.06 * 1.3 ** k, 4) for k in range(13))
+# PA chain: VPA levels a factor of 1.3 apart, each held 3 ns. The lowest,
+# 36 mV, lies under code 0 at ss_cold.
+VPA_LEVELS = tuple(round(0.06 * 1.3 ** k, 4) for k in range(-2, 13))
 PA_START = 3e-9
 PA_DWELL = 3e-9
 PA_WINDOW = 3 * PERIOD
@@ -44,9 +45,13 @@ DIFFERENCE_DRIFT = 0.1e-3
 FAR_DRIFT = 1e-3
 
 # DAC and LDO: start-up at code 32, a 16-LSB step up and back, then every code
-# for one strobe interval. One DAC feeds two LDOs, whose inputs are gates, and
-# each LDO carries its own load resistor.
+# for one strobe interval. One DAC feeds three LDOs, whose inputs are gates, and
+# each LDO carries its own load resistor. The step terms come from the first
+# two. The 2 kohm copy brackets the PA at the lowest codes, where it draws a
+# fifth to a tenth of its current per volt at the trip.
 LOAD_OHMS = (400.0, 100.0)
+LIGHT_OHMS = 2000.0
+COPY_OHMS = LOAD_OHMS + (LIGHT_OHMS,)
 STROBE = 250e-9
 EN_RISE = 10e-9
 STEP_UP = 500e-9
@@ -340,17 +345,20 @@ def dac_ldo(folder):
                 points.append((0, level))
         body += [f"vb{bit}     b{bit}_src   0  {pwl(points)}", f"rb{bit}     b{bit}_src   d{bit}  1k"]
     body.append("xdac    d5 d4 d3 d2 d1 d0 vref VDD 0   dac6")
-    for copy, ohms in enumerate(LOAD_OHMS):
+    for copy, ohms in enumerate(COPY_OHMS):
         body += [f"xldo{copy}   EN vref vpa{copy} VDD_LDO 0       ldo",
                  f"rload{copy}  vpa{copy} 0 {ohms:g}"]
     stop = strobes[-1] + 1e-9
-    vectors = [f"v(vpa{copy})" for copy in range(len(LOAD_OHMS))]
+    vectors = [f"v(vpa{copy})" for copy in range(len(COPY_OHMS))]
     columns = simulate(folder, "dac_ldo", "\n".join(body), stop, vectors, step="1n", largest="2n")
     t = column(columns, "time")
     result = []
-    for copy in range(len(LOAD_OHMS)):
+    for copy in range(len(COPY_OHMS)):
         vpa = column(columns, f"v(vpa{copy})")
         at_strobe = np.interp(strobes, t, vpa)
+        if copy >= len(LOAD_OHMS):
+            result.append({"vpa": at_strobe})
+            continue
         fast, slow, share, final = two_time_constants(t, vpa, STEP_UP + 0.5e-9, STEP_UP + STROBE)
         start_delay, start_tau = start_terms(t, vpa, EN_RISE + 0.5e-9, STEP_UP, fast, slow, share)
         result.append({"vpa": at_strobe, "tau_fast": fast, "tau_tail": slow, "tail_share": share,
@@ -380,23 +388,39 @@ def start_terms(t, vpa, t_enable, t_stop, fast, slow, share):
 # Parameter files
 # ----------------------------------------------------------------------------
 def vpa_for_load(ldo, conductance):
-    """Settled VPA of every code, interpolated in load conductance between the two copies."""
-    light, heavy = (1 / ohms for ohms in LOAD_OHMS)
-    weight = (conductance - light) / (heavy - light)
-    return ldo[0]["vpa"] + weight * (ldo[1]["vpa"] - ldo[0]["vpa"])
+    """Settled VPA of every code, piecewise linear in load conductance between the copies
+    (in the order of COPY_OHMS) and straight on past the outer two. conductance is one
+    value or one per code."""
+    siemens = np.array([1 / ohms for ohms in COPY_OHMS[:len(ldo)]])
+    order = np.argsort(siemens)
+    siemens = siemens[order]
+    vpa = np.array([ldo[k]["vpa"] for k in order])
+    codes = np.arange(vpa.shape[1])
+    conductance = np.broadcast_to(np.asarray(conductance, dtype=float), codes.shape)
+    segment = np.clip(np.searchsorted(siemens, conductance) - 1, 0, len(siemens) - 2)
+    weight = (conductance - siemens[segment]) / (siemens[segment + 1] - siemens[segment])
+    return vpa[segment, codes] + weight * (vpa[segment + 1, codes] - vpa[segment, codes])
 
 
 def load_conductance(levels, vpa):
-    """PA current over VPA at the level nearest the given VPA."""
-    nearest = min(levels, key=lambda level: abs(level["vpa"] - vpa))
-    return nearest["current"] / nearest["vpa"]
+    """PA current over VPA at the given VPA, linear between the levels and held past the ends."""
+    return np.interp(vpa, [level["vpa"] for level in levels],
+                     [level["current"] / level["vpa"] for level in levels])
+
+
+def code_vpa(ldo, levels, trip_conductance, rounds=4):
+    """Settled VPA of every code with the PA's own conductance at that code's VPA."""
+    vpa = vpa_for_load(ldo, trip_conductance)
+    for _ in range(rounds):
+        vpa = vpa_for_load(ldo, load_conductance(levels, vpa))
+    return vpa
 
 
 def write_params(path, load, levels, law, ldo, attack, droop, vrep, offset=0.0):
     corner = os.environ.get("SIGNOFF_CORNER", "unknown")
     ports = [level["port"] for level in levels]
     conductance = load_conductance(levels, np.interp(TRIP_GUESS_MV / 1e3, ports, [level["vpa"] for level in levels]))
-    vpa = vpa_for_load(ldo, conductance)
+    vpa = code_vpa(ldo, levels, conductance)
     nearest = 0 if abs(1 / conductance - LOAD_OHMS[0]) < abs(1 / conductance - LOAD_OHMS[1]) else 1
     terms = ldo[nearest]
     lines = [f"# Written by benches/model_params.py at {corner} into {load.name}",

@@ -16,6 +16,8 @@ WINDOW = 15e-9
 EDGE_MARGIN = 0.5e-9
 SHORTEST_STEP = 25e-9
 TOP_CODES = range(48, 64)
+# Pass-gate movement allowed over code 0's window; VPA alone looks flat while the gate still falls
+PASS_GATE_DRIFT = 2e-3
 
 
 def code_segments(columns, vdd):
@@ -48,6 +50,13 @@ def main():
             t, vpa, CARRIER, start, start + WINDOW / 4)
         print(f"vpa_c{code}_v = {level:.4f}")
         print(f"vpa_drift_c{code}_mv = {drift * 1e3:.3f}")
+        if code == 0:
+            gate = column(columns, "v(xldo.pg)")
+            gate_drift = cycle_mean(t, gate, CARRIER, stop - WINDOW / 4, stop) - cycle_mean(
+                t, gate, CARRIER, start, start + WINDOW / 4)
+            print(f"pg_drift_c0_mv = {gate_drift * 1e3:.3f}")
+            if abs(gate_drift) > PASS_GATE_DRIFT:
+                raise MeasurementError(f"the pass gate still moves {gate_drift * 1e3:.1f} mV at code 0, so VPA is not settled")
         if code:
             print(f"pout_c{code}_dbm = {power[code]:.3f}")
 

@@ -4,7 +4,8 @@
 import numpy as np
 import pytest
 
-from benches.model_params import LOAD_OHMS, Load, law_levels, row_loads, start_terms, vpa_for_load
+from benches.model_params import (COPY_OHMS, LOAD_OHMS, Load, code_vpa, law_levels, load_conductance, row_loads,
+                                  start_terms, vpa_for_load)
 from benches.model_search import read_search
 from meas.waveform import MeasurementError
 
@@ -66,6 +67,41 @@ def test_vpa_between_the_two_load_copies():
     assert vpa_for_load([light, heavy], middle) == pytest.approx([0.195, 0.39])
     assert vpa_for_load([light, heavy], 1 / LOAD_OHMS[0]) == pytest.approx([0.2, 0.4])
     assert vpa_for_load([light, heavy], 1 / LOAD_OHMS[1]) == pytest.approx([0.19, 0.38])
+
+
+def test_vpa_with_the_light_copy():
+    light = {"vpa": np.array([0.2, 0.4])}
+    heavy = {"vpa": np.array([0.19, 0.38])}
+    lightest = {"vpa": np.array([0.23, 0.41])}
+    copies = [light, heavy, lightest]
+    assert COPY_OHMS[2] > LOAD_OHMS[0]
+    # One conductance a code, the first between the 2 kohm and 400 ohm copies
+    between = 0.5 * (1 / COPY_OHMS[2] + 1 / LOAD_OHMS[0])
+    assert vpa_for_load(copies, [between, 1 / LOAD_OHMS[1]]) == pytest.approx([0.215, 0.38])
+    # Straight on past the lightest copy, and past the heaviest
+    assert vpa_for_load(copies, 0.0)[0] == pytest.approx(0.2 + 0.03 * 2.5 / 2.0)
+    assert vpa_for_load(copies, 2 / LOAD_OHMS[1])[1] == pytest.approx(0.38 - 0.02 * 10 / 7.5)
+
+
+def test_load_conductance_between_levels():
+    levels = [{"vpa": 0.05, "current": 0.05 / 2000}, {"vpa": 0.1, "current": 0.1 / 500},
+              {"vpa": 0.2, "current": 0.2 / 250}]
+    assert load_conductance(levels, 0.075) == pytest.approx(0.5 * (1 / 2000 + 1 / 500))
+    assert load_conductance(levels, 0.01) == pytest.approx(1 / 2000)
+    assert load_conductance(levels, 0.5) == pytest.approx(1 / 250)
+    assert list(load_conductance(levels, [0.1, 0.2])) == pytest.approx([1 / 500, 1 / 250])
+
+
+def test_code_vpa_takes_each_code_at_its_own_load():
+    light = {"vpa": np.array([0.060, 0.200])}
+    heavy = {"vpa": np.array([0.050, 0.190])}
+    lightest = {"vpa": np.array([0.080, 0.205])}
+    # The PA is 2 kohm up to 90 mV and 400 ohm at code 1
+    levels = [{"vpa": 0.09, "current": 0.09 / 2000}, {"vpa": 0.2, "current": 0.2 / 400}]
+    vpa = code_vpa([light, heavy, lightest], levels, 1 / 100)
+    assert vpa[1] == pytest.approx(0.2, abs=1e-4)
+    assert vpa[0] == pytest.approx(0.08, abs=1e-4)
+    assert vpa[0] > vpa_for_load([light, heavy, lightest], 1 / 100)[0] + 0.02
 
 
 # Model search figures

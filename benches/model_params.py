@@ -24,9 +24,8 @@ HARMONICS = 9
 # Simulations run side by side, two unless MODEL_JOBS says otherwise
 PARALLEL = int(os.environ.get("MODEL_JOBS", "2"))
 
-# PA chain: VPA levels a factor of 1.3 apart, each held 3 ns. The lowest,
-# 36 mV, lies under code 0 at ss_cold.
-VPA_LEVELS = tuple(round(0.06 * 1.3 ** k, 4) for k in range(-2, 13))
+# PA chain: VPA levels a factor of 1.3 apart, each held 3 ns
+VPA_LEVELS = tuple(round(0.06 * 1.3 ** k, 4) for k in range(13))
 PA_START = 3e-9
 PA_DWELL = 3e-9
 PA_WINDOW = 3 * PERIOD

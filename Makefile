@@ -97,19 +97,27 @@ loop: all
 # Whole searches over row-1 loads, outside CI
 # ----------------------------------------------------------------------------
 # Matched port and reflection 0.6 at 0 and 30 degrees, at every corner, three
-# runs side by side. LOAD_OPTIONS=--schematic simulates the drawn core from its
-# schematics.
+# runs side by side, then at each corner the row-1 load whose model search
+# ends at the lowest code, again three side by side. In model_loads 270, 285
+# and 300 degrees tie for the lowest code at every corner, and 270 degrees
+# draws the most PA current of the three. LOAD_OPTIONS=--schematic simulates
+# the drawn core from its schematics.
 MISMATCHED   := --at gamma=0.6 --at phase=0,30
+LOWEST       := tt:270 ss_cold:270 ff_hot:270
 LOAD_FIGURES := final_code|port_mv|cal_error_db|model_code|model_error_db|cpu_s
 LOAD_OPTIONS ?=
 
-define load_run
-	-signoff sim signoff/igulo.toml loop_full --corner tt,ss_cold,ff_hot -j 3 $(LOAD_OPTIONS) \
-	  --out $(BUILD)/loads/$(1) $(2) > $(BUILD)/loads/$(1).log 2>&1
+define load_summary
 	@grep -h '^loop_full ' $(BUILD)/loads/$(1).log | while read -r line; do \
 	  figures=$$(echo "$$line" | grep -oE '\b($(LOAD_FIGURES))=[^, ]*' | tr '\n' ' '); \
 	  echo "$${line%%:*}: $${figures:-$${line#*: }}"; \
 	done | tee -a $(BUILD)/loads/summary.txt
+endef
+
+define load_run
+	-signoff sim signoff/igulo.toml loop_full --corner tt,ss_cold,ff_hot -j 3 $(LOAD_OPTIONS) \
+	  --out $(BUILD)/loads/$(1) $(2) > $(BUILD)/loads/$(1).log 2>&1
+	$(call load_summary,$(1))
 endef
 
 loads: all
@@ -117,6 +125,13 @@ loads: all
 	@rm -f $(BUILD)/loads/summary.txt
 	$(call load_run,matched,)
 	$(call load_run,mismatched,$(MISMATCHED))
+	-for entry in $(LOWEST); do \
+	  corner=$${entry%%:*}; \
+	  signoff sim signoff/igulo.toml loop_full --corner $$corner --at gamma=0.6 --at phase=$${entry#*:} \
+	    $(LOAD_OPTIONS) --out $(BUILD)/loads/lowest_$$corner > $(BUILD)/loads/lowest_$$corner.log 2>&1 & \
+	done; wait
+	cat $(foreach entry,$(LOWEST),$(BUILD)/loads/lowest_$(firstword $(subst :, ,$(entry))).log) > $(BUILD)/loads/lowest.log
+	$(call load_summary,lowest)
 
 test: all
 	$(PYTHON) -m pytest -q tests

@@ -84,10 +84,12 @@ def power_plot(run, png):
         levels = pa_levels(blocks / "pa_matched.txt")
         current = np.interp(vpa, levels[:, 0], levels[:, 1])
         power_w = port_v ** 2 / (2 * PORT_OHMS)
-        power_axis.plot(codes, 10 * np.log10(power_w / 1e-3), color=COLOURS[corner], label=corner)
+        # The port table holds its end value below its lowest VPA, so those codes are left out
+        inside = vpa >= tables["port_vpa"][0]
+        power_axis.plot(codes[inside], 10 * np.log10(power_w[inside] / 1e-3), color=COLOURS[corner], label=corner)
         # Below -10 dBm the gate drive's feedthrough to SW is a large share of
         # the port power, so VPA's power alone gives no drain efficiency there
-        shown = power_w >= 1e-4
+        shown = inside & (power_w >= 1e-4)
         efficiency_axis.plot(codes[shown], 100 * power_w[shown] / (vpa[shown] * current[shown]),
                              color=COLOURS[corner], label=corner)
     power_axis.axhline(0, color="grey", linewidth=0.8, linestyle="--")

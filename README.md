@@ -145,7 +145,7 @@ xschem schematics, and the d_cosim library of the search logic).
 | Command | What it does |
 |---|---|
 | `make loop` | Runs the whole transistor search at typical from EN and prints the calibrated port amplitude, with the model's code and its error against the transistors |
-| `make loads` | Runs the whole transistor search into the matched port and into reflection 0.6 at 0 and 30 degrees, at every corner, and prints the final code, port amplitude, calibration error and CPU time of each run |
+| `make loads` | Runs the whole transistor search into the matched port and into reflection 0.6 at 0 and 30 degrees at every corner, and into reflection 0.6 at 270 degrees (the lowest final code) at each corner, and prints the final code, port amplitude, calibration error and CPU time of each run |
 | `make test` | Runs the pytest suite of the measurement code |
 | `make crossed` | Runs each block's shortest testbench at the crossed corners of `benches/crossed.toml` |
 | `make ldo_tail` | Runs the LDO's settling tail after a code step with the carrier on |

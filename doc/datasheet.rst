@@ -311,12 +311,13 @@ below for the three corners. They come from the block runs of ``model_loads``
 (the PA chain on the extracted core at 13 VPA levels and the DAC and LDO
 transient at every code), not from a whole search. Below -10 dBm the gate
 drive's feedthrough to SW is a large share of the port power, so efficiency is
-drawn from -10 dBm up. At code 0 the curve gives -19.5 dBm at ss_cold, 5 dB
-above the transistor figure of ``tuning`` (-24.51 dBm). The model's DAC and
-LDO run puts VPA at 53 mV there against 17 mV in ``tuning``, and its port
-table starts at 59 mV. This was not traced further, because no search reaches
-code 0 at row 1's loads. The rows of section 5 take tune_low and tune_high from
-``tuning``.
+drawn from -10 dBm up. Codes whose VPA lies under the lowest level of the
+port table are left out, which is code 0 at ss_cold (53 mV against 57 mV).
+``tuning`` holds code 0 for 800 ns after EN and gives -20.34 dBm there. With a
+code below about 4 forced from EN, VPA needs up to 500 ns at ss_cold to come
+within half an LSB, because the pass gate falls from VDD with at most VREF
+across the error amplifier's input pair. The rows of section 5 take tune_low
+and tune_high from ``tuning``.
 
 .. image:: power_code.png
    :width: 80%

@@ -1,0 +1,435 @@
+.. ============================================================================
+.. notes_model.rst     LDO bottom codes with the carrier, and the model
+.. ============================================================================
+
+Igulo notes: bottom codes and the loop model
+============================================
+
+1. VPA at the bottom codes with the carrier on
+----------------------------------------------
+
+1.1 Start-up from EN at a low code
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+While EN is low the pull-up holds the pass gate at VDD. After EN the error
+amplifier must pull the gate down to the pass device's threshold (about
+0.81 V at ss_cold), and the only drive it has is the difference between VREF
+and FB. At code 0 that difference is at most VREF itself, 26.5 mV at ss_cold,
+so the pair is steered by a small fraction of its tail current and the gate
+falls at about 2 V/us instead of slewing. VPA stays near ground until the gate
+reaches the threshold, then rises to 2 VREF. With the carrier running, the PA
+returns 50 to 67 uA into VPA while VPA is below about 20 mV, so VPA sits at 14
+to 18 mV, FB at 8 to 9 mV, and the drive falls to about 17 mV, which delays the
+threshold by another 160 ns.
+
+The regulation itself is sound. Once the gate has arrived, VPA holds 2 VREF
+with the carrier on, as the table below shows. The figures are cycle means of
+a side deck (DAC forced to code 0, extracted LDO, drv_front, drv_last, pa_nn
+and match into 50 ohm, EN at 1 ns), run for 1.2 us with
+``signoff sim`` at each corner. The window of 300 to 400 ns is the one in
+which the low VPA was first read.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 13 13 13 13 13 13
+
+   * - Corner, carrier
+     - VREF (mV)
+     - VPA, 300 to 400 ns (mV)
+     - FB, 300 to 400 ns (mV)
+     - PG, 300 to 400 ns (V)
+     - VPA, 1.1 to 1.2 us (mV)
+     - Within half an LSB after EN (ns)
+   * - ss_cold, on
+     - 26.47
+     - 23.95
+     - 11.82
+     - 0.914
+     - 54.01
+     - 489
+   * - ss_cold, stopped
+     - 26.51
+     - 49.49
+     - 24.45
+     - 0.855
+     - 55.74
+     - 328
+   * - ff_hot, on
+     - 32.33
+     - 75.17
+     - 37.53
+     - 1.429
+     - 75.62
+     - 234
+
+In the ss_cold run with the carrier on the gate fell from 1.57 to 0.94 V over
+the first 300 ns while VPA moved only from 14 to 21 mV, so a flat VPA does not
+show that the LDO has settled. ``ldo_start`` is not affected, because it
+starts at the idle code 32, where the pair is fully steered. The search never
+starts at a low code, since the logic holds code 100000 until its first
+decision. A forced code below about 4 (production test with FORCE high from
+EN) needs up to 500 ns at ss_cold before VPA is within half an LSB.
+
+1.2 Lowest output power
+~~~~~~~~~~~~~~~~~~~~~~~
+
+``tuning`` held code 0 for 180 ns after EN and read the port over the last
+15 ns, where VPA was 17.1 mV and still on its way up (0.06 mV of VPA drift
+in the window while the gate was still falling). tune_low therefore read
+-24.51 dBm for a code whose settled power is about 4 dB higher. The bench now
+holds code 0 for 800 ns, saves the pass gate, prints its drift over the
+window as ``pg_drift_c0_mv`` and stops with an error if the gate moves more
+than 2 mV. The table below gives the run of the new bench
+(``signoff sim signoff/igulo.toml tuning --corner ss_cold``, extracted core).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - Figure
+     - Before
+     - Now
+     - Limit
+   * - VPA at code 0 (mV)
+     - 17.1
+     - 53.4
+     -
+   * - Pass-gate drift in the window (mV)
+     - not read
+     - -0.03
+     -
+   * - tune_low (dBm)
+     - -24.51
+     - -20.34
+     - at most -16
+   * - tune_high (dBm)
+     - 0.642
+     - 0.642
+     - at least 0
+   * - CPU (s)
+     - not recorded
+     - 339
+     -
+
+tune_low keeps 4.3 dB of margin. The run is 1.64 us instead of 1.02 us.
+
+2. Loop model at the bottom codes
+---------------------------------
+
+2.1 VPA of each code
+~~~~~~~~~~~~~~~~~~~~
+
+The model took every code's VPA from the DAC and LDO run at one load
+conductance, the PA's current over VPA near the trip. Near the trip that is
+right, but at the bottom codes the PA draws far less per volt (matched at
+ff_hot: 88 uA at 75 mV, 1.2 mS against 2.9 mS at the trip), and at light
+loads it even returns current into VPA (reflection 0.6 at 0 degrees at
+ff_hot: -30 uA at code 0). With the pass device near cut-off there, VPA
+depends on that current, and the model read code 0 up to 9 mV low.
+
+``benches/model_params.py`` now runs a third LDO on the same DAC, loaded by
+2 kohm, and takes each code's VPA at the PA's own conductance at that VPA.
+The conductance is interpolated between the PA-chain levels, and VPA is
+interpolated piecewise in conductance between the three copies (2 kohm,
+400 ohm, 100 ohm) and carried straight on past the outer ones. The two
+settle in four rounds. The step terms still come from the 400 and 100 ohm
+copies. The third copy adds about 5 CPU seconds to each ``model_loads``
+corner.
+
+Two more PA-chain levels under 60 mV were also tried, so that the port table
+would reach code 0 at ss_cold. They moved the port at the old levels by up to
+0.7 % (0.6 at 0 degrees, ff_hot), because every level is then read 6 ns later
+in the start-up of the detector on the port, and so were dropped.
+
+2.2 Model against the transistors, codes 0 to 8
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Forced-code staircases were run on the extracted core at ff_hot with the
+carrier on: code 32 for 300 ns from EN, then code 0 for 300 ns and each code
+up to 8 (6 at 0 degrees) for 250 ns, the rising order and hold of the model's
+DAC and LDO run. Each deck has DAC, LDO, drv_front, drv_last, pa_nn, match,
+the 15 fF wire loads and an enabled envdet on the port, and VPA is the cycle
+mean of the last 50 ns of each code. The table below sets them beside the
+model's ``vpa_final`` from ``model_loads`` at ff_hot before and after the
+change of 2.1.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 7 11 11 11 11 11 11 11 11 11
+
+   * - Code
+     - Matched, transistors (mV)
+     - Matched, model before
+     - Matched, model now
+     - 0.6 at 0 deg, transistors
+     - 0.6 at 0 deg, model before
+     - 0.6 at 0 deg, model now
+     - 0.6 at 255 deg, transistors
+     - 0.6 at 255 deg, model before
+     - 0.6 at 255 deg, model now
+   * - 0
+     - 74.71
+     - 71.97
+     - 74.49
+     - 82.00
+     - 72.91
+     - 77.98
+     - 69.63
+     - 69.43
+     - 69.91
+   * - 1
+     - 90.79
+     - 89.58
+     - 91.44
+     - 97.18
+     - 90.51
+     - 94.46
+     - 86.78
+     - 87.06
+     - 87.20
+   * - 2
+     - 108.51
+     - 107.42
+     - 108.68
+     - 112.16
+     - 108.34
+     - 111.30
+     - 104.65
+     - 104.91
+     - 104.91
+   * - 3
+     - 126.30
+     - 125.40
+     - 125.98
+     - 129.05
+     - 126.33
+     - 128.35
+     - 122.27
+     - 122.90
+     - 122.90
+   * - 4
+     - 143.96
+     - 143.50
+     - 143.83
+     - 146.50
+     - 144.43
+     - 146.20
+     - 140.40
+     - 140.98
+     - 140.92
+   * - 5
+     - 161.88
+     - 161.67
+     - 161.86
+     - 163.85
+     - 162.60
+     - 164.25
+     - 158.50
+     - 159.14
+     - 159.01
+   * - 6
+     - 179.82
+     - 179.90
+     - 179.99
+     - 181.74
+     - 180.84
+     - 182.25
+     - 176.67
+     - 177.35
+     - 177.15
+   * - 7
+     - 198.07
+     - 198.19
+     - 198.23
+     - 
+     - 199.13
+     - 200.25
+     - 194.82
+     - 195.61
+     - 195.33
+   * - 8
+     - 216.89
+     - 216.51
+     - 216.51
+     - 
+     - 217.47
+     - 218.31
+     - 213.15
+     - 213.91
+     - 213.57
+
+The model's VPA now lies within -4.0 to +0.7 mV of the transistors at every
+code and load of the table, against -9.1 to +0.8 mV before, and within
+-0.9 to +0.7 mV from code 2 up. The remaining -4.0 mV is at code 0 at
+0 degrees, where the PA returns current and lies beyond the 2 kohm copy.
+
+2.3 Port at forced codes 2 to 4, reflection 0.6 at 255 degrees, ff_hot
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Reflection 0.6 at 255 degrees (19.2 - j34.7 ohm) is the heaviest row-1 load
+among those whose searches end lowest at ff_hot (146 ohm of PA load at the
+trip), and it gives the model's highest row-1 figure there. The table below
+compares the port fundamental of the staircase of 2.2 (last 50 ns of each
+code, detector enabled) with the model's port at its own VPA and at the
+transistors' VPA.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 18 18 18 18 18
+
+   * - Code
+     - Transistors (mV)
+     - Model before (mV)
+     - Model now (mV)
+     - Model's table at the transistors' VPA (mV)
+     - Model trip (mV)
+   * - 2
+     - 97.16
+     - 97.66
+     - 97.66
+     - 97.46
+     - 111.63
+   * - 3
+     - 110.94
+     - 111.46
+     - 111.46
+     - 110.98
+     - 111.63
+   * - 4
+     - 125.58
+     - 125.69
+     - 125.64
+     - 125.23
+     - 111.63
+
+Around the trip the model's port lies within 0.52 mV (0.04 dB) of the
+transistors at codes 2 to 4. The port table alone, read at the transistors' own VPA, is
+within 0.4 mV there, and the VPA error accounts for the rest.
+
+3. Whole search at reflection 0.6 and 255 degrees, ff_hot
+---------------------------------------------------------
+
+``benches/loop_full.spice`` built every load as a resistor with a series
+inductor and gave phases past 180 degrees a plain resistor with 1 pH, because
+the inductance came out negative and was clipped. Reflection 0.6 at 255
+degrees was therefore simulated into 19.2 ohm alone, while the model's block
+runs used 19.2 ohm with 1.88 pF in series. ``benches/loop_full.py`` now
+replaces the inductor and resistor with the model's own network
+(``Load.lines``) wherever the load is capacitive, so both sides see the same
+port.
+
+The table below gives the whole transistor search on the extracted core with
+the series capacitor
+(``signoff sim signoff/igulo.toml loop_full --corner ff_hot --at gamma=0.6
+--at phase=255``), and the model from that run's own block runs (before the
+change of 2.1). The transistor figures were read again from the run's files
+after the strobe-window fix of section 5.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - Figure
+     - Transistors
+     - Model
+   * - Final code
+     - 3
+     - 3
+   * - Port 250 to 350 ns after DONE (mV)
+     - 112.45
+     - 111.46
+   * - Calibration error (dB)
+     - 1.019
+     - 0.942
+   * - VPA (mV), drift over the window (mV)
+     - 122.18, 0.02
+     - 122.90
+   * - Trip (mV)
+     - bracket 110.87 to 125.60
+     - 111.63
+   * - model_error_db, model_trip_outside_db
+     - -0.077, 0
+     -
+   * - ngspice CPU of the search (s)
+     - 815
+     -
+
+The model and the transistors end at the same code, 0.08 dB apart, and the
+model's trip lies inside the bracket of the transistors' own decisions. The
+search ends 1.019 dB above 100 mV, which meets row 1 (2 dB) and misses the
+stretch row (1 dB) by 0.019 dB. The port after DONE is 1.5 mV above the
+staircase's 110.94 mV at the same code and VPA, because the detector no
+longer loads the port once DONE has risen. The model reads its port table
+with the detector enabled and so sits 0.08 dB under the transistors here.
+
+4. Lowest-code loads in make loads
+----------------------------------
+
+@@LOADS@@
+
+5. Failures and fixes
+---------------------
+
+**A flat VPA read as settled.** ``tuning`` read code 0 at ss_cold 180 ns after
+EN with 0.06 mV of VPA drift, but the pass gate was still falling at 2 V/us
+towards its threshold, and VPA reached 53.4 mV only about 500 ns after EN.
+Fix: code 0 is held 800 ns and the bench refuses a reading while the pass gate
+moves more than 2 mV in the window.
+
+**Bottom codes at the trip's load.** The model's VPA at code 0 was 9.1 mV
+under the transistors at reflection 0.6 and 0 degrees at ff_hot, because it
+took every code at the PA's conductance near the trip. Fix: a 2 kohm LDO copy
+in the DAC and LDO run, and each code at the PA's conductance at its own VPA.
+
+**Capacitive loads built as resistors.** ``loop_full`` turned loads past 180
+degrees into the bare resistor. Fix: the bench puts in the model's series
+capacitor.
+
+**Strobe window one step short.** The first whole search at 255 degrees
+stopped after its simulation (815 CPU seconds) with "window 7.1e-07 to
+7.6e-07 s is not inside the data", because ``compose`` ended the second strobe
+window 2 ps before the strobe. Fix: each strobe window is read up to its last
+sample.
+
+**Port table moved by the level order.** Two PA-chain levels added under
+60 mV shifted the port at the other levels by up to 0.7 % and flipped three
+final codes of ``model_loads`` at ff_hot. Fix: none kept; the levels were
+dropped.
+
+6. Review case
+--------------
+
+The table below gives the row for review case W11.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 12 26 22
+
+   * - ID
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - W11
+     - The model took every code's VPA at the PA's conductance near the trip,
+       9.1 mV under the transistors at code 0 (reflection 0.6 at 0 degrees,
+       ff_hot). ``tuning`` read code 0 at ss_cold 180 ns after EN, before
+       the pass gate reached its threshold (17.1 mV against 53.4 mV settled),
+       so tune_low read -24.51 dBm for -20.34 dBm. ``loop_full`` built loads
+       past 180 degrees as the bare resistor, so a whole search at 0.6 and
+       255 degrees ran into 19.2 ohm and ended one code under the model.
+     - row 1 (model agreement), row 3 figure
+     - Each code's VPA at the PA's own conductance with a 2 kohm LDO copy.
+       Code 0 held 800 ns in ``tuning``, which refuses a moving pass gate.
+       Series capacitor past 180 degrees in ``loop_full``. The row-1 load at
+       270 degrees added to ``make loads`` at every corner, and the power
+       curve drawn only over the port table.
+     - ``tuning`` at ss_cold; forced-code staircases at ff_hot (matched, 0.6
+       at 0 and 255 degrees); ``loop_full`` at ff_hot into 0.6 at 255 and
+       270 degrees and at ss_cold into 0.6 at 270 degrees; ``model_loads``
+       at tt, ss_cold and ff_hot (notes_model 1 to 4)
+
+7. Open items
+-------------
+
+@@PENDING@@

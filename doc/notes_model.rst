@@ -306,6 +306,51 @@ Around the trip the model's port lies within 0.52 mV (0.04 dB) of the
 transistors at codes 2 to 4. The port table alone, read at the transistors' own VPA, is
 within 0.4 mV there, and the VPA error accounts for the rest.
 
+2.4 Row-1 figures of the model
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The table below gives ``model_loads`` after the change of 2.1, one run a
+corner with ``MODEL_JOBS=1`` (``signoff sim signoff/igulo.toml model_loads
+--corner CORNER``), beside other runs on the same host. Before the change
+ff_hot gave 0.066 to 0.942 dB with the same final codes except two.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 22 22 14 16 14
+
+   * - Corner
+     - Lowest error (dB)
+     - Highest error (dB)
+     - Final codes
+     - Trip (mV)
+     - CPU (s)
+   * - tt
+     - -0.077 (0.6 at 330 deg)
+     - 0.732 (0.3 at 270 deg)
+     - 3 to 31
+     - 107.3 to 109.1
+     - 320
+   * - ss_cold
+     - -0.152 (0.6 at 300 deg)
+     - 0.545 (0.3 at 315 deg)
+     - 4 to 34
+     - 105.3 to 107.8
+     - 312
+   * - ff_hot
+     - -0.203 (0.6 at 315 deg)
+     - 0.942 (0.6 at 255 deg)
+     - 2 to 28
+     - 109.4 to 111.6
+     - 298
+
+At ff_hot the new VPA raised the figures of the lighter loads by 0.02 to
+0.09 dB and moved two final codes down, at 0.6 and 135 degrees (19 to 18)
+and at 0.6 and 315 degrees (3 to 2, 0.848 to -0.203 dB). Against the nine
+whole searches of ``make loads`` recorded in design notes section 2 (run
+before the LDO's mirror loads were widened) and the three of sections 3 and
+4, the model ends at the same code in all but the pending case at 0.6 and
+30 degrees at tt, within -0.17 to +0.05 dB.
+
 3. Whole search at reflection 0.6 and 255 degrees, ff_hot
 ---------------------------------------------------------
 
@@ -365,7 +410,45 @@ with the detector enabled and so sits 0.08 dB under the transistors here.
 4. Lowest-code loads in make loads
 ----------------------------------
 
-@@LOADS@@
+In ``model_loads`` reflection 0.6 at 270, 285 and 300 degrees tie for the
+lowest final code at every corner (3 at tt, 4 at ss_cold, 2 at ff_hot, where
+315 degrees also ends at 2). ``make loads`` now runs the whole transistor
+search into 0.6 at 270 degrees at every corner, three runs side by side,
+because it is the heaviest of the three (164 to 177 ohm of PA load at the
+trip, against 207 to 370 ohm). The table below gives the runs made of it, each
+``signoff sim signoff/igulo.toml loop_full --corner CORNER --at gamma=0.6
+--at phase=270`` on the extracted core, with the model (after the change of
+2.1) from the run's own block runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 16 14 14 16 14
+
+   * - Corner
+     - Final code, transistors and model
+     - Port (mV), transistors and model
+     - Error (dB)
+     - model_error_db
+     - Transistor bracket (mV), model trip
+     - CPU (s)
+   * - ss_cold
+     - 4 and 4
+     - 102.44 and 101.26
+     - 0.210
+     - -0.101
+     - 102.02 to 113.24, 107.26
+     - 709
+   * - ff_hot
+     - 2 and 2
+     - 108.15 and 107.74
+     - 0.681
+     - -0.033
+     - 107.03 to 122.58, 110.92
+     - 879
+
+The model ends at the transistors' code at every run of the table, within
+@@LOADSPAN@@, and its trip lies inside the bracket of the transistors' own
+decisions.
 
 5. Failures and fixes
 ---------------------
@@ -432,4 +515,10 @@ The table below gives the row for review case W11.
 7. Open items
 -------------
 
-@@PENDING@@
+The lines below are for ``signoff/pending``. Each is an aim of the
+specification that a recorded run misses, with its reason and best figure.
+
+.. code-block:: text
+
+   stretch_gamma60_phase255_ff_hot  the whole transistor search into reflection 0.6 at 255 degrees at ff_hot ends at code 3 with 112.45 mV, +1.019 dB, 0.019 dB over the stretch row's 1 dB (row 1's 2 dB met); the model gives 0.942 dB there because it reads the port with the detector loading it, 1.4 % under the port after DONE
+   model_vpa_code0_light_loads      the model's VPA at code 0 is still 4.0 mV under the transistors into reflection 0.6 at 0 degrees at ff_hot, where the PA returns 30 uA into VPA and lies beyond the 2 kohm LDO copy; no row-1 search ends below code 2

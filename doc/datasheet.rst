@@ -313,10 +313,10 @@ transient at every code), not from a whole search. Below -10 dBm the gate
 drive's feedthrough to SW is a large share of the port power, so efficiency is
 drawn from -10 dBm up. Codes whose VPA lies under the lowest level of the
 port table are left out, which is code 0 at ss_cold (54 mV against 59 mV).
-``tuning`` holds code 0 for 800 ns after EN and gives -20.34 dBm there. With a
-code below about 4 forced from EN, VPA needs up to 500 ns at ss_cold to come
-within half an LSB, because the pass gate falls from VDD with at most VREF
-across the error amplifier's input pair. The rows of section 5 take tune_low
+``tuning`` holds code 0 for 800 ns after EN and gives -20.34 dBm there. With
+code 0 forced from EN, VPA needs about 490 ns at ss_cold to come within half
+an LSB, because the pass gate falls from VDD with at most VREF across the
+error amplifier's input pair. The rows of section 5 take tune_low
 and tune_high from ``tuning``.
 
 .. image:: power_code.png

@@ -19,11 +19,13 @@ so the pair is steered by a small fraction of its tail current and the gate
 falls at about 2 V/us instead of slewing. VPA stays near ground until the gate
 reaches the threshold, then rises to 2 VREF. With the carrier running, the PA
 returns 50 to 67 uA into VPA while VPA is below about 20 mV, so VPA sits at 14
-to 18 mV, FB at 8 to 9 mV, and the drive falls to about 17 mV, which delays the
-threshold by another 160 ns.
+to 18 mV, FB at 8 to 9 mV, and the drive falls to about 17 mV, which delays
+VPA's arrival by another 160 ns.
 
-The regulation itself is sound. Once the gate has arrived, VPA holds 2 VREF
-with the carrier on, as the table below shows. The figures are cycle means of
+Once the gate has arrived, VPA settles where it does with the carrier
+stopped, as the table below shows: 54.0 mV at ss_cold, 1.1 mV above 2 VREF.
+At ff_hot code 0 sits 11 mV above 2 VREF with or without the carrier, the
+pass device's leakage of review case W10. The figures are cycle means of
 a side deck (DAC forced to code 0, extracted LDO, drv_front, drv_last, pa_nn
 and match into 50 ohm, EN at 1 ns), run for 1.2 us with
 ``signoff sim`` at each corner. The window of 300 to 400 ns is the one in
@@ -67,8 +69,9 @@ the first 300 ns while VPA moved only from 14 to 21 mV, so a flat VPA does not
 show that the LDO has settled. ``ldo_start`` is not affected, because it
 starts at the idle code 32, where the pair is fully steered. The search never
 starts at a low code, since the logic holds code 100000 until its first
-decision. A forced code below about 4 (production test with FORCE high from
-EN) needs up to 500 ns at ss_cold before VPA is within half an LSB.
+decision. Code 0 forced from EN (production test with FORCE high) needs
+489 ns at ss_cold and 234 ns at ff_hot, with the carrier on, before VPA is
+within half an LSB of its level.
 
 1.2 Lowest output power
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -122,7 +125,7 @@ tune_low keeps 4.3 dB of margin. The run is 1.64 us instead of 1.02 us.
 The model took every code's VPA from the DAC and LDO run at one load
 conductance, the PA's current over VPA near the trip. Near the trip that is
 right, but at the bottom codes the PA draws far less per volt (matched at
-ff_hot: 88 uA at 75 mV, 1.2 mS against 2.9 mS at the trip), and at light
+ff_hot: 88 uA at 75 mV, 1.2 mS against 2.7 mS at the trip), and at light
 loads it even returns current into VPA (reflection 0.6 at 0 degrees at
 ff_hot: -30 uA at code 0). With the pass device near cut-off there, VPA
 depends on that current, and the model read code 0 up to 9 mV low.
@@ -131,10 +134,10 @@ depends on that current, and the model read code 0 up to 9 mV low.
 2 kohm, and takes each code's VPA at the PA's own conductance at that VPA.
 The conductance is interpolated between the PA-chain levels, and VPA is
 interpolated piecewise in conductance between the three copies (2 kohm,
-400 ohm, 100 ohm) and carried straight on past the outer ones. The two
-settle in four rounds. The step terms still come from the 400 and 100 ohm
-copies. The third copy adds about 5 CPU seconds to each ``model_loads``
-corner.
+400 ohm, 100 ohm) and carried straight on past the outer ones. VPA and the
+conductance are taken in turn four times. The step terms still come from the
+400 and 100 ohm copies. The third copy raised the DAC and LDO run at ff_hot
+from 13 to 17 CPU seconds.
 
 Two more PA-chain levels under 60 mV were also tried, so that the port table
 would reach code 0 at ss_cold. They moved the port at the old levels by up to
@@ -267,8 +270,9 @@ code and load of the table, against -9.1 to +0.8 mV before, and within
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Reflection 0.6 at 255 degrees (19.2 - j34.7 ohm) is the heaviest row-1 load
-among those whose searches end lowest at ff_hot (146 ohm of PA load at the
-trip), and it gives the model's highest row-1 figure there. The table below
+at ff_hot (146 ohm of PA load at the trip). Its search ends at code 3, one
+above the lowest final code there, and it gives the model's highest row-1
+figure at ff_hot. The table below
 compares the port fundamental of the staircase of 2.2 (last 50 ns of each
 code, detector enabled) with the model's port at its own VPA and at the
 transistors' VPA.
@@ -303,8 +307,8 @@ transistors' VPA.
      - 111.63
 
 Around the trip the model's port lies within 0.52 mV (0.04 dB) of the
-transistors at codes 2 to 4. The port table alone, read at the transistors' own VPA, is
-within 0.4 mV there, and the VPA error accounts for the rest.
+transistors at codes 2 to 4. The port table alone, read at the transistors'
+own VPA, is within 0.4 mV there, and the VPA error accounts for the rest.
 
 2.4 Row-1 figures of the model
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -356,9 +360,10 @@ before the LDO's mirror loads were widened) and the three of sections 3 and
 
 ``benches/loop_full.spice`` built every load as a resistor with a series
 inductor and gave phases past 180 degrees a plain resistor with 1 pH, because
-the inductance came out negative and was clipped. Reflection 0.6 at 255
-degrees was therefore simulated into 19.2 ohm alone, while the model's block
-runs used 19.2 ohm with 1.88 pF in series. ``benches/loop_full.py`` now
+the inductance came out negative and was clipped. A search run with
+``--at phase=255`` was therefore simulated into 19.2 ohm alone, while the
+model's block runs used 19.2 ohm with 1.88 pF in series. A search into that
+bare resistor was not run again here. ``benches/loop_full.py`` now
 replaces the inductor and resistor with the model's own network
 (``Load.lines``) wherever the load is capacitive, so both sides see the same
 port.
@@ -515,10 +520,9 @@ The table below gives the row for review case W11.
 7. Open items
 -------------
 
-The lines below are for ``signoff/pending``. Each is an aim of the
+The line below is for ``signoff/pending``. It gives an aim of the
 specification that a recorded run misses, with its reason and best figure.
 
 .. code-block:: text
 
    stretch_gamma60_phase255_ff_hot  the whole transistor search into reflection 0.6 at 255 degrees at ff_hot ends at code 3 with 112.45 mV, +1.019 dB, 0.019 dB over the stretch row's 1 dB (row 1's 2 dB met); the model gives 0.942 dB there because it reads the port with the detector loading it, 1.4 % under the port after DONE
-   model_vpa_code0_light_loads      the model's VPA at code 0 is still 4.0 mV under the transistors into reflection 0.6 at 0 degrees at ff_hot, where the PA returns 30 uA into VPA and lies beyond the 2 kohm LDO copy; no row-1 search ends below code 2

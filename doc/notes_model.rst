@@ -73,6 +73,35 @@ decision. Code 0 forced from EN (production test with FORCE high) needs
 489 ns at ss_cold and 234 ns at ff_hot, with the carrier on, before VPA is
 within half an LSB of its level.
 
+The table below lists the side runs behind this section. None is kept as a
+testbench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 14 46
+
+   * - Run
+     - Corner
+     - Result
+   * - code 0 from EN, carrier on, extracted LDO, 1.2 us
+     - ss_cold
+     - as in the table above; the PA returns 67 to 30 uA into VPA over the
+       first 300 ns
+   * - the same on the schematics (``--schematic``)
+     - ss_cold
+     - 28.2 mV at 300 to 400 ns, 53.8 mV at 1.1 to 1.2 us, so extraction
+       plays no part
+   * - code 0 from EN, carrier stopped
+     - ss_cold
+     - as in the table above
+   * - code 0 from EN, carrier on
+     - ff_hot
+     - as in the table above
+   * - code 32 for 300 ns from EN, then code 0, carrier on, matched port
+     - ss_cold
+     - 56.5 mV 300 ns after the step, still falling 2.6 mV in 50 ns, so a
+       step down to code 0 is no quicker than a start at code 0
+
 1.2 Lowest output power
 ~~~~~~~~~~~~~~~~~~~~~~~
 

@@ -18,7 +18,7 @@ and FB. At code 0 that difference is at most VREF itself, 26.5 mV at ss_cold,
 so the pair is steered by a small fraction of its tail current and the gate
 falls at about 2 V/us instead of slewing. VPA stays near ground until the gate
 reaches the threshold, then rises to 2 VREF. With the carrier running, the PA
-returns 50 to 67 uA into VPA while VPA is below about 20 mV, so VPA sits at 14
+returns 30 to 67 uA into VPA while VPA is below about 20 mV, so VPA sits at 14
 to 18 mV, FB at 8 to 9 mV, and the drive falls to about 17 mV, which delays
 VPA's arrival by another 160 ns.
 
@@ -85,7 +85,7 @@ testbench.
      - Result
    * - code 0 from EN, carrier on, extracted LDO, 1.2 us
      - ss_cold
-     - as in the table above; the PA returns 67 to 30 uA into VPA over the
+     - as in the table above; the PA returns 30 to 67 uA into VPA over the
        first 300 ns
    * - the same on the schematics (``--schematic``)
      - ss_cold

@@ -380,7 +380,7 @@ At ff_hot the new VPA raised the figures of the lighter loads by 0.02 to
 0.09 dB and moved two final codes down, at 0.6 and 135 degrees (19 to 18)
 and at 0.6 and 315 degrees (3 to 2, 0.848 to -0.203 dB). Against the nine
 whole searches of ``make loads`` recorded in design notes section 2 (run
-before the LDO's mirror loads were widened) and the three of sections 3 and
+before the LDO's mirror loads were widened) and the five of sections 3 and
 4, the model ends at the same code in all but the pending case at 0.6 and
 30 degrees at tt, within -0.17 to +0.05 dB.
 
@@ -465,6 +465,13 @@ trip, against 207 to 370 ohm). The table below gives the runs made of it, each
      - model_error_db
      - Transistor bracket (mV), model trip
      - CPU (s)
+   * - tt
+     - 3 and 3
+     - 106.50 and 105.60
+     - 0.547
+     - -0.074
+     - 105.36 to 119.16, 108.41
+     - 847
    * - ss_cold
      - 4 and 4
      - 102.44 and 101.26
@@ -481,8 +488,12 @@ trip, against 207 to 370 ohm). The table below gives the runs made of it, each
      - 879
 
 The model ends at the transistors' code at every run of the table, within
-@@LOADSPAN@@, and its trip lies inside the bracket of the transistors' own
-decisions.
+-0.10 to -0.03 dB, and its trip lies inside the bracket of the transistors'
+own decisions. The whole search into the matched port at tt, the sign-off's
+``loop_full``, was also run on the new model (``signoff sim
+signoff/igulo.toml loop_full --corner tt``): code 10 for both, 106.09 mV
+(+0.514 dB) against the model's 105.62 mV, ``model_error_db`` -0.039 dB,
+``model_trip_outside_db`` 0, supply current 5.387 mA, 864 CPU seconds.
 
 5. Failures and fixes
 ---------------------
@@ -542,9 +553,9 @@ The table below gives the row for review case W11.
        270 degrees added to ``make loads`` at every corner, and the power
        curve drawn only over the port table.
      - ``tuning`` at ss_cold; forced-code staircases at ff_hot (matched, 0.6
-       at 0 and 255 degrees); ``loop_full`` at ff_hot into 0.6 at 255 and
-       270 degrees and at ss_cold into 0.6 at 270 degrees; ``model_loads``
-       at tt, ss_cold and ff_hot (notes_model 1 to 4)
+       at 0 and 255 degrees); ``loop_full`` into 0.6 at 255 degrees at
+       ff_hot, into 0.6 at 270 degrees at every corner and into the matched
+       port at tt; ``model_loads`` at every corner (notes_model 1 to 4)
 
 7. Open items
 -------------

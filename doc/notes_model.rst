@@ -520,9 +520,9 @@ window 2 ps before the strobe. Fix: each strobe window is read up to its last
 sample.
 
 **Port table moved by the level order.** Two PA-chain levels added under
-60 mV shifted the port at the other levels by up to 0.7 % and flipped three
-final codes of ``model_loads`` at ff_hot. Fix: none kept; the levels were
-dropped.
+60 mV shifted the port at the other levels by up to 0.7 % and moved the
+final code at 0.6 and 0 degrees at ff_hot from 5 to 4, against the
+transistors' 5. Fix: none kept; the levels were dropped.
 
 6. Review case
 --------------
@@ -545,8 +545,9 @@ The table below gives the row for review case W11.
        the pass gate reached its threshold (17.1 mV against 53.4 mV settled),
        so tune_low read -24.51 dBm for -20.34 dBm. ``loop_full`` built loads
        past 180 degrees as the bare resistor, so a whole search at 0.6 and
-       255 degrees ran into 19.2 ohm and ended one code under the model.
-     - row 1 (model agreement), row 3 figure
+       255 degrees ran into 19.2 ohm alone. Into the model's load it ends
+       at the model's code 3, 0.08 dB apart.
+     - row 1 (model agreement), tune_low figure
      - Each code's VPA at the PA's own conductance with a 2 kohm LDO copy.
        Code 0 held 800 ns in ``tuning``, which refuses a moving pass gate.
        Series capacitor past 180 degrees in ``loop_full``. The row-1 load at

@@ -29,7 +29,7 @@ pass device's leakage of review case W10. The figures are cycle means of
 a side deck (DAC forced to code 0, extracted LDO, drv_front, drv_last, pa_nn
 and match into 50 ohm, EN at 1 ns), run for 1.2 us with
 ``signoff sim`` at each corner. The window of 300 to 400 ns is the one in
-which the low VPA was first read.
+which the low VPA was first read, and half an LSB is taken as 9.35 mV.
 
 .. list-table::
    :header-rows: 1
@@ -56,6 +56,13 @@ which the low VPA was first read.
      - 0.855
      - 55.74
      - 328
+   * - tt, on
+     - 29.41
+     - 53.27
+     - 26.48
+     - 1.116
+     - 61.89
+     - 336
    * - ff_hot, on
      - 32.33
      - 75.17
@@ -70,8 +77,8 @@ show that the LDO has settled. ``ldo_start`` is not affected, because it
 starts at the idle code 32, where the pair is fully steered. The search never
 starts at a low code, since the logic holds code 100000 until its first
 decision. Code 0 forced from EN (production test with FORCE high) needs
-489 ns at ss_cold and 234 ns at ff_hot, with the carrier on, before VPA is
-within half an LSB of its level.
+489 ns at ss_cold, 336 ns at tt and 234 ns at ff_hot, with the carrier on,
+before VPA is within half an LSB of its level.
 
 The table below lists the side runs behind this section. None is kept as a
 testbench.
@@ -95,7 +102,7 @@ testbench.
      - ss_cold
      - as in the table above
    * - code 0 from EN, carrier on
-     - ff_hot
+     - tt, ff_hot
      - as in the table above
    * - code 32 for 300 ns from EN, then code 0, carrier on, matched port
      - ss_cold

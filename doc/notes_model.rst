@@ -24,8 +24,8 @@ VPA's arrival by another 160 ns.
 
 Once the gate has arrived, VPA settles where it does with the carrier
 stopped, as the table below shows: 54.0 mV at ss_cold, 1.1 mV above 2 VREF.
-At ff_hot code 0 sits 11 mV above 2 VREF with or without the carrier, the
-pass device's leakage of review case W10. The figures are cycle means of
+At ff_hot code 0 sits 11 mV above 2 VREF with the carrier on (review case
+W10 gives 77.8 mV with it stopped). The figures are cycle means of
 a side deck (DAC forced to code 0, extracted LDO, drv_front, drv_last, pa_nn
 and match into 50 ohm, EN at 1 ns), run for 1.2 us with
 ``signoff sim`` at each corner. The window of 300 to 400 ns is the one in

@@ -264,3 +264,176 @@ fix and the run that covers it.
      - Severity
      - Fix
      - Covered by
+   * - W1
+     - One interleaved poly contact a finger gave the high switch about 47 ohm
+       and the low switch about 101 ohm of gate resistance against about
+       0.35 pF, a time constant beside the 7 to 14 ps dead times. Nothing
+       simulated it (capacitance-only extraction, no gate resistance in the
+       models).
+     - margin of tune_high and of the switch overlap
+     - Fingers shortened at the same widths (high 52 x 5 um, low 40 x 2 um,
+       MN2 and MP2 4 um) and fed from both ends through poly bars with a
+       contact over every finger: 4.04 ohm (high), 3.24 ohm (low). Schematics
+       follow the finger counts.
+     - ``make gate_res``: tune_high 0.592 dBm at ss_cold with the drawn
+       gate resistance (0.526 dBm without); both gates above 0.4 V for
+       39.9 ps a cycle at ff, 1.98 V, 70 C, VPA 0.21 V (34.0 ps
+       without). ``signoff run signoff/igulo_core.toml``: DRC and LVS of
+       drv_last and pa_nn.
+   * - W2
+     - ``drv_current`` reads the gaps where PH_HI and PH_LO cross half the
+       supply, which cannot show both switches conducting. At VPA 0.21 V both
+       gates stood above their thresholds for up to 25 ps and 77.6 fC a cycle
+       on the extracted cells (ff_hot, 1.98 V, 70 C), and up to 38 ps on the
+       schematic.
+     - costs PA supply current at low codes
+     - Own row ``switch_overlap``: each gate against the lower of its
+       switch's channel terminals and a same-size finger's threshold at
+       100 nA·W/L, at most 0 ps, at every corner, both supply and temperature
+       ends, VPA 0.21 and 1.0 V. Three drive changes in drv_front removed the
+       overlap only by stalling one side at ss_cold, so the row stays open;
+       drv_last's last stages must change.
+     - ``drv_overlap`` (extracted and schematic), ``tests/test_overlap.py``;
+       ``signoff/pending``
+   * - W3
+     - The pass device's VPA and VDD_LDO bands were 2.35 um of metal2 over the
+       row, the VDD_LDO pin about 100 um away, the 34.6 pF array 143 to
+       313 um from the PA behind a 5 um VSS rail, and the high switch's p-well
+       ring reached SW through four contacts.
+     - margin of VPA ripple and drop
+     - Bands doubled in metal3 and metal4, VPA taken up into the metal5
+       plane, VDD_LDO pin 0.5 um from the row; 4.7 pF of MIM beside the high
+       switch returned through a metal2 sheet merged with the rail; the ring
+       tied along both sides and the top. Current densities in design notes 9.8.
+     - ``signoff run signoff/igulo_core.toml`` (DRC, LVS, ldo_loop);
+       ``ldo_loop``, ``ldo_start``, ``dac_ldo``, ``efficiency`` on
+       ``signoff/igulo.toml`` (design notes 9.8). The VPA ripple with the drawn
+       strap resistance is not simulated (pending).
+   * - W4
+     - The three cells abutted only in the picture script: pa_nn's deep
+       n-well bias did not meet drv_last's VDD rail, and SW left pa_nn with
+       no route and no wire load.
+     - no assembled core
+     - ``layout/igulo_core.tcl`` places the leaves and joins PH_HI, PH_LO,
+       VPA, VDD and VSS, and routes SW to the top edge on metal4; LVS against
+       ``spice/igulo_core.spice``. SW's wire load at the top level is the
+       drawn riser (17.3 fF) and an estimated 60 um more, 25 fF; RFOUT keeps
+       15 fF, estimated.
+     - ``signoff run signoff/igulo_core.toml``: igulo_core DRC clean and LVS
+       match, 71,663 um2; ``make core_png``.
+   * - W5
+     - Code 63 forced into reflection 0.6 at 180 degrees (12.5 ohm) at
+       ff_hot drives SW 0.71 V above VPA, forward biasing the high switch's
+       drain junction, the emitter of a vertical npn to the deep n-well on
+       VDD.
+     - test mode only
+     - The kit's model of the high switch carries 40 uA mean and 3.15 mA
+       peak through that junction at code 63, and 0.07 uA at code 48. VPA
+       still draws 4.57 mA from the LDO, and SW stays 30 mV below VDD, so no
+       thyristor path is forward biased. No change; the datasheet bounds
+       forced codes above 48 into such loads to production test, and the
+       searches' trials stay at or below code 48.
+     - ``pa_overshoot`` (``benches/design.toml``, ff_hot, codes 48 and 63)
+   * - W6
+     - Row 5 was met with no margin (38 of 40 samples within 1.5 dB). The
+       StrongARM's latch pairs were 2/0.15 and its reset pfets 1/0.15, behind
+       a 6/2 input pair, which gave 2.34 mV sigma at the comparator
+       (``model_offsets``) against 1.55 mV in ``det_offset``, untraced.
+     - row 5 (cal_mismatch)
+     - Input pair 12/2, latch nfets and pfets 4/0.3, reset pfets 2/0.3
+       (comparator sigma 2.34 to 1.26 mV in the same draw, kickback 7.5 to
+       14.2 mV, 4.4 ns at 1 mV at ss_cold). The two offset benches differed
+       by their draws, and both now instance the comparator and the followers
+       first in one order, so that a seed gives them the same draw. VTARGET
+       is unchanged.
+     - ``model_mismatch`` at tt and 1.62 V (40 of 40 within 1.5 dB, 37 within
+       1 dB) and with ``--seed 2`` outside CI (40 and 38), ``model_offsets``,
+       ``cmp_resolve`` at the three corners, ``det_response``, ``loop_lsb`` at
+       tt (no wrong decision, five mismatch samples included)
+   * - W7
+     - The trip rests on VTARGET - VCM = 31.36 mV, both from the user, with no
+       tolerance; 1 mV there moves the trip about 0.16 dB at the port.
+     - row 1 (cal_loads), datasheet
+     - Tolerance stated for the datasheet: 31.36 mV ± 6 mV (row 1 allows
+       -8.6 to +7 mV, the stretch row -3.7 to +0.3 mV).
+     - ``model_loads`` outside CI at +6 mV at ff_hot (0.691 to 1.787 dB) and
+       at -6 mV at ss_cold (-1.321 to -0.542 dB)
+   * - W8
+     - The detector's trip spread holds only while slow transistors come with
+       high resistors, because the replica sees neither the gate low-pass loss
+       nor the follower's rectification at the carrier.
+     - row 1 stretch
+     - Measured at the three crossings. Row 1 holds at all of them (at worst
+       1.107 dB at ff_rc_high). The stretch row holds at ss_rc_low and ss_hot
+       and is missed at ff_rc_high by 0.107 dB, which stays open. The
+       proposed fix is a trip placed about 0.2 dB lower, with every model and
+       loop run repeated.
+     - ``model_loads`` through ``benches/crossed.toml`` at ss_rc_low,
+       ff_rc_high and ss_hot (the last two with the law read at 400 ns,
+       outside CI), ``det_response`` at the six corners
+   * - W9
+     - ``loop_full`` read the port from 20 to 110 ns after DONE, while the
+       edge that raises DONE also applies bit 0, and VPA was still moving
+       70 ns later. The model read 1 us after DONE.
+     - costs margin on model agreement
+     - The run ends 360 ns after DONE, the port and the supply current are
+       read 250 to 350 ns after DONE, and the model reads 300 ns after DONE.
+       VPA moved 0.007 mV in that window at tt.
+     - ``loop_full`` (``vpa_drift_mv``)
+   * - W10
+     - The LDO was checked at code 32, while searches end at codes 2 to 12.
+       At code 2 and ff_hot the input pair's drain-source voltage was 1 mV
+       below its saturation voltage, and the bleeder ran in triode at 52 to
+       141 uA over codes 0 to 4 against the 150 uA of its comment.
+     - costs LDO gain at the bottom codes
+     - NMOS mirror loads widened to 70 um at L = 2. The pair now keeps 15.8 to
+       283 mV over every corner and end at code 2, with at least 65.7 degrees
+       of phase margin there. Comments mended.
+     - own rows ``ldo_pm_low_code`` and ``ldo_pair_saturation``
+       (``ldo_low``), at every corner and both supply and temperature ends
+   * - W11
+     - The model took every code's VPA at the PA's conductance near the trip,
+       9.1 mV under the transistors at code 0 (reflection 0.6 at 0 degrees,
+       ff_hot). ``tuning`` read code 0 at ss_cold 180 ns after EN, before
+       the pass gate reached its threshold (17.1 mV against 53.4 mV settled),
+       so tune_low read -24.51 dBm for -20.34 dBm. ``loop_full`` built loads
+       past 180 degrees as the bare resistor, so a whole search at 0.6 and
+       255 degrees ran into 19.2 ohm alone. Into the model's load it ends
+       at the model's code 3, 0.08 dB apart.
+     - row 1 (model agreement), tune_low figure
+     - Each code's VPA at the PA's own conductance with a 2 kohm LDO copy.
+       Code 0 held 800 ns in ``tuning``, which refuses a moving pass gate.
+       Series capacitor past 180 degrees in ``loop_full``. The row-1 load at
+       270 degrees added to ``make loads`` at every corner, and the power
+       curve drawn only over the port table.
+     - ``tuning`` at ss_cold; forced-code staircases at ff_hot (matched, 0.6
+       at 0 and 255 degrees); ``loop_full`` into 0.6 at 255 degrees at
+       ff_hot, into 0.6 at 270 degrees at every corner and into the matched
+       port at tt; ``model_loads`` at every corner (design notes 9.10)
+   * - W12
+     - ``model_agreement`` compares two final codes, so it reads either under
+       0.16 dB or over 0.5 dB, and the listed case at reflection 0.6 and 30
+       degrees at tt was decided by 1.0 mV.
+     - the check shows little
+     - ``loop_full`` brackets the trip between the amplitudes that the
+       transistors' own decisions judged below and above, and the own row
+       ``model_trip_agreement`` holds the model's trip within 0.25 dB of that
+       bracket. At tt the model's 108.79 mV lies inside 105.69 to 113.16 mV.
+       Run again on the present design, the listed case ends at code 8 in
+       both (0.017 dB apart), with the model's trip 0.07 dB inside the
+       bracket.
+     - ``loop_full`` at tt, and at reflection 0.6 and 30 degrees (design
+       notes 9.5)
+   * - W13
+     - A search from EN with LSB_ONLY high loaded start values that differ
+       from the reset values, so a clear released across a CLK edge could
+       split the flops: trial_q[0] late hung the search at code 21 with DONE
+       low, and other orders ended after one decision on a wrong code. The
+       SDC dropped the removal check.
+     - blocks the LSB_ONLY test mode from EN
+     - en_q alone sees the pins' clear and clears the rest of the state, whose
+       release is timed to CLK with removal checked. The LSB_ONLY start code
+       from EN is loaded one edge after the capture, and a whole search from
+       EN keeps its timing.
+     - ``logic_bench`` (123 split-release cases), ``logic_reset`` (EN
+       released), ``logic_flow`` (removal slack 0.34 ns)

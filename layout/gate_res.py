@@ -9,6 +9,10 @@
 import argparse
 import os
 import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from layout.merge_parallel import logical_lines  # noqa: E402
 
 POLY_SHEET = 48.2      # ohm/sq, poly
 POLY_CONTACT = 152.0   # ohm a licon on poly
@@ -44,16 +48,6 @@ def read_gates(path):
     if not records:
         raise GateError(f"{path}: no gate records")
     return records
-
-
-def logical_lines(text):
-    lines = []
-    for line in text.splitlines():
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
 
 
 def find_record(records, model, gate, width, length):

@@ -36,13 +36,18 @@ def loop_gain(series, shunt, load):
     return (voltage_ratio * current_ratio - 1.0) / (voltage_ratio + current_ratio + 2.0)
 
 
-def main():
-    run = os.environ.get("SIGNOFF_DIR", ".")
-    series = read_columns(os.path.join(run, "ldo_loop_series.txt"))
-    shunt = read_columns(os.path.join(run, "ldo_loop_shunt.txt"))
+def read_injections(run, name):
+    """Frequency points and the series and shunt injection runs that a deck wrote."""
+    series = read_columns(os.path.join(run, f"{name}_series.txt"))
+    shunt = read_columns(os.path.join(run, f"{name}_shunt.txt"))
     freq = column(series, "frequency")
     if not np.array_equal(freq, column(shunt, "frequency")):
         raise MeasurementError("the two injection runs have different frequency points")
+    return freq, series, shunt
+
+
+def main():
+    freq, series, shunt = read_injections(os.environ.get("SIGNOFF_DIR", "."), "ldo_loop")
 
     for load, words in (("light", "carrier stopped, code 32"), ("heavy", "10 mA, code 63")):
         gain = loop_gain(series, shunt, load)

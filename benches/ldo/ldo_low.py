@@ -7,19 +7,13 @@ import sys
 
 import numpy as np
 
-from benches.ldo.ldo_loop import loop_gain
+from benches.ldo.ldo_loop import loop_gain, read_injections
 from meas.loop import phase_margin
-from meas.waveform import MeasurementError, column, read_columns
+from meas.waveform import MeasurementError
 
 
 def main():
-    run = os.environ.get("SIGNOFF_DIR", ".")
-    series = read_columns(os.path.join(run, "ldo_low_series.txt"))
-    shunt = read_columns(os.path.join(run, "ldo_low_shunt.txt"))
-    freq = column(series, "frequency")
-    if not np.array_equal(freq, column(shunt, "frequency")):
-        raise MeasurementError("the two injection runs have different frequency points")
-
+    freq, series, shunt = read_injections(os.environ.get("SIGNOFF_DIR", "."), "ldo_low")
     gain = loop_gain(series, shunt, "light")
     margin, crossover = phase_margin(freq, gain)
     print(f"pm_deg = {margin:.2f}")

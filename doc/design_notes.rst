@@ -3281,3 +3281,26 @@ sample.
 60 mV shifted the port at the other levels by up to 0.7 % and moved the
 final code at 0.6 and 0 degrees at ff_hot from 5 to 4, against the
 transistors' 5. Fix: none kept; the levels were dropped.
+
+9.11 Last bit after a step down
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+To shorten ``loop_lsb``, one revision dropped FORCE as soon as the staircase
+found its trip, without strobing the code below again, so that a trip found
+going up was decided 250 ns after a one-LSB step down of the LDO. In its
+``.ci/run`` on the redrawn switches and the resized comparator, ff_hot judged
+code 9 (111.26 mV, strobed after the start-up) below and code 10 (120.29 mV)
+above, and the last-bit decision at code 9 after the step down from code 10
+read above: one wrong decision against the row's zero. The pass device cannot
+sink current, so VPA falls at the PA's current over the decoupling, and 250 ns
+after the step down the port at code 9 still read 112.14 mV against 111.26 mV
+settled from the start-up, across the trip of about 111.5 mV. Fix: the bench
+keeps the planned sequence, which strobes the code below the trip again and
+drops FORCE on that settled code. On the same design at ff_hot it then took
+code 9 as the trip (the strobe after the step down read above), decided bit 0
+from code 8 as its static comparison did (0 wrong decisions, 799 CPU seconds,
+``signoff sim signoff/igulo.toml loop_lsb --corner ff_hot --samples 0``). The
+whole search also decides its last bit 250 ns after a step, so a code within
+about 1 mV of the trip can be judged either way at ff_hot depending on the
+direction of the last step, which is a third of the noise estimate at the port
+(section 7).

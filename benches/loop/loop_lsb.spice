@@ -12,11 +12,11 @@
 * before each rising CLK edge. The first strobe after EN is not read, because
 * VPA and the hold nodes are still settling from start-up. It then strobes
 * forced codes, stepping down while CMP_OUT says the port is above target and
-* up while below, until CMP_OUT flips between two neighbouring codes. It then
-* forces the code below the trip and drops FORCE with LSB_ONLY high at the same
-* edge, so the logic decides bit 0 after at most a one-LSB step of the LDO. A
-* run holds 2.07 us of carrier when the first code is at the trip or one below
-* it, and 0.5 us more for each further strobe.
+* up while below, until CMP_OUT flips between two neighbouring codes. It holds
+* the code below the trip, strobes it again, and drops FORCE with LSB_ONLY
+* high, so the logic decides bit 0 on a settled LDO. A run holds 2.07 us of
+* carrier when the first code is at the trip, and 0.5 us more for each further
+* strobe.
 .param carrier = 2.44e9
 .param period   = {1/carrier}
 
@@ -169,10 +169,11 @@ dowhile finished eq 0
             if cmp eq 1
               let trip = code
               let code = code - 1
+              let state = 1
             else
               let trip = code + 1
+              let state = 2
             end
-            let state = 2
           end
         end
         if state eq 0
@@ -181,6 +182,16 @@ dowhile finished eq 0
             let code = code - 1
           else
             let code = code + 1
+          end
+        end
+      else
+        * The code below the trip was strobed again after the trip itself
+        if state eq 1
+          if cmp eq 1
+            let trip = code
+            let code = code - 1
+          else
+            let state = 2
           end
         end
       end

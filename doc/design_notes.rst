@@ -3302,5 +3302,5 @@ from code 8 as its static comparison did (0 wrong decisions, 799 CPU seconds,
 ``signoff sim signoff/igulo.toml loop_lsb --corner ff_hot --samples 0``). The
 whole search also decides its last bit 250 ns after a step, so a code within
 about 1 mV of the trip can be judged either way at ff_hot depending on the
-direction of the last step, which is a third of the noise estimate at the port
-(section 7).
+direction of the last step, about the size of the noise estimate at the port
+(0.7 to 1.2 mV rms, section 7).

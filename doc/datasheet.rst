@@ -256,26 +256,30 @@ that corner's supply, temperature, load or mismatch settings), the margin of
 the worst figure to its limit, and where the figure comes from. A row that
 holds several loads or samples at a corner shows the worst one, and the
 mismatch yield shows the mean over its 40 samples. The figures come from one
-``.ci/run`` in a clean clone with an empty HOME (commit 191adcb), and the table
+``.ci/run`` in a clean clone with an empty HOME (commit d1a9e38), and the table
 is written by ``make datasheet`` from that run's ``values.csv``.
 
 .. include:: results.rst
 
-Both configurations ended SIGNOFF PASS in that run, and the three planted
-faults of ``signoff/igulo.toml`` were caught: the LDO's compensation removed
-(``ldo_phase_margin``), one bit's keep and clear sense exchanged in the search
-logic (``logic_bench``), and the replica's follower drawn at half the
-detector's width (``cal_mismatch``). The whole search took 1421 CPU seconds of
-ngspice and the model's block runs beside it 49 s. ``model_loads`` took 516 to
-534 CPU seconds a corner. The whole sign-off took 41 minutes on 8 cores,
-against an aim of 30.
+In that run ``signoff/igulo.toml`` ended SIGNOFF OPEN, with only the
+project's own ``switch_overlap`` row failing, which stands on
+``signoff/pending`` (section 10), and ``signoff/igulo_core.toml`` ended
+SIGNOFF PASS. The three planted faults of ``signoff/igulo.toml`` were caught:
+the LDO's compensation removed (``ldo_phase_margin``), one bit's keep and clear
+sense exchanged in the search logic (``logic_bench``), and the replica's
+follower drawn at half the detector's width (``cal_mismatch``). The whole
+search took 946 CPU seconds with the model's block runs beside it, and
+``model_loads`` 346 to 355 CPU seconds a corner. The sign-off of
+``signoff/igulo.toml`` took 29.6 minutes and the whole ``.ci/run`` 31.2
+minutes on 8 cores, against an aim of 30.
 
-The row with the least margin is the mismatch yield (38 of 40 samples within
-1.5 dB, exactly the limit). Its two misses carry the largest negative
-comparator offset of the 40 samples and end one code high (+1.62 dB). The
-hold slack of the routed logic (0.20 ns at the fast library corner) and the
-stretch calibration row (0.925 dB against 1 dB at ff_hot, reflection 0.6 at
-255 degrees) come next.
+Among the specification's rows, the least margin is the hold slack of the
+routed logic (0.198 ns at the fast library corner), then the dead time from
+PH_HI falling to PH_LO rising (3.84 ps at ff_hot, 0 C, 1.62 V) and tune_high
+(0.524 dBm at ss_cold, 0.592 dBm with the drawn gate resistance added by
+``make gate_res``). The mismatch yield holds 40 of 40 samples within 1.5 dB,
+37 of them within 1 dB (the three others end one code high at +1.09 dB). The
+stretch calibration row reaches 0.922 dB at ff_hot against 1 dB.
 
 6. Drawn core
 -------------
@@ -318,17 +322,17 @@ below.
      - match
      - capacitance
    * - ldo
-     - 51,166
+     - 64,596
      - 0
      - match
      - capacitance
    * - igulo_core
-     - 71,663
+     - 85,093
      - 0
      - match
      - not simulated
 
-The drawn LDO's loop keeps 58.16 degrees of phase margin at ff_hot and the
+The drawn LDO's loop keeps 54.38 degrees of phase margin at ff_hot and the
 light load (``ldo_loop`` of ``signoff/igulo_core.toml``), and the planted
 layout fault (the high switch's p-well tied to VSS) is caught by LVS.
 
@@ -342,7 +346,7 @@ transient at every code), not from a whole search. Below -10 dBm the gate
 drive's feedthrough to SW is a large share of the port power, so efficiency is
 drawn from -10 dBm up. Codes whose VPA lies under the lowest level of the
 port table are left out, which is code 0 at ss_cold (54 mV against 59 mV).
-``tuning`` holds code 0 for 800 ns after EN and gives -20.34 dBm there. With
+``tuning`` holds code 0 for 800 ns after EN and gives -19.90 dBm there. With
 code 0 forced from EN, VPA needs about 490 ns at ss_cold to come within half
 an LSB, because the pass gate falls from VDD with at most VREF across the
 error amplifier's input pair. The rows of section 5 take tune_low
@@ -352,8 +356,8 @@ and tune_high from ``tuning``.
    :width: 80%
 
 The calibrated port amplitude against load phase is shown below at reflection
-0.6 and 0.3 for the three corners (model). The triangles are the whole
-transistor searches of ``make loads`` at reflection 0.6.
+0.6 and 0.3 for the three corners (model). The whole transistor searches of
+section 8 ran on earlier revisions and are not drawn.
 
 .. image:: load_phase.png
    :width: 80%

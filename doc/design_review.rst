@@ -320,7 +320,8 @@ fix and the run that covers it.
        drawn riser (17.3 fF) and an estimated 60 um more, 25 fF; RFOUT keeps
        15 fF, estimated.
      - ``signoff run signoff/igulo_core.toml``: igulo_core DRC clean and LVS
-       match, 71,663 um2; ``make core_png``.
+       match, 85,093 um2 with the wider LDO mirror row of W10 (``.ci/run``
+       of d1a9e38); ``make core_png``
    * - W5
      - Code 63 forced into reflection 0.6 at 180 degrees (12.5 ohm) at
        ff_hot drives SW 0.71 V above VPA, forward biasing the high switch's

@@ -22,6 +22,8 @@ SOURCES = {
     "ldo_loop":       ("extracted LDO", "``ldo_loop``"),
     "ldo_start":      ("extracted core", "``ldo_start``"),
     "drv_current":    ("extracted driver", "``drv_current``"),
+    "drv_overlap":    ("extracted driver and switches", "``drv_overlap``"),
+    "ldo_low":        ("extracted LDO", "``ldo_low``"),
     "model_loads":    ("model, extracted-core block runs", "``model_loads``"),
     "model_mismatch": ("model, block runs with mismatch", "``model_mismatch``"),
     "logic_bench":    ("RTL and model", "``logic_bench`` (Icarus)"),
@@ -34,6 +36,7 @@ SOURCES = {
 # Rows whose figure sets two sources against each other
 ROW_SOURCES = {
     "model_agreement": ("model against extracted core", "``loop_full``"),
+    "model_trip_agreement": ("model against extracted core", "``loop_full``"),
 }
 
 

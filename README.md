@@ -26,55 +26,66 @@ carries the target, and a StrongARM comparator decides each bit.
 ## 1. Results
 
 The figures below come from one `.ci/run` in a clean clone with an empty HOME
-on commit 191adcb (`signoff run` of `signoff/igulo.toml` and
+on commit d1a9e38 (`signoff run` of `signoff/igulo.toml` and
 `signoff/igulo_core.toml`, their `spec/values.csv`). In every testbench that
 holds them, drv_last, pa_nn and ldo are simulated from Magic's extraction
 (capacitance only) and every other block from its schematic, with the search
 logic cosimulated. The netlist column says which cells of a row's testbench are
 extracted, or whether the figure comes from the model. `doc/datasheet.rst`
-gives every row at each corner with its margin.
+gives every row at each corner with its margin. The last rows are the
+project's own.
 
 | Row | Limit | Figure | Netlist | Run | Status |
 |---|---|---|---|---|---|
-| Calibrated port amplitude, 33 loads up to reflection 0.6 (cal_loads) | -2 to 2 dB | -0.142 to 0.925 dB | model, extracted-core block runs | `model_loads`, every corner | met |
+| Calibrated port amplitude, 33 loads up to reflection 0.6 (cal_loads) | -2 to 2 dB | -0.163 to 0.922 dB | model, extracted-core block runs | `model_loads`, every corner | met |
 | Search time from EN, latest EN phase (search_time) | at most 4 us | 3.5 us | model | `model_loads`, every corner | met |
-| Lowest output power, code 0 (tune_low) | at most -16 dBm | -24.51 dBm | extracted core | `tuning`, ss_cold | met |
-| Highest output power, code 63 (tune_high) | at least 0 dBm | 0.642 dBm | extracted core | `tuning`, ss_cold | met |
-| Drain efficiency at 0 dBm (drain_eff) | at least 25 % | 73.98 % (ss_cold) to 82.01 % (tt) | extracted core | `efficiency`, every corner | met |
-| Mismatch yield, 40 samples at 1.62 V (cal_mismatch) | at least 0.95 | 0.95 (38 of 40) | model, block runs with mismatch | `model_mismatch`, tt at 1.62 V | met |
-| LDO step error over all codes (dac_steps) | -0.5 to 0.5 LSB | -0.046 to 0.005 LSB | extracted LDO | `dac_ldo`, every corner | met |
-| Supply current at -10 dBm (supply_current) | at most 7.2 mA | 5.39 mA | extracted core | `loop_full`, tt | met |
-| Drain efficiency at 0 dBm, stretch | at least 35 % | 82.01 % | extracted core | `efficiency`, tt | met |
-| Calibrated port amplitude over loads, stretch | -1 to 1 dB | -0.142 to 0.925 dB | model, extracted-core block runs | `model_loads`, every corner | met |
-| Whole search from EN, port amplitude against 100 mV (loop_typical) | -2 to 2 dB | 0.585 dB (106.97 mV, code 10) | extracted core | `loop_full`, tt | met |
+| Lowest output power, code 0 (tune_low) | at most -16 dBm | -19.90 dBm | extracted core | `tuning`, ss_cold | met |
+| Highest output power, code 63 (tune_high) | at least 0 dBm | 0.524 dBm | extracted core | `tuning`, ss_cold | met |
+| Drain efficiency at 0 dBm (drain_eff) | at least 25 % | 73.34 % (ss_cold) to 81.28 % (tt) | extracted core | `efficiency`, every corner | met |
+| Mismatch yield, 40 samples at 1.62 V (cal_mismatch) | at least 0.95 | 1 (40 of 40; 37 within 1 dB) | model, block runs with mismatch | `model_mismatch`, tt at 1.62 V | met |
+| LDO step error over all codes (dac_steps) | -0.5 to 0.5 LSB | -0.044 to 0.005 LSB | extracted LDO | `dac_ldo`, every corner | met |
+| Supply current at -10 dBm (supply_current) | at most 7.2 mA | 5.52 mA | extracted core | `loop_full`, tt | met |
+| Drain efficiency at 0 dBm, stretch | at least 35 % | 81.28 % | extracted core | `efficiency`, tt | met |
+| Calibrated port amplitude over loads, stretch | -1 to 1 dB | -0.163 to 0.922 dB | model, extracted-core block runs | `model_loads`, every corner | met |
+| Whole search from EN, port amplitude against 100 mV (loop_typical) | -2 to 2 dB | 0.485 dB (105.74 mV, code 10) | extracted core | `loop_full`, tt | met |
 | Last-bit decisions from a forced code (loop_last_bit) | at most 0 | 0 at tt, ss_cold, ff_hot | extracted core | `loop_lsb`, every corner | met |
 | Last-bit decisions, 5 mismatch samples at 1.62 V (loop_last_bit_mismatch) | at most 0 | 0 in every sample | extracted core | `loop_lsb`, tt at 1.62 V | met |
-| Model against transistors, matched port (model_agreement) | -0.5 to 0.5 dB | -0.106 dB (codes 10 and 10) | model against extracted core | `loop_full`, tt | met |
-| LDO phase margin, lightest and heaviest load (ldo_phase_margin) | at least 45 deg | 60.44 deg (ff_hot, light) | extracted LDO | `ldo_loop`, every corner, both configurations | met |
-| LDO within half an LSB of mid-scale after EN (ldo_start) | at most 250 ns | 230.5 ns (ss_cold) | extracted core | `ldo_start`, every corner | met |
+| Model against transistors, matched port (model_agreement) | -0.5 to 0.5 dB | -0.016 dB (codes 10 and 10) | model against extracted core | `loop_full`, tt | met |
+| LDO phase margin, lightest and heaviest load (ldo_phase_margin) | at least 45 deg | 54.38 deg (ff_hot, light) | extracted LDO | `ldo_loop`, every corner, both configurations | met |
+| LDO within half an LSB of mid-scale after EN (ldo_start) | at most 250 ns | 221.7 ns (ss_cold) | extracted core | `ldo_start`, every corner | met |
 | Self-checking testbench of the search logic (logic_bench) | 0 failures | 0 | RTL and model | `logic_bench`, Icarus | met |
 | Unknown outputs after reset (logic_reset) | 0 | 0 | RTL | `logic_reset`, Icarus | met |
-| Worst setup slack, slow and fast corners, 5 % derate (flow_setup_slack) | at least 0 ns | 8.573 ns | routed sky130_fd_sc_hd netlist | `logic_flow`, OpenROAD | met |
-| Worst hold slack, slow and fast corners, 5 % derate (flow_hold_slack) | at least 0 ns | 0.201 ns | routed sky130_fd_sc_hd netlist | `logic_flow`, OpenROAD | met |
+| Worst setup slack, slow and fast corners, 5 % derate (flow_setup_slack) | at least 0 ns | 9.316 ns | routed sky130_fd_sc_hd netlist | `logic_flow`, OpenROAD | met |
+| Worst hold slack, slow and fast corners, 5 % derate (flow_hold_slack) | at least 0 ns | 0.198 ns | routed sky130_fd_sc_hd netlist | `logic_flow`, OpenROAD | met |
 | Routing, DRC and antenna violations (flow_violations) | 0 | 0 | routed sky130_fd_sc_hd netlist | `logic_flow`, OpenROAD | met |
-| Second packet after EN low (second_packet, own row) | 0 failures | 0 | RTL | `logic_packet`, Icarus | met |
-| Dead time PH_LO to PH_HI, supply and temperature ends (dead_time_lh, own row) | at least 0 ps | 13.76 ps (ff_hot, 0 C, 1.62 V) | extracted driver | `drv_current`, every corner | met |
-| Dead time PH_HI to PH_LO, supply and temperature ends (dead_time_hl, own row) | at least 0 ps | 7.45 ps (ff_hot, 70 C, 1.98 V) | extracted driver | `drv_current`, every corner | met |
-| LDO phase margin, supply and temperature ends (own row) | at least 45 deg | 59.52 deg (ff_hot, 70 C, 1.62 V) | extracted LDO | `ldo_loop`, every corner | met |
-| LDO start, slow devices at 70 C (own row) | at most 250 ns | 228.6 ns | extracted core | `ldo_start`, ss_cold at 70 C | met |
+| Model's trip outside the transistors' decision bracket, matched port (model_trip_agreement) | at most 0.25 dB | 0 dB (108.93 mV inside 105.48 to 112.81 mV) | model against extracted core | `loop_full`, tt | met |
+| Second packet after EN low (second_packet) | 0 failures | 0 | RTL | `logic_packet`, Icarus | met |
+| Dead time PH_LO to PH_HI, supply and temperature ends (dead_time_lh) | at least 0 ps | 13.02 ps (ff_hot, 0 C, 1.62 V) | extracted driver | `drv_current`, every corner | met |
+| Dead time PH_HI to PH_LO, supply and temperature ends (dead_time_hl) | at least 0 ps | 3.84 ps (ff_hot, 0 C, 1.62 V) | extracted driver | `drv_current`, every corner | met |
+| Both switches above threshold, supply, temperature and VPA ends (switch_overlap) | at most 0 ps | 29.9 ps (ff_hot, 0 C, 1.62 V, VPA 0.21 V) | extracted driver and switches | `drv_overlap`, every corner | not met, on `signoff/pending` |
+| LDO phase margin, supply and temperature ends (ldo_phase_margin_crossed) | at least 45 deg | 53.47 deg (ff_hot, 70 C, 1.62 V) | extracted LDO | `ldo_loop`, every corner | met |
+| LDO phase margin at code 2, carrier stopped, supply and temperature ends (ldo_pm_low_code) | at least 45 deg | 63.23 deg (ff_hot, 0 C, 1.98 V) | extracted LDO | `ldo_low`, every corner | met |
+| LDO input pair above saturation at code 2, supply and temperature ends (ldo_pair_saturation) | at least 0 mV | 15.8 mV (ff_hot, 70 C, 1.62 V) | extracted LDO | `ldo_low`, every corner | met |
+| LDO start, slow devices at 70 C (ldo_start_slow_hot) | at most 250 ns | 220.0 ns | extracted core | `ldo_start`, ss_cold at 70 C | met |
 
-Both configurations ended SIGNOFF PASS. The drawn core has no DRC error in
-either deck and an LVS match for drv_last, pa_nn and ldo, which take 898, 667
-and 51,166 um2. The four planted faults were caught: the high switch's p-well
-tied to VSS (LVS), the LDO's compensation removed (`ldo_phase_margin`), one
-bit's keep and clear sense exchanged in the search logic (`logic_bench`), and
-the replica's follower at half the detector's width (`cal_mismatch`). The
-whole transistor search took 1421 CPU seconds and the whole sign-off 41
-minutes on 8 cores, against aims of 15 and 30 minutes. `signoff/pending` holds
-two items that are not rows of the specification: the model ends one code
-above the whole transistor search at reflection 0.6 and 30 degrees at tt
-(0.74 dB against 0.5 dB, datasheet section 8), and the planted slow LDO of
-review case R7 fails `loop_lsb` without a wrong last-bit decision.
+In that run `signoff/igulo.toml` ended SIGNOFF OPEN, with only the project's
+own `switch_overlap` row failing, which stands on `signoff/pending`, and
+`signoff/igulo_core.toml` ended SIGNOFF PASS. The drawn core has no DRC error
+in either deck and an LVS match for drv_last, pa_nn, ldo and the assembled
+`igulo_core`, which take 1,058, 7,596, 64,596 and 85,093 um2. The three planted faults of `signoff/igulo.toml` and the layout
+fault of `signoff/igulo_core.toml` were caught: the LDO's compensation removed
+(`ldo_phase_margin`), one bit's keep and clear sense exchanged in the search
+logic (`logic_bench`), the replica's follower at half the detector's width
+(`cal_mismatch`), and the high switch's p-well tied to VSS (LVS). The sign-off of `signoff/igulo.toml` took 29.6 minutes and
+the whole `.ci/run` 31.2 minutes on 8 cores, against an aim of 30, with 8,749
+logged CPU seconds of simulation. The whole transistor search took 946 CPU
+seconds with the model beside it.
+`signoff/pending` holds the switch overlap, which is not met, and review items
+that are not rows of the specification: the stretch calibration at ff with
+high resistors (1.107 dB outside CI) and in the whole search at reflection 0.6
+and 255 degrees at ff_hot (+1.019 dB), the detector law of `model_loads` at
+the hot crossings and for a moved target, and the planted slow LDO of review
+case R7.
 
 ## 2. Drawn core
 
@@ -106,8 +117,9 @@ so at 100, 90 and 85 ohm the highest code gave less than 0.5 dB over the 0 dBm
 limit (0.043, 0.414 and 0.609 dBm on the schematic, 0.458 dBm at 85 ohm on the
 extracted core). The match therefore presents 80 ohm, the highest impedance
 that keeps tune_high 0.5 dB above its limit on the extracted core
-(`tuning` at ss_cold, 0.526 dBm, and 0.592 dBm with the drawn gate resistance
-added by `make gate_res`). The attempts are in `doc/design_notes.rst`.
+(`tuning` at ss_cold, 0.524 dBm in the sign-off, and 0.592 dBm with the drawn
+gate resistance added by `make gate_res`, run before the LDO's mirror loads
+were widened). The attempts are in `doc/design_notes.rst`.
 
 ## 3. Pins
 
@@ -160,6 +172,8 @@ xschem schematics, and the d_cosim library of the search logic).
 | `make logic_flow` | Runs the stock OpenROAD flow on the search logic and prints its slack and violations |
 | `make noise` | Runs the .noise estimates of the detector pair and the comparator at the three corners |
 | `make datasheet` | Remakes the datasheet's curves and results table in `doc/` from the last sign-off's run folders and `make loads` |
+| `make gate_res` | Adds the drawn gate resistance of drv_last and pa_nn to copies of the extraction and runs `tuning` at ss_cold and the gate overlap deck at ff, 1.98 V, 70 C, with and without it |
+| `make core_png` | Remakes the picture of the assembled core in `doc/` |
 | `make slow_ldo` | Applies the planted slow LDO of review case R7 to a copy and runs the last-bit testbench at tt on the schematics |
 
 `make signoff` runs the whole sign-off of both configurations, as CI does.

@@ -46,16 +46,19 @@ def read_injections(run, name):
     return freq, series, shunt
 
 
+def print_loop(freq, gain):
+    margin, crossover = phase_margin(freq, gain)
+    print(f"pm_deg = {margin:.2f}")
+    print(f"crossover_mhz = {crossover / 1e6:.3f}")
+    print(f"dc_gain_db = {20 * np.log10(abs(gain[0])):.2f}")
+
+
 def main():
     freq, series, shunt = read_injections(os.environ.get("SIGNOFF_DIR", "."), "ldo_loop")
 
     for load, words in (("light", "carrier stopped, code 32"), ("heavy", "10 mA, code 63")):
-        gain = loop_gain(series, shunt, load)
-        margin, crossover = phase_margin(freq, gain)
         print(f"{load} load ({words})")
-        print(f"pm_deg = {margin:.2f}")
-        print(f"crossover_mhz = {crossover / 1e6:.3f}")
-        print(f"dc_gain_db = {20 * np.log10(abs(gain[0])):.2f}")
+        print_loop(freq, loop_gain(series, shunt, load))
 
 
 if __name__ == "__main__":

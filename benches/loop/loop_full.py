@@ -108,11 +108,10 @@ def decision_bracket(folder, vdd, final_code):
     decisions = sar_decisions(trials, final_code)
     amplitudes = []
     for k, strobe in enumerate(STROBES):
+        # The deck writes each window 5 ns wider on both sides, so compose's last step cannot cut it short
         window = read_columns(folder / f"loop_full_strobe_{k}.txt")
-        t_window = column(window, "strobe_time")
-        # compose can stop one 2 ps step short of the strobe, so the window ends at its last sample
-        stop = min(strobe, t_window[-1])
-        amplitudes.append(1e3 * fundamental(t_window, column(window, "rfout"), CARRIER, strobe - STROBE_WINDOW, stop))
+        amplitudes.append(1e3 * fundamental(column(window, "strobe_time"), column(window, "rfout"), CARRIER,
+                                            strobe - STROBE_WINDOW, strobe))
     return trip_bracket(amplitudes, [kept for _, kept in decisions])
 
 

@@ -25,6 +25,12 @@ def code_segments(columns, vdd):
     return held_codes(column(columns, "time"), bits, vdd / 2, SHORTEST_STEP)
 
 
+def drift(t, x, start, stop):
+    """Carrier-period mean over the last quarter of a window less that over its first quarter."""
+    quarter = (stop - start) / 4
+    return cycle_mean(t, x, CARRIER, stop - quarter, stop) - cycle_mean(t, x, CARRIER, start, start + quarter)
+
+
 def main():
     run = os.environ.get("SIGNOFF_DIR", ".")
     vdd = float(os.environ.get("SIGNOFF_VDD", "1.8"))
@@ -46,14 +52,10 @@ def main():
         start = stop - WINDOW
         power[code] = power_dbm(fundamental(t, rfout, CARRIER, start, stop))
         level = cycle_mean(t, vpa, CARRIER, start, stop)
-        drift = cycle_mean(t, vpa, CARRIER, stop - WINDOW / 4, stop) - cycle_mean(
-            t, vpa, CARRIER, start, start + WINDOW / 4)
         print(f"vpa_c{code}_v = {level:.4f}")
-        print(f"vpa_drift_c{code}_mv = {drift * 1e3:.3f}")
+        print(f"vpa_drift_c{code}_mv = {drift(t, vpa, start, stop) * 1e3:.3f}")
         if code == 0:
-            gate = column(columns, "v(xldo.pg)")
-            gate_drift = cycle_mean(t, gate, CARRIER, stop - WINDOW / 4, stop) - cycle_mean(
-                t, gate, CARRIER, start, start + WINDOW / 4)
+            gate_drift = drift(t, column(columns, "v(xldo.pg)"), start, stop)
             print(f"pg_drift_c0_mv = {gate_drift * 1e3:.3f}")
             if abs(gate_drift) > PASS_GATE_DRIFT:
                 raise MeasurementError(f"the pass gate still moves {gate_drift * 1e3:.1f} mV at code 0, so VPA is not settled")

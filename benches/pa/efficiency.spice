@@ -33,7 +33,7 @@ rd1     d1_src   D1 1k
 rd0     d0_src   D0 1k
 
 * ----------------------------------------------------------------------------
-* DAC, LDO and PA chain into a 50 ohm port
+* DAC, LDO and PA chain into a 50 ohm port, loaded as on the chip
 * ----------------------------------------------------------------------------
 xdac    D5 D4 D3 D2 D1 D0 VREF VDD 0        dac6
 xldo    EN VREF VPA VDD_LDO 0               ldo
@@ -42,6 +42,7 @@ xlast   A_HI A_LO PH_HI PH_LO VDD 0         drv_last
 xpa     PH_HI PH_LO VPA SW VDD 0            pa_nn
 xmatch  SW RFOUT 0                          match
 rport   RFOUT 0 50
+.include $ROOT/benches/pa/port_loads.spice
 
 .save v(RFOUT) v(VPA) i(vildo) v(D5) v(D4) v(D3) v(D2) v(D1) v(D0)
 

@@ -103,7 +103,8 @@ power.
      - main supply, LDO input, ground
    * - RFIN
      - in
-     - 2.44 GHz carrier
+     - 2.44 GHz carrier, a rail-to-rail square of 50 % duty cycle with 40 ps
+       edges from 50 ohm
    * - RFOUT
      - analog
      - antenna port, 50 ohm
@@ -162,6 +163,18 @@ Every figure of this datasheet holds under the conditions below.
      -
      - 2.44
      -
+   * - Carrier duty cycle at RFIN (%)
+     -
+     - 50
+     -
+   * - Carrier edges at RFIN (ps)
+     -
+     - 40
+     -
+   * - Carrier source impedance at RFIN (ohm)
+     -
+     - 50
+     -
    * - CLK (MHz)
      -
      - 2
@@ -182,6 +195,9 @@ Every figure of this datasheet holds under the conditions below.
      - 0
      -
      - 0.6
+
+At ss_cold, tune_high fails with a duty cycle of 45 or 55 % at RFIN, or with a
+sine carrier.
 
 The target VTARGET - VCM may lie 6 mV either side of its typical value.
 ``model_loads`` run once outside CI with it 6 mV high at ff_hot and 6 mV low

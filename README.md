@@ -130,7 +130,7 @@ LDO's power.
 | Pin | Direction | Function |
 |---|---|---|
 | VDD, VDD_LDO, VSS | supply | main supply 1.62 to 1.98 V, LDO input, ground |
-| RFIN | in | 2.44 GHz carrier |
+| RFIN | in | 2.44 GHz carrier, a rail-to-rail square of 50 % duty cycle with 40 ps edges from 50 ohm |
 | RFOUT | analog | antenna port, 50 ohm |
 | CLK | in | 2 MHz search clock |
 | RST_N | in | asynchronous reset, active low |

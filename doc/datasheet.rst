@@ -12,7 +12,7 @@ Igulo is the 2.4 GHz output stage of an ingestible sensor's BLE transmitter in
 SKY130, built from 1.8 V devices for a 1.62 to 1.98 V supply and 0 to 70 C. A
 class-D power amplifier of two nfet_01v8_lvt switches, one over the other,
 drives the 50 ohm antenna port through an on-chip low-pass L-match that
-presents 80 ohm at the switch node. The high switch sits in deep n-well with
+presents 71 ohm at the switch node. The high switch sits in deep n-well with
 its p-well on the switch node, so both switches keep their full gate drive
 while the PA supply (VPA) moves between 0.1 and 1.0 V.
 
@@ -61,7 +61,7 @@ extracted netlists in every testbench that holds them.
      - N-over-N switches, high side in deep n-well with its p-well on SW
    * - match
      - schematic
-     - MIM shunt capacitor at SW, 2.86 nH series inductor with Q = 10,
+     - MIM shunt capacitor at SW, 2.5 nH series inductor with Q = 10,
        DC-blocking capacitor at the port
    * - ldo
      - drawn
@@ -257,11 +257,12 @@ edge, and DONE rises two periods after the capture edge.
 
 Forced codes above 48 into a load near 12.5 ohm (reflection 0.6 at 180
 degrees) at the fast corner carry SW above VPA in the dead time and forward
-bias the high switch's drain junction, by 0.71 V with 40 uA mean and 3.15 mA
-peak at code 63 (``pa_overshoot``, ff_hot). VPA still draws 4.6 mA from the
-LDO there, so it holds. Such codes are for production test only. The
-searches into the row-1 loads end at code 34 or below (``model_loads``), so
-their trials stay at or below code 48, where the junction carries 0.07 uA.
+bias the high switch's drain junction, by 0.73 V with 162 uA mean and 5.4 mA
+peak at code 63, and 9.5 uA mean at code 48 (``pa_overshoot``, ff_hot). VPA
+still draws 5.6 mA from the LDO at code 63, so it holds, and SW stays 14 mV
+below VDD. Such codes are for production test only. The searches into the
+row-1 loads end at code 30 or below (``model_loads``), so their trials stay at
+or below code 32, where the junction carries 0.016 uA.
 
 5. Results
 ----------
@@ -271,31 +272,37 @@ rows, each with its limit, its figure at each sign-off corner (the worst over
 that corner's supply, temperature, load or mismatch settings), the margin of
 the worst figure to its limit, and where the figure comes from. A row that
 holds several loads or samples at a corner shows the worst one, and the
-mismatch yield shows the mean over its 40 samples. The figures come from one
-``.ci/run`` in a clean clone with an empty HOME (commit d1a9e38), and the table
-is written by ``make datasheet`` from that run's ``values.csv``.
+mismatch yield shows the mean over its 40 samples. The figures come from
+``signoff run signoff/igulo.toml`` on commit 7986842, and the table is written
+by ``make datasheet`` from that run's ``values.csv``. Every testbench of
+``tuning`` and ``efficiency`` loads the port as the top level does, with the
+detector on it (EN high, DET_EN low) and the wire loads of 25 fF on SW and
+15 fF on RFOUT.
 
 .. include:: results.rst
 
 In that run ``signoff/igulo.toml`` ended SIGNOFF OPEN, with only the
 project's own ``switch_overlap`` row failing, which stands on
-``signoff/pending`` (section 10), and ``signoff/igulo_core.toml`` ended
-SIGNOFF PASS. The three planted faults of ``signoff/igulo.toml`` were caught:
+``signoff/pending`` (section 10). The drawn core, which that commit leaves
+unchanged, ended SIGNOFF PASS in ``signoff/igulo_core.toml`` in the
+``.ci/run`` of commit d1a9e38. The three planted faults of ``signoff/igulo.toml`` were caught:
 the LDO's compensation removed (``ldo_phase_margin``), one bit's keep and clear
 sense exchanged in the search logic (``logic_bench``), and the replica's
 follower drawn at half the detector's width (``cal_mismatch``). The whole
-search took 946 CPU seconds with the model's block runs beside it, and
-``model_loads`` 346 to 355 CPU seconds a corner. The sign-off of
-``signoff/igulo.toml`` took 29.6 minutes and the whole ``.ci/run`` 31.2
-minutes on 8 cores, against an aim of 30.
+search took 714 CPU seconds with the model's block runs beside it, and
+``model_loads`` 348 to 359 CPU seconds a corner. The sign-off of
+``signoff/igulo.toml`` took 25.2 minutes on 8 cores.
 
 Among the specification's rows, the least margin is the hold slack of the
 routed logic (0.198 ns at the fast library corner), then the dead time from
-PH_HI falling to PH_LO rising (3.84 ps at ff_hot, 0 C, 1.62 V) and tune_high
-(0.524 dBm at ss_cold, 0.592 dBm with the drawn gate resistance added by
-``make gate_res``). The mismatch yield holds 40 of 40 samples within 1.5 dB,
-37 of them within 1 dB (the three others end one code high at +1.09 dB). The
-stretch calibration row reaches 0.922 dB at ff_hot against 1 dB.
+PH_HI falling to PH_LO rising (4.06 ps at ff_hot, 0 C, 1.62 V) and tune_high
+(0.776 dBm at ss_cold, 0.869 dBm with the drawn gate resistance added by
+``make gate_res``). At slow devices, 1.62 V and 70 C, code 63 gives
+0.306 dBm (``tuning`` at ss_cold with 70 C, on commit 7986842) and drain
+efficiency at 0 dBm is 62.92 % (own row ``drain_eff_slow_hot``). The mismatch
+yield holds 40 of 40 samples within 1.5 dB, 33 of them within 1 dB (the seven
+others end one code high at +1.03 dB). The stretch calibration row reaches
+0.887 dB at ff_hot against 1 dB.
 
 6. Drawn core
 -------------
@@ -362,7 +369,7 @@ transient at every code), not from a whole search. Below -10 dBm the gate
 drive's feedthrough to SW is a large share of the port power, so efficiency is
 drawn from -10 dBm up. Codes whose VPA lies under the lowest level of the
 port table are left out, which is code 0 at ss_cold (54 mV against 59 mV).
-``tuning`` holds code 0 for 800 ns after EN and gives -19.90 dBm there. With
+``tuning`` holds code 0 for 800 ns after EN and gives -19.57 dBm there. With
 code 0 forced from EN, VPA needs about 490 ns at ss_cold to come within half
 an LSB, because the pass gate falls from VDD with at most VREF across the
 error amplifier's input pair. The rows of section 5 take tune_low
@@ -380,7 +387,7 @@ section 8 ran on earlier revisions and are not drawn.
 
 One whole search at tt into the matched port, from ``loop_full`` on the
 extracted core, is shown below. Bit 5 is cleared at the first decision, and the
-search ends at code 10, the highest code at which VDET stays below VREP.
+search ends at code 9, the highest code at which VDET stays below VREP.
 
 .. image:: search.png
    :width: 80%
@@ -493,8 +500,8 @@ switch overlap is a row, and it is the project's own.
      - State
    * - Switch overlap (own row ``switch_overlap``)
      - both switches above threshold at once at VPA 0.21 V at every corner,
-       worst 25 ps and 77.6 fC a cycle at ff_hot; three changes of drv_front
-       did not remove it without stalling one side at ss_cold
+       worst 30.1 ps and 34.2 fC a cycle at ff_hot, 0 C, 1.62 V; three changes
+       of drv_front did not remove it without stalling one side at ss_cold
    * - Stretch calibration at ff with high resistors
      - 1.107 dB at the worst load (``model_loads`` outside CI), against 1 dB;
        row 1 holds

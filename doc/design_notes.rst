@@ -334,15 +334,87 @@ at VPA = 0.9 V), so the power at code 63 falls with the impedance.
    * - 85 ohm
      - extracted core, final driver (PA chain at VPA = 1.006 V)
      - 0.458
-   * - 80 ohm, kept
+   * - 80 ohm
      - extracted core, final driver
      - 0.642
    * - 70 ohm
      - schematic, final driver
      - 1.375
 
-80 ohm is the highest impedance that keeps tune_high 0.5 dB above its limit on
-the extracted core.
+80 ohm was the highest impedance that kept tune_high 0.5 dB above its limit on
+the extracted core, with 50 ohm alone on the port. It was lowered to 71 ohm
+once the port carried the detector and the wire loads (next entry).
+
+**No 0 dBm at slow devices and 70 C.** With the port loaded as on the chip
+(envdet with EN high and DET_EN low, 25 fF on SW, 15 fF on RFOUT), no code
+reached 0 dBm at ss, 1.62 V and 70 C. ``efficiency`` gave at best -0.052 dBm
+at code 63 and so no drain efficiency, and ``tuning`` gave -0.031 dBm at code
+63 there and 0.406 dBm at ss_cold (0.524 dBm with 50 ohm alone). Two causes
+add. The high switch's gate drive ends the high phase early at ss, and heat
+shortens it further (in the side runs below, the port's second harmonic is
+-15 dBc at 70 C against -17 dBc at 0 C). The detector's hold node is grounded
+while EN is low, so with DET_EN low its follower stays fully on and its gate
+capacitance loads the port through the gate low-pass. Side runs of the PA
+chain from an ideal VPA of 1.0 V at ss, 1.62 V, 70 C (40 ns, 2 ps step, not
+committed) gave 0.007 dBm and 58.8 % drain efficiency loaded against
+0.146 dBm and 65.4 % with 50 ohm alone, and no loss when EN was high from the
+start, so that the hold node was never grounded.
+
+The driver was tried first, in the same side runs and in ``drv_overlap`` at
+ff_hot, 0 C, 1.62 V and VPA 0.21 V with the finger counts changed in the
+extracted netlist. Each attempt moved the fall of PH_HI, which sets both the
+high phase at ss and the overlap of the switches at ff, so each was left out.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Change
+     - Side run at ss, 70 C, VPA 1.0 V (dBm)
+     - switch_overlap (ps)
+     - Taken
+   * - none
+     - 0.007
+     - 29.9
+     -
+   * - PH_HI pull-up 18 to 22 fingers (drawn and extracted: 47.6 ps)
+     - 0.451
+     - 46.5
+     - no
+   * - PH_HI pull-up 18 to 20 fingers
+     - 0.267
+     - 38.5
+     - no
+   * - PH_HI pull-up 22 fingers, B_HI pull-up 14 to 17 um
+     - -1.233
+     - 12.7
+     - no
+   * - match 2.5 nH, shunt MIM 6.85 to 3 um
+     - 0.359
+     - 30.1
+     - yes
+
+Fix: the match's inductor went from 2.86 to 2.5 nH and its shunt MIM from 6.85
+to 3 um, which now mostly makes up the 25 fF of wire on SW. The match presents
+71 ohm at SW with 50 ohm alone on the port (AC run of the series arm). Among
+the candidates that keep a shunt MIM (2.4 nH with 6.85 um, 2.5 nH with 4.5 or
+3 um), this one gave the most at code 63 (+0.35 dB) for the least rise at tt
+and VPA 0.24 V (+0.45 dB, against +0.51 dB for 2.4 nH). The driver is
+unchanged. ``tuning`` now gives 0.306 dBm at code 63 at ss, 70 C and 0.776 dBm
+at ss_cold, tune_low -19.569 dBm, and ``efficiency`` 62.92 % at 0 dBm at ss,
+70 C. The dead times are 12.71 and 4.06 ps at ff_hot, 0 C, 1.62 V
+(``drv_current``). ``det_target`` at tt gives VTARGET 1.3312 V on the new
+match, 0.17 mV below the 1.33137 V in use, which moves the trip by 0.03 dB of
+port amplitude, so VTARGET was kept.
+
+In the sign-off of ``signoff/igulo.toml`` on commit 7986842 every row that
+held before still holds, and the own row ``drain_eff_slow_hot`` reads
+62.92 %. Drain efficiency at 0 dBm reads 68.07 % at ss_cold and 75.45 % at tt
+on the loaded port, against 73.34 % and 81.28 % with 50 ohm alone on the 80 ohm
+match. The whole search at tt ends at code 9 (103.97 mV) instead of code 10,
+and the stretch calibration reaches 0.887 dB at ff_hot (0.922 dB before). ``make gate_res`` on
+the same commit gives tune_high 0.869 dBm at ss_cold with the drawn gate
+resistance added and 0.776 dBm without.
 
 
 1.5 Drawn core
@@ -1532,7 +1604,9 @@ switch's drain junction, n+ at VPA in the p-well on SW, is then forward biased,
 and with the deep n-well on VDD it is the emitter junction of a vertical npn
 whose collector is VDD. ``pa_overshoot`` (``signoff sim benches/design.toml
 pa_overshoot --corner ff_hot --schematic --at code=63``) reads the junction
-current of the kit's model of the high switch. The table below gives it.
+current of the kit's model of the high switch. The table below gives it with
+the 71 ohm match. The 80 ohm match gave 40.4 uA mean and 3.15 mA peak at code
+63 and 0.07 uA at code 48.
 
 .. list-table::
    :header-rows: 1
@@ -1544,23 +1618,33 @@ current of the kit's model of the high switch. The table below gives it.
      - Junction mean (uA)
      - LDO output (mA)
    * - 63
-     - 0.714
-     - 3.15
-     - 40.4
-     - 4.57
+     - 0.733
+     - 5.43
+     - 162
+     - 5.56
    * - 48
-     - 0.419
-     - 0.0016
-     - 0.07
-     - 3.46
+     - 0.681
+     - 1.26
+     - 9.47
+     - 4.31
+   * - 40
+     - 0.556
+     - 0.048
+     - 0.42
+     - 3.61
+   * - 32
+     - 0.442
+     - 0.0023
+     - 0.016
+     - 3.05
 
 The npn is not modelled, and its collector current is at most the emitter
-current, so at most 40 uA flows from VDD into VPA at code 63. VPA still draws
-4.57 mA from the LDO, so the injection cannot lift it. SW stays 30 mV below
-VDD at its peak (1.948 V at VDD 1.98 V), so the p-well to deep n-well junction,
+current, so at most 162 uA flows from VDD into VPA at code 63. VPA still draws
+5.56 mA from the LDO, so the injection cannot lift it. SW stays 14 mV below
+VDD at its peak (1.966 V at VDD 1.98 V), so the p-well to deep n-well junction,
 the emitter of the parasitic pnp that a thyristor would need, is not forward
 biased. No change was made. The datasheet bounds forced codes above 48 into
-such loads.
+such loads, and the searches of row 1 try no code above 32.
 
 9.5 Reflection 0.6 at 30 degrees at tt
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -182,8 +182,9 @@ with parallel fingers merged (``make extracted``).
      - Match moved to 80 ohm (L = 2.86 nH, shunt MIM 6.85 um). At 100, 90 and
        85 ohm tune_high kept less than 0.5 dB (0.043, 0.414 and 0.609 dBm on
        the schematic, about 0.46 dBm at 85 ohm extracted). The high switch's
-       gate drive limits SW to about 0.85 V at ss_cold, so 80 ohm is the
-       highest impedance that keeps 0.5 dB on the extracted core.
+       gate drive limits SW to about 0.85 V at ss_cold, so 80 ohm was the
+       highest impedance that kept 0.5 dB on the extracted core (71 ohm since
+       W14).
      - ``tuning`` at ss_cold, attempts in the design notes
    * - V3
      - Dead time of only +2.2 ps on the high-to-low edge at ff_hot, and
@@ -328,13 +329,14 @@ fix and the run that covers it.
        drain junction, the emitter of a vertical npn to the deep n-well on
        VDD.
      - test mode only
-     - The kit's model of the high switch carries 40 uA mean and 3.15 mA
-       peak through that junction at code 63, and 0.07 uA at code 48. VPA
-       still draws 4.57 mA from the LDO, and SW stays 30 mV below VDD, so no
-       thyristor path is forward biased. No change; the datasheet bounds
-       forced codes above 48 into such loads to production test, and the
-       searches' trials stay at or below code 48.
-     - ``pa_overshoot`` (``benches/design.toml``, ff_hot, codes 48 and 63)
+     - With the 71 ohm match the kit's model of the high switch carries
+       162 uA mean and 5.4 mA peak through that junction at code 63, 9.5 uA
+       at code 48 and 0.016 uA at code 32. VPA still draws 5.56 mA from the
+       LDO, and SW stays 14 mV below VDD, so no thyristor path is forward
+       biased. No change; the datasheet bounds forced codes above 48 into
+       such loads to production test, and the searches' trials stay at or
+       below code 32.
+     - ``pa_overshoot`` (``benches/design.toml``, ff_hot, codes 32 to 63)
    * - W6
      - Row 5 was met with no margin (38 of 40 samples within 1.5 dB). The
        StrongARM's latch pairs were 2/0.15 and its reset pfets 1/0.15, behind
@@ -438,3 +440,9 @@ fix and the run that covers it.
        EN keeps its timing.
      - ``logic_bench`` (123 split-release cases), ``logic_reset`` (EN
        released), ``logic_flow`` (removal slack 0.34 ns)
+   * - W14
+     - No code reached 0 dBm at ss, 1.62 V, 70 C on the chip's port loads.
+     - row 4 unmeasured
+     - Match lowered to 71 ohm.
+     - own row ``drain_eff_slow_hot``; ``tuning`` and ``efficiency`` with the
+       port loads

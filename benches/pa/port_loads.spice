@@ -1,7 +1,7 @@
 * port_loads.spice  Top-level loads on SW and RFOUT
 * ============================================================================
-* The detector stays on the port with its bias off (DET_EN low after DONE),
-* and the wire loads are those of spice/igulo.spice.
+* The detector sits on the port with EN high and DET_EN low, so its bias is
+* off and its hold node starts from ground. Wire loads as in spice/igulo.spice.
 vvcm      vcm_src  0  1.3
 rvcm      vcm_src  VCM 1k
 rdet_en   DET_EN   0  1k

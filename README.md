@@ -4,7 +4,7 @@ Igulo is the 2.4 GHz output stage of an ingestible sensor's BLE transmitter,
 built at transistor level in SKY130 with 1.8 V devices for a 1.62 to 1.98 V
 supply and 0 to 70 C. A class-D power amplifier of two nfet_01v8_lvt switches
 (N-over-N) drives the 50 ohm antenna port through an on-chip low-pass L-match
-that presents 80 ohm at the switch node.
+that presents 71 ohm at the switch node.
 Its supply VPA comes from its own LDO, whose reference is a 6-bit resistor-string
 DAC. During the BLE preamble a successive-approximation search sets the DAC code
 so that the port holds 100 mV peak (-10 dBm) while gastric fluid detunes the
@@ -25,9 +25,10 @@ carries the target, and a StrongARM comparator decides each bit.
 
 ## 1. Results
 
-The figures below come from one `.ci/run` in a clean clone with an empty HOME
-on commit d1a9e38 (`signoff run` of `signoff/igulo.toml` and
-`signoff/igulo_core.toml`, their `spec/values.csv`). In every testbench that
+The figures below come from `signoff run signoff/igulo.toml` on commit
+7986842 (its `spec/values.csv`) and, for the drawn core, which that commit
+leaves unchanged, from `signoff run signoff/igulo_core.toml` in the `.ci/run`
+of commit d1a9e38. In every testbench that
 holds them, drv_last, pa_nn and ldo are simulated from Magic's extraction
 (capacitance only) and every other block from its schematic, with the search
 logic cosimulated. The netlist column says which cells of a row's testbench are
@@ -37,36 +38,37 @@ project's own.
 
 | Row | Limit | Figure | Netlist | Run | Status |
 |---|---|---|---|---|---|
-| Calibrated port amplitude, 33 loads up to reflection 0.6 (cal_loads) | -2 to 2 dB | -0.163 to 0.922 dB | model, extracted-core block runs | `model_loads`, every corner | met |
+| Calibrated port amplitude, 33 loads up to reflection 0.6 (cal_loads) | -2 to 2 dB | -0.190 to 0.887 dB | model, extracted-core block runs | `model_loads`, every corner | met |
 | Search time from EN, latest EN phase (search_time) | at most 4 us | 3.5 us | model | `model_loads`, every corner | met |
-| Lowest output power, code 0 (tune_low) | at most -16 dBm | -19.90 dBm | extracted core | `tuning`, ss_cold | met |
-| Highest output power, code 63 (tune_high) | at least 0 dBm | 0.524 dBm | extracted core | `tuning`, ss_cold | met |
-| Drain efficiency at 0 dBm (drain_eff) | at least 25 % | 73.34 % (ss_cold) to 81.28 % (tt) | extracted core | `efficiency`, every corner | met |
-| Mismatch yield, 40 samples at 1.62 V (cal_mismatch) | at least 0.95 | 1 (40 of 40; 37 within 1 dB) | model, block runs with mismatch | `model_mismatch`, tt at 1.62 V | met |
+| Lowest output power, code 0 (tune_low) | at most -16 dBm | -19.57 dBm | extracted core | `tuning`, ss_cold | met |
+| Highest output power, code 63 (tune_high) | at least 0 dBm | 0.776 dBm | extracted core | `tuning`, ss_cold | met |
+| Drain efficiency at 0 dBm (drain_eff) | at least 25 % | 68.07 % (ss_cold) to 75.45 % (tt) | extracted core | `efficiency`, every corner | met |
+| Mismatch yield, 40 samples at 1.62 V (cal_mismatch) | at least 0.95 | 1 (40 of 40; 33 within 1 dB) | model, block runs with mismatch | `model_mismatch`, tt at 1.62 V | met |
 | LDO step error over all codes (dac_steps) | -0.5 to 0.5 LSB | -0.044 to 0.005 LSB | extracted LDO | `dac_ldo`, every corner | met |
-| Supply current at -10 dBm (supply_current) | at most 7.2 mA | 5.52 mA | extracted core | `loop_full`, tt | met |
-| Drain efficiency at 0 dBm, stretch | at least 35 % | 81.28 % | extracted core | `efficiency`, tt | met |
-| Calibrated port amplitude over loads, stretch | -1 to 1 dB | -0.163 to 0.922 dB | model, extracted-core block runs | `model_loads`, every corner | met |
-| Whole search from EN, port amplitude against 100 mV (loop_typical) | -2 to 2 dB | 0.485 dB (105.74 mV, code 10) | extracted core | `loop_full`, tt | met |
+| Supply current at -10 dBm (supply_current) | at most 7.2 mA | 5.50 mA | extracted core | `loop_full`, tt | met |
+| Drain efficiency at 0 dBm, stretch | at least 35 % | 75.45 % | extracted core | `efficiency`, tt | met |
+| Calibrated port amplitude over loads, stretch | -1 to 1 dB | -0.190 to 0.887 dB | model, extracted-core block runs | `model_loads`, every corner | met |
+| Whole search from EN, port amplitude against 100 mV (loop_typical) | -2 to 2 dB | 0.338 dB (103.97 mV, code 9) | extracted core | `loop_full`, tt | met |
 | Last-bit decisions from a forced code (loop_last_bit) | at most 0 | 0 at tt, ss_cold, ff_hot | extracted core | `loop_lsb`, every corner | met |
 | Last-bit decisions, 5 mismatch samples at 1.62 V (loop_last_bit_mismatch) | at most 0 | 0 in every sample | extracted core | `loop_lsb`, tt at 1.62 V | met |
-| Model against transistors, matched port (model_agreement) | -0.5 to 0.5 dB | -0.016 dB (codes 10 and 10) | model against extracted core | `loop_full`, tt | met |
+| Model against transistors, matched port (model_agreement) | -0.5 to 0.5 dB | 0.003 dB (codes 9 and 9) | model against extracted core | `loop_full`, tt | met |
 | LDO phase margin, lightest and heaviest load (ldo_phase_margin) | at least 45 deg | 54.38 deg (ff_hot, light) | extracted LDO | `ldo_loop`, every corner, both configurations | met |
-| LDO within half an LSB of mid-scale after EN (ldo_start) | at most 250 ns | 221.7 ns (ss_cold) | extracted core | `ldo_start`, every corner | met |
+| LDO within half an LSB of mid-scale after EN (ldo_start) | at most 250 ns | 222.5 ns (ss_cold) | extracted core | `ldo_start`, every corner | met |
 | Self-checking testbench of the search logic (logic_bench) | 0 failures | 0 | RTL and model | `logic_bench`, Icarus | met |
 | Unknown outputs after reset (logic_reset) | 0 | 0 | RTL | `logic_reset`, Icarus | met |
 | Worst setup slack, slow and fast corners, 5 % derate (flow_setup_slack) | at least 0 ns | 9.316 ns | routed sky130_fd_sc_hd netlist | `logic_flow`, OpenROAD | met |
 | Worst hold slack, slow and fast corners, 5 % derate (flow_hold_slack) | at least 0 ns | 0.198 ns | routed sky130_fd_sc_hd netlist | `logic_flow`, OpenROAD | met |
 | Routing, DRC and antenna violations (flow_violations) | 0 | 0 | routed sky130_fd_sc_hd netlist | `logic_flow`, OpenROAD | met |
-| Model's trip outside the transistors' decision bracket, matched port (model_trip_agreement) | at most 0.25 dB | 0 dB (108.93 mV inside 105.48 to 112.81 mV) | model against extracted core | `loop_full`, tt | met |
+| Model's trip outside the transistors' decision bracket, matched port (model_trip_agreement) | at most 0.25 dB | 0 dB (109.03 mV inside 103.74 to 111.40 mV) | model against extracted core | `loop_full`, tt | met |
 | Second packet after EN low (second_packet) | 0 failures | 0 | RTL | `logic_packet`, Icarus | met |
-| Dead time PH_LO to PH_HI, supply and temperature ends (dead_time_lh) | at least 0 ps | 13.02 ps (ff_hot, 0 C, 1.62 V) | extracted driver | `drv_current`, every corner | met |
-| Dead time PH_HI to PH_LO, supply and temperature ends (dead_time_hl) | at least 0 ps | 3.84 ps (ff_hot, 0 C, 1.62 V) | extracted driver | `drv_current`, every corner | met |
-| Both switches above threshold, supply, temperature and VPA ends (switch_overlap) | at most 0 ps | 29.9 ps (ff_hot, 0 C, 1.62 V, VPA 0.21 V) | extracted driver and switches | `drv_overlap`, every corner | not met, on `signoff/pending` |
+| Dead time PH_LO to PH_HI, supply and temperature ends (dead_time_lh) | at least 0 ps | 12.71 ps (ff_hot, 0 C, 1.62 V) | extracted driver | `drv_current`, every corner | met |
+| Dead time PH_HI to PH_LO, supply and temperature ends (dead_time_hl) | at least 0 ps | 4.06 ps (ff_hot, 0 C, 1.62 V) | extracted driver | `drv_current`, every corner | met |
+| Both switches above threshold, supply, temperature and VPA ends (switch_overlap) | at most 0 ps | 30.1 ps (ff_hot, 0 C, 1.62 V, VPA 0.21 V) | extracted driver and switches | `drv_overlap`, every corner | not met, on `signoff/pending` |
 | LDO phase margin, supply and temperature ends (ldo_phase_margin_crossed) | at least 45 deg | 53.47 deg (ff_hot, 70 C, 1.62 V) | extracted LDO | `ldo_loop`, every corner | met |
 | LDO phase margin at code 2, carrier stopped, supply and temperature ends (ldo_pm_low_code) | at least 45 deg | 63.23 deg (ff_hot, 0 C, 1.98 V) | extracted LDO | `ldo_low`, every corner | met |
 | LDO input pair above saturation at code 2, supply and temperature ends (ldo_pair_saturation) | at least 0 mV | 15.8 mV (ff_hot, 70 C, 1.62 V) | extracted LDO | `ldo_low`, every corner | met |
-| LDO start, slow devices at 70 C (ldo_start_slow_hot) | at most 250 ns | 220.0 ns | extracted core | `ldo_start`, ss_cold at 70 C | met |
+| LDO start, slow devices at 70 C (ldo_start_slow_hot) | at most 250 ns | 221.2 ns | extracted core | `ldo_start`, ss_cold at 70 C | met |
+| Drain efficiency at 0 dBm, slow devices at 70 C (drain_eff_slow_hot) | at least 25 % | 62.92 % | extracted core | `efficiency`, ss_cold at 70 C | met |
 
 In that run `signoff/igulo.toml` ended SIGNOFF OPEN, with only the project's
 own `switch_overlap` row failing, which stands on `signoff/pending`, and
@@ -76,9 +78,8 @@ in either deck and an LVS match for drv_last, pa_nn, ldo and the assembled
 fault of `signoff/igulo_core.toml` were caught: the LDO's compensation removed
 (`ldo_phase_margin`), one bit's keep and clear sense exchanged in the search
 logic (`logic_bench`), the replica's follower at half the detector's width
-(`cal_mismatch`), and the high switch's p-well tied to VSS (LVS). The sign-off of `signoff/igulo.toml` took 29.6 minutes and
-the whole `.ci/run` 31.2 minutes on 8 cores, against an aim of 30, with 8,749
-logged CPU seconds of simulation. The whole transistor search took 946 CPU
+(`cal_mismatch`), and the high switch's p-well tied to VSS (LVS). The sign-off of `signoff/igulo.toml` took 25.2 minutes on 8 cores, with 7,392
+logged CPU seconds of simulation. The whole transistor search took 714 CPU
 seconds with the model beside it.
 `signoff/pending` holds the switch overlap, which is not met, and review items
 that are not rows of the specification: the stretch calibration at ff with
@@ -112,14 +113,16 @@ the layouts themselves (DRC, LVS, extraction), the assembled core against
 `spice/igulo_core.spice`, and the drawn LDO's loop.
 
 The specification asks for about 100 ohm at the switch node. With the high
-switch's gate drive of 1.62 V at ss_cold, SW cannot rise above about 0.85 V,
-so at 100, 90 and 85 ohm the highest code gave less than 0.5 dB over the 0 dBm
-limit (0.043, 0.414 and 0.609 dBm on the schematic, 0.458 dBm at 85 ohm on the
-extracted core). The match therefore presents 80 ohm, the highest impedance
-that keeps tune_high 0.5 dB above its limit on the extracted core
-(`tuning` at ss_cold, 0.524 dBm in the sign-off, and 0.592 dBm with the drawn
-gate resistance added by `make gate_res`, run before the LDO's mirror loads
-were widened). The attempts are in `doc/design_notes.rst`.
+switch's gate drive of 1.62 V at slow devices, SW cannot rise above about
+0.85 V, and heat ends the high phase earlier still. The detector, which stays
+on the port with its bias off, and the wire loads take a further 0.14 dB at
+code 63. The match therefore presents 71 ohm, which keeps code 63 above 0 dBm
+at slow devices, 1.62 V and 70 C with the port loaded as on the chip (0.306
+dBm from `signoff sim signoff/igulo.toml tuning --corner ss_cold --at
+temp=70` on commit 7986842), and 0.776 dBm at ss_cold in the sign-off. A PH_HI
+pull-up of 22 fingers instead of 18 gave 0.09 dB more in a side run, but it
+delays the fall of PH_HI and raised the overlap of the switches at ff_hot from
+29.9 to 46.5 ps. The attempts are in `doc/design_notes.rst`.
 
 ## 3. Pins
 

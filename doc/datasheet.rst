@@ -379,8 +379,8 @@ and tune_high from ``tuning``.
    :width: 80%
 
 The calibrated port amplitude against load phase is shown below at reflection
-0.6 and 0.3 for the three corners (model). The whole transistor searches of
-section 8 ran on earlier revisions and are not drawn.
+0.6 and 0.3 for the three corners (model), with the whole transistor searches
+of ``make loads`` into reflection 0.6 (section 8) as triangles.
 
 .. image:: load_phase.png
    :width: 80%
@@ -396,14 +396,11 @@ search ends at code 9, the highest code at which VDET stays below VREP.
 --------------------------------
 
 The model is compared with whole transistor searches on the extracted core,
-run outside CI with ``signoff sim signoff/igulo.toml loop_full`` at the load
-and corner named, each with the model from its own block runs beside it. The
-table below gives the runs made on the LDO with its wider mirror loads and the
-model that takes each code's VPA at that code's own PA load. The matched run
-is the sign-off's ``loop_full`` of section 5. The other runs predate the
-redrawn switch fingers and the resized comparator (design notes 9.5 and 9.10),
-and the run at 30 degrees also predates the model's VPA at each code's own
-load.
+run outside CI on commit 7986842 by ``make loads`` and, for reflection 0.6 at
+255 degrees, by ``signoff sim signoff/igulo.toml loop_full --corner ff_hot
+--at gamma=0.6 --at phase=255``, each with the model from its own block runs
+beside it. The table below gives every run. The matched run at tt is the same
+search as the sign-off's ``loop_full`` of section 5.
 
 .. list-table::
    :header-rows: 1
@@ -416,41 +413,76 @@ load.
      - Model against transistors (dB)
    * - matched
      - tt
-     - 10 (106.09)
-     - 10
-     - -0.039
+     - 9 (103.97)
+     - 9
+     - +0.003
+   * - matched
+     - ss_cold
+     - 11 (103.28)
+     - 11
+     - -0.032
+   * - matched
+     - ff_hot
+     - 8 (109.10)
+     - 8
+     - -0.005
+   * - 0.6 at 0 deg
+     - tt
+     - 6 (105.11)
+     - 6
+     - +0.002
+   * - 0.6 at 0 deg
+     - ss_cold
+     - 7 (100.86)
+     - 7
+     - +0.027
+   * - 0.6 at 0 deg
+     - ff_hot
+     - 5 (108.23)
+     - 5
+     - +0.084
    * - 0.6 at 30 deg
      - tt
-     - 8 (106.35)
-     - 8
-     - +0.017
+     - 7 (101.40)
+     - 7
+     - -0.026
+   * - 0.6 at 30 deg
+     - ss_cold
+     - 9 (103.50)
+     - 9
+     - +0.035
+   * - 0.6 at 30 deg
+     - ff_hot
+     - 6 (105.09)
+     - 6
+     - +0.068
    * - 0.6 at 255 deg
      - ff_hot
-     - 3 (112.45)
-     - 3
-     - -0.077
+     - 2 (100.32)
+     - 2
+     - -0.028
    * - 0.6 at 270 deg
      - tt
-     - 3 (106.50)
+     - 3 (104.78)
      - 3
-     - -0.074
+     - -0.039
    * - 0.6 at 270 deg
      - ss_cold
-     - 4 (102.44)
+     - 4 (99.74)
      - 4
-     - -0.101
+     - -0.059
    * - 0.6 at 270 deg
      - ff_hot
-     - 2 (108.15)
+     - 2 (105.29)
      - 2
-     - -0.033
+     - +0.017
 
 Every run ends at the model's code, and in each the model's trip lies inside
-the bracket of the transistors' own decisions (design notes 9.3). The
-search at 30 degrees at tt, which ended one code below the model on the
-earlier design, now ends at the same code, with the model's trip 0.07 dB
-inside the bracket. The nine earlier searches of ``make loads`` on the design
-before these changes are in design notes section 2.
+the bracket of the transistors' own decisions (design notes 9.3). Every run
+ends within -0.02 to +0.76 dB of 100 mV, inside the 2 dB of row 1 and the 1 dB
+of its stretch row. Reflection 0.6 at 255 and 270 degrees gives the lowest
+final codes of row 1. The searches of the same loads on earlier revisions are
+in design notes sections 2 and 9.
 
 9. Noise
 --------
@@ -503,16 +535,13 @@ switch overlap is a row, and it is the project's own.
        worst 30.1 ps and 34.2 fC a cycle at ff_hot, 0 C, 1.62 V; three changes
        of drv_front did not remove it without stalling one side at ss_cold
    * - Stretch calibration at ff with high resistors
-     - 1.107 dB at the worst load (``model_loads`` outside CI), against 1 dB;
-       row 1 holds
+     - 1.107 dB at the worst load (``model_loads`` outside CI, 80 ohm match),
+       against 1 dB; row 1 holds
    * - Detector law of ``model_loads`` at the hot crossings and for a moved
        target
      - the bench stops at ff_rc_high and ss_hot, and reads too narrow a span
        for a target 6 mV low; copies with a wider span and a later reading
        give the figures of section 3
-   * - Stretch calibration in the whole search at 0.6 and 255 degrees,
-       ff_hot
-     - +1.019 dB, against 1 dB; row 1 holds
    * - Planted slow LDO of review case R7
      - ``make slow_ldo`` makes ``loop_lsb`` fail at tt, but through its
        staircase finding no trip, not through a wrong last-bit decision

@@ -534,14 +534,15 @@ keeps the code below it, so quantization is one-sided.
      - -1.07
      - 0.76
 
-The table below gives the nine whole searches of ``make loads`` on the final
-design (80 ohm match, VTARGET = 1.33137 V, DET_EN from the captured EN), with
-drv_last, pa_nn and ldo simulated from their extracted netlists and EN 20 ps
-ahead of the capture edge. Every search ends within -0.19 to +0.76 dB of
-100 mV, so all nine meet the 2 dB of row 1 and the 1 dB of its stretch row.
-The first run of the same target, on the 85 ohm revision with the core from
-its schematics and VTARGET = 1.3307 V, ended within 0.29 to 0.69 dB except the
-matched run at tt, which the DET_EN race of 1.1 left at code 0 (-9.78 dB).
+The table below gives the nine whole searches of ``make loads`` on the
+present design (71 ohm match, VTARGET = 1.33137 V, commit 7986842), with
+drv_last, pa_nn and ldo simulated from their extracted netlists. Every search
+ends within 0.07 to 0.76 dB of 100 mV and at the model's code, so all nine
+meet the 2 dB of row 1 and the 1 dB of its stretch row. On the 80 ohm match
+the same nine ended within -0.19 to +0.76 dB. The first run of the same
+target, on the 85 ohm revision with the core from its schematics and VTARGET =
+1.3307 V, ended within 0.29 to 0.69 dB except the matched run at tt, which the
+DET_EN race of 1.1 left at code 0 (-9.78 dB).
 
 .. list-table::
    :header-rows: 1
@@ -555,58 +556,58 @@ matched run at tt, which the DET_EN race of 1.1 left at code 0 (-9.78 dB).
      - CPU (s)
    * - matched
      - tt
-     - 10
-     - 106.97
-     - 0.585
-     - 1105
+     - 9
+     - 103.97
+     - 0.338
+     - 698
    * - matched
      - ss_cold
-     - 12
-     - 106.63
-     - 0.557
-     - 1028
+     - 11
+     - 103.28
+     - 0.280
+     - 612
    * - matched
      - ff_hot
      - 8
-     - 105.00
-     - 0.424
-     - 1333
+     - 109.10
+     - 0.757
+     - 805
    * - 0.6 at 0 deg
      - tt
      - 6
-     - 105.41
-     - 0.457
-     - 1099
+     - 105.11
+     - 0.433
+     - 643
    * - 0.6 at 0 deg
      - ss_cold
      - 7
-     - 99.85
-     - -0.013
-     - 973
+     - 100.86
+     - 0.074
+     - 583
    * - 0.6 at 0 deg
      - ff_hot
      - 5
-     - 109.17
-     - 0.762
-     - 1435
+     - 108.23
+     - 0.687
+     - 628
    * - 0.6 at 30 deg
      - tt
      - 7
-     - 97.89
-     - -0.186
-     - 1256
+     - 101.40
+     - 0.121
+     - 745
    * - 0.6 at 30 deg
      - ss_cold
      - 9
-     - 101.25
-     - 0.108
-     - 1212
+     - 103.50
+     - 0.298
+     - 535
    * - 0.6 at 30 deg
      - ff_hot
      - 6
-     - 103.46
-     - 0.295
-     - 1576
+     - 105.09
+     - 0.431
+     - 670
 
 3. Offsets under mismatch
 -------------------------
@@ -3282,7 +3283,9 @@ after the strobe-window fix described below.
 The model and the transistors end at the same code, 0.08 dB apart, and the
 model's trip lies inside the bracket of the transistors' own decisions. The
 search ends 1.019 dB above 100 mV, which meets row 1 (2 dB) and misses the
-stretch row (1 dB) by 0.019 dB. The port after DONE is 1.5 mV above the
+stretch row (1 dB) by 0.019 dB. With the 71 ohm match the same search ends at code 2
+with 100.32 mV (+0.028 dB), and the model at code 2, 0.028 dB below it
+(commit 7986842), so the stretch row holds there too. The port after DONE is 1.5 mV above the
 staircase's 110.94 mV at the same code and VPA, because the detector no
 longer loads the port once DONE has risen. The model reads its port table
 with the detector enabled and so sits 0.08 dB under the transistors here.

@@ -83,10 +83,9 @@ logged CPU seconds of simulation. The whole transistor search took 714 CPU
 seconds with the model beside it.
 `signoff/pending` holds the switch overlap, which is not met, and review items
 that are not rows of the specification: the stretch calibration at ff with
-high resistors (1.107 dB outside CI) and in the whole search at reflection 0.6
-and 255 degrees at ff_hot (+1.019 dB), the detector law of `model_loads` at
-the hot crossings and for a moved target, and the planted slow LDO of review
-case R7.
+high resistors (1.107 dB outside CI on the 80 ohm match), the detector law of
+`model_loads` at the hot crossings and for a moved target, and the planted
+slow LDO of review case R7.
 
 ## 2. Drawn core
 

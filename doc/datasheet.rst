@@ -272,26 +272,27 @@ rows, each with its limit, its figure at each sign-off corner (the worst over
 that corner's supply, temperature, load or mismatch settings), the margin of
 the worst figure to its limit, and where the figure comes from. A row that
 holds several loads or samples at a corner shows the worst one, and the
-mismatch yield shows the mean over its 40 samples. The figures come from
-``signoff run signoff/igulo.toml`` on commit 7986842, and the table is written
-by ``make datasheet`` from that run's ``values.csv``. Every testbench of
-``tuning`` and ``efficiency`` loads the port as the top level does, with the
-detector on it (EN high, DET_EN low) and the wire loads of 25 fF on SW and
-15 fF on RFOUT.
+mismatch yield shows the mean over its 40 samples. The figures come from one
+``.ci/run`` in a clean clone with an empty HOME (commit 8603b21), and the table
+is written by ``make datasheet`` from the ``values.csv`` of the sign-off of
+commit 7986842, which holds the same circuit and gave the same file. The
+testbenches ``tuning`` and ``efficiency`` load the port as the top level does,
+with the detector on it (EN high, DET_EN low) and the wire loads of 25 fF on
+SW and 15 fF on RFOUT.
 
 .. include:: results.rst
 
 In that run ``signoff/igulo.toml`` ended SIGNOFF OPEN, with only the
 project's own ``switch_overlap`` row failing, which stands on
-``signoff/pending`` (section 10). The drawn core, which that commit leaves
-unchanged, ended SIGNOFF PASS in ``signoff/igulo_core.toml`` in the
-``.ci/run`` of commit d1a9e38. The three planted faults of ``signoff/igulo.toml`` were caught:
+``signoff/pending`` (section 10), and ``signoff/igulo_core.toml`` ended
+SIGNOFF PASS. The three planted faults of ``signoff/igulo.toml`` were caught:
 the LDO's compensation removed (``ldo_phase_margin``), one bit's keep and clear
 sense exchanged in the search logic (``logic_bench``), and the replica's
 follower drawn at half the detector's width (``cal_mismatch``). The whole
-search took 714 CPU seconds with the model's block runs beside it, and
-``model_loads`` 348 to 359 CPU seconds a corner. The sign-off of
-``signoff/igulo.toml`` took 25.2 minutes on 8 cores.
+search took 523 CPU seconds with the model's block runs beside it, and
+``model_loads`` 219 to 224 CPU seconds a corner. The sign-off of
+``signoff/igulo.toml`` took 18.0 minutes and the whole ``.ci/run`` 19.1
+minutes on 8 cores, against an aim of 30.
 
 Among the specification's rows, the least margin is the hold slack of the
 routed logic (0.198 ns at the fast library corner), then the dead time from

@@ -25,10 +25,9 @@ carries the target, and a StrongARM comparator decides each bit.
 
 ## 1. Results
 
-The figures below come from `signoff run signoff/igulo.toml` on commit
-7986842 (its `spec/values.csv`) and, for the drawn core, which that commit
-leaves unchanged, from `signoff run signoff/igulo_core.toml` in the `.ci/run`
-of commit d1a9e38. In every testbench that
+The figures below come from one `.ci/run` in a clean clone with an empty HOME
+on commit 8603b21 (`signoff run` of `signoff/igulo.toml` and
+`signoff/igulo_core.toml`, their `spec/values.csv`). In every testbench that
 holds them, drv_last, pa_nn and ldo are simulated from Magic's extraction
 (capacitance only) and every other block from its schematic, with the search
 logic cosimulated. The netlist column says which cells of a row's testbench are
@@ -78,9 +77,10 @@ in either deck and an LVS match for drv_last, pa_nn, ldo and the assembled
 fault of `signoff/igulo_core.toml` were caught: the LDO's compensation removed
 (`ldo_phase_margin`), one bit's keep and clear sense exchanged in the search
 logic (`logic_bench`), the replica's follower at half the detector's width
-(`cal_mismatch`), and the high switch's p-well tied to VSS (LVS). The sign-off of `signoff/igulo.toml` took 25.2 minutes on 8 cores, with 7,392
-logged CPU seconds of simulation. The whole transistor search took 714 CPU
-seconds with the model beside it.
+(`cal_mismatch`), and the high switch's p-well tied to VSS (LVS). The sign-off of `signoff/igulo.toml` took 18.0 minutes and
+the whole `.ci/run` 19.1 minutes on 8 cores, with 5,242 logged CPU seconds of
+simulation. The whole transistor search took 523 CPU seconds with the model
+beside it.
 `signoff/pending` holds the switch overlap, which is not met, and review items
 that are not rows of the specification: the stretch calibration at ff with
 high resistors (1.107 dB outside CI on the 80 ohm match), the detector law of
